@@ -1,0 +1,206 @@
+# ==============================================================================
+#  spice.py  run ngspice in a run folder and read its raw file
+# ==============================================================================
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Deck assembly
+# ------------------------------------------------------------------------------
+
+def spiceinit():
+    """The .spiceinit of every run: one thread, the kit's OSDI models."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    osdi = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"missing {osdi}")
+    return "\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set filetype=binary",
+        f"osdi {osdi}",
+        "",
+    ])
+
+
+def signoff_inputs():
+    """Header and cell netlist that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"missing {path}")
+    return Path(header), Path(netlist)
+
+
+def run_folder(name):
+    """A fresh folder for one run, under SIGNOFF_DIR or build/runs."""
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs")
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    return folder
+
+
+def parents(*names):
+    """.include lines for the parent subcircuits under spice/."""
+    return "\n".join(f".include {ROOT / 'spice' / (n + '.sp')}" for n in names)
+
+
+# ------------------------------------------------------------------------------
+#  Running
+# ------------------------------------------------------------------------------
+
+FATAL = (
+    "error",
+    "aborted",
+    "timestep too small",
+    "singular matrix",
+    "could not find",
+    "unknown subckt",
+    "no such vector",
+    "no .measure possible",
+)
+
+
+def run(deck, folder, name="run", stop=None):
+    """Run one deck in folder and return its plots.
+
+    The deck must not write its own raw file. stop, where given, is the
+    transient stop time that the run must reach, because an ASAP7 run
+    can abort and still exit with code 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck_path = folder / f"{name}.sp"
+    raw_path = folder / f"{name}.raw"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    if raw_path.exists():
+        raw_path.unlink()
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(
+        ["ngspice", "-b", "-r", raw_path.name, "-o", log_path.name, deck_path.name],
+        cwd=folder, env=env, stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    log += done.stdout
+    if done.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exit {done.returncode}\n{tail(log)}")
+    for line in log.lower().splitlines():
+        if any(word in line for word in FATAL) and "warning" not in line:
+            raise SimulationError(f"{deck_path}: {line.strip()}\n{tail(log)}")
+    if not raw_path.exists():
+        raise SimulationError(f"{deck_path}: no raw file written\n{tail(log)}")
+
+    plots = read_raw(raw_path)
+    if stop is not None:
+        tran = [p for p in plots if "time" in p]
+        if not tran:
+            raise SimulationError(f"{deck_path}: no transient plot")
+        reached = tran[-1]["time"][-1]
+        if reached < stop * (1 - 1e-6):
+            raise SimulationError(f"{deck_path}: stopped at {reached:.4g} s of {stop:.4g} s")
+    return Result(plots, log)
+
+
+def tail(text, lines=20):
+    return "\n".join(text.splitlines()[-lines:])
+
+
+class Result:
+    def __init__(self, plots, log):
+        self.plots = plots
+        self.log = log
+
+    def plot(self, kind="time"):
+        for plot in reversed(self.plots):
+            if kind in plot:
+                return plot
+        raise SimulationError(f"no plot with vector {kind}")
+
+    def __getitem__(self, vector):
+        return self.plot()[vector.lower()]
+
+    def measure(self, name):
+        """A value printed in the log as 'name = number'."""
+        for line in reversed(self.log.splitlines()):
+            parts = line.split("=")
+            if len(parts) >= 2 and parts[0].strip().lower() == name.lower():
+                word = parts[1].split()
+                if word:
+                    try:
+                        return float(word[0])
+                    except ValueError:
+                        break
+        raise SimulationError(f"measure {name} not found or failed")
+
+
+# ------------------------------------------------------------------------------
+#  Raw file reader (binary)
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    data = Path(path).read_bytes()
+    plots = []
+    position = 0
+    while position < len(data):
+        header = {}
+        names = []
+        while True:
+            end = data.index(b"\n", position)
+            line = data[position:end].decode("latin-1")
+            position = end + 1
+            key, _, value = line.partition(":")
+            key = key.strip().lower()
+            if key == "variables":
+                count = int(header["no. variables"])
+                for _ in range(count):
+                    end = data.index(b"\n", position)
+                    fields = data[position:end].decode("latin-1").split()
+                    position = end + 1
+                    names.append(fields[1].lower())
+                continue
+            if key in ("binary", "values"):
+                header["format"] = key
+                break
+            header[key] = value.strip()
+        count = len(names)
+        points = int(header["no. points"])
+        complex_data = "complex" in header.get("flags", "").lower()
+        if header["format"] != "binary":
+            raise SimulationError(f"{path}: ascii raw files are not read")
+        width = 16 if complex_data else 8
+        size = points * count * width
+        if position + size > len(data):
+            raise SimulationError(f"{path}: raw file cut short")
+        block = np.frombuffer(data[position:position + size], dtype="<f8")
+        position += size
+        if complex_data:
+            block = block[0::2] + 1j * block[1::2]
+        table = block.reshape(points, count)
+        plot = {name: table[:, index] for index, name in enumerate(names)}
+        if not complex_data and "time" in plot:
+            plot["time"] = np.abs(plot["time"])
+        plots.append(plot)
+        while position < len(data) and data[position:position + 1] in (b"\n", b"\r"):
+            position += 1
+    return plots
