@@ -10,10 +10,23 @@
 Vdd     vdd 0 PWL(0 0 1n {vdd})
 
 * ------------------------------------------------------------------------------
-*  Reference through a 100 Ohm source, 20 ps edges
+*  Reference: a sine squared up by two inverters
 * ------------------------------------------------------------------------------
-Vref    ref_src 0 PULSE(0 {vdd} {tref} 20p 20p {0.5/fref-20p} {1/fref})
-Rref    ref_src ref 100
+* A PULSE source sets a breakpoint at each corner of its edges, and the steps
+* that grow again after it stopped ASAP7 runs with a time step too small. A
+* sine has no breakpoint, and the inverters give the reference real edges and
+* a real source impedance. The sine rests at its minimum until a quarter
+* period before tref, so the PFD holds no pending UP from edges that came
+* while the divider was in reset, and its first rising edge reaches ref at tref.
+Vref    ref_sin 0 SIN({vdd/2} {vdd} {fref} {tref-0.25/fref} 0 -90)
+xrefa   ref_sin ref_mid vdd 0 ref_buffer
+xrefb   ref_mid ref vdd 0 ref_buffer
+
+.subckt ref_buffer in out vdd vss
+Nmp out in vdd vdd pmos_lvt nfin=4 l=20n
+Nmn out in vss vss nmos_lvt nfin=4 l=20n
+Cw  out vss {cwire}
+.ends ref_buffer
 
 * ------------------------------------------------------------------------------
 *  Static codes through 1 kOhm
@@ -73,7 +86,6 @@ Rsel2   vsel2_s vsel2 1k
 * ------------------------------------------------------------------------------
 * A net with only gate capacitance on it is stiff under trapezoidal
 * integration and stops the run with a time step too small.
-Cw_ref      ref      0 {cwire}
 Cw_p0       p0       0 {cwire}
 Cw_p1       p1       0 {cwire}
 Cw_p2       p2       0 {cwire}

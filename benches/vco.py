@@ -152,7 +152,9 @@ def phase_check(r, start, end, vdd):
     lags = waves.phases_deg(found, "a0")
     count = waves.distinct_phases(lags)
     step = waves.mode_step_deg([lags[node] for node in CHAIN]) % 360
-    return count, step
+    by_output = sorted(CHAIN, key=lambda node: PHASE[node])
+    spacing = waves.spacing_error_deg([lags[node] for node in by_output])
+    return count, step, spacing
 
 
 def word(r, at, vdd):
@@ -244,7 +246,7 @@ def overlap(fmin, fmax):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS), help="build the header here")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
 
     header, netlist = inputs(args.corner)
@@ -277,6 +279,8 @@ def main():
     figures["mode_ok"] = int(all(run["word"] == WORD for run in twelve_out))
     steps = [run["phases"][1] for run in twelve_out]
     figures["mode_step_deg"] = round(float(np.median(steps)))
+    # systematic spacing of the buffered outputs, no mismatch (DR-13)
+    figures["spacing_zero_sigma_deg"] = max(run["phases"][2] for run in twelve_out)
     for code, run in enumerate(twelve_out):
         figures[f"mode_word_code{code}"] = int(f"{run['word']:04b}")
         for index, v in ((0, 40), (2, 50), (4, 60)):
