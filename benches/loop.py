@@ -22,12 +22,15 @@ TARGET = N * FREF
 #  Preset codes
 # ------------------------------------------------------------------------------
 # Band, pump and trim codes and the precharge tap that calibration would hand
-# the loop at each corner, taken from the VCO bench's tuning curves. vsel 1 to 5
-# selects the taps 0.200, 0.225, 0.250, 0.275 and 0.300 V.
+# the loop at each corner, picked from the VCO bench's tuning curves. vsel 1 to
+# 5 selects the taps 0.200, 0.225, 0.250, 0.275 and 0.300 V. The measured gain
+# S is about 4 per volt, not the 2.5 the filter was sized for, so at C1 code 4
+# (90 pF) the loop is overdamped and its slow tail (about 125 ns at tt) outlasts
+# the run; C1 code 0 (38 pF) with pump code 7 gives a damping near 1.
 PRESET = {
-    "tt": dict(band=2, icp=4, ctrim=4, vsel=3),
-    "ss": dict(band=4, icp=4, ctrim=4, vsel=3),
-    "ff": dict(band=2, icp=4, ctrim=4, vsel=2),
+    "tt": dict(band=2, icp=7, ctrim=0, vsel=3),
+    "ss": dict(band=4, icp=7, ctrim=0, vsel=3),
+    "ff": dict(band=2, icp=7, ctrim=0, vsel=2),
 }
 
 # ------------------------------------------------------------------------------
@@ -37,7 +40,7 @@ T_PRESET = 5e-9          # ring released
 T_CLOSE = 15e-9          # pump on, precharge off, divider out of reset
 TAPS = {1: 0.200, 2: 0.225, 3: 0.250, 4: 0.275, 5: 0.300}
 FIRST_REF = 1.15e-9      # first reference edge after loop close, 0.6 ns after fb
-SETTLE = 320e-9          # run after loop close
+SETTLE = 260e-9          # run after loop close
 T_STEP = 1e-12
 # Larger steps stopped ASAP7 runs with a time step too small within 60 ns,
 # and 2 ps costs only about 10 % more CPU than 4 ps on the running ring.
