@@ -24,16 +24,17 @@ The table below gives the figures measured so far, each with the run that made i
 
 | Figure | Value at tt | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock at 3.0 GHz, N = 12 | printed by `signoff run` | locked | transistor loop | `make lock` (loop bench) |
-| Static phase error, before trim | printed by `signoff run` | under 30 ps | transistor loop | loop bench |
-| Lock time from a 0.6 ns phase error | printed by `signoff run` | (none) | transistor loop | loop bench |
-| Supply power, 3.0 GHz, 12-phase mode | printed by `signoff run` | at most 12 mW | transistor loop | loop bench |
-| Distinct phases in lock / mode word in lock | printed by `signoff run` | 12 / 1010 | transistor loop | loop bench |
-| Spacing error of the 12 phases in lock, no mismatch | printed by `signoff run` | (part of the 4 degree mismatch row) | transistor loop | loop bench |
-| CPU time of the typical loop run | printed by `signoff run` | (30 minutes aimed) | transistor loop | loop bench |
+| Lock at 3.0 GHz, N = 12 | locked (1) | locked | transistor loop | loop bench in `signoff run` |
+| Static phase error, before trim | 2.4 ps | under 30 ps | transistor loop | loop bench in `signoff run` |
+| Lock time after loop close, from a -0.77 ns phase error | 101 ns | (none) | transistor loop | loop bench in `signoff run` |
+| Supply power, 3.0 GHz, 12-phase mode | 1.21 mW | at most 12 mW | transistor loop | loop bench in `signoff run` |
+| Distinct phases in lock / mode word in lock | 12 / 1010 | 12 / 1010 | transistor loop | loop bench in `signoff run` |
+| Spacing error of the 12 phases in lock, no mismatch | 0.82 degrees | (part of the 4 degree mismatch row) | transistor loop | loop bench in `signoff run` |
+| CPU time of the typical loop run | 2038 s | (30 minutes aimed) | transistor loop | loop bench in `signoff run` |
 | Distinct phases after preset, every band | 12 | 12 | schematic | vco bench |
 | Mode word after preset, every band | 1 (reads 1010) | 1 | schematic | vco bench |
 | Capacitor step reached from preset | 330 degrees | (DR-14) | schematic | vco bench |
+| Spacing error of the buffered phases after preset, no mismatch, worst band | 3.6 degrees | (DR-13) | schematic | vco bench (its flops are clocked by ph00, not by the core's thirteenth buffer) |
 | Lowest / highest frequency, 12-phase mode | 1.324 / 5.387 GHz | at most 2.0 / at least 3.25 GHz | schematic | vco bench |
 | Least band overlap, 12-phase mode | 101 % | at least 20 % | schematic | vco bench |
 | Lowest / highest frequency, 3-phase fallback | 1.407 / 5.413 GHz | at most 2.0 / at least 3.25 GHz | schematic | vco bench |
@@ -48,7 +49,13 @@ The table below gives the figures measured so far, each with the run that made i
 | PFD reset overlap | 48.8 ps | 40 to 60 ps (project row) | schematic | divider bench |
 | Lock window half-width | 41 ps | 35 to 50 ps (project rows) | schematic | divider bench |
 
-The vco, pump and divider figures were made by `signoff sim signoff/guilloche.toml BENCH --corner tt` and by the benches run by hand with `--corner tt`. Every row at the other corners, and every row not in this table, is printed by `signoff run` and kept in signoff/pending while it is unmet or unbuilt.
+The loop figures come from `signoff run signoff/guilloche.toml` in a clean clone (.ci/run, 2110 s on 8 cores, last line SIGNOFF OPEN). In the same run the loop locked at ff (static phase error 2.8 ps, lock 73 ns after loop close) and had not settled at ss by the end of the run (113 ps), which signoff/pending records. The vco, pump and divider figures at tt are from the same run, and agree with `signoff sim signoff/guilloche.toml BENCH --corner tt` and the benches run by hand with `--corner tt` while designing. Every row at the other corners, and every row not in this table, is printed by `signoff run` and kept in signoff/pending while it is unmet or unbuilt.
+
+The plots below are generated from that run by doc/plots/plots.py: the tuning curves of the coupled ring at tt (vco bench, schematic) and the lock transient of the typical loop (loop bench, transistor loop).
+
+![Tuning curves](doc/plots/tuning.png)
+
+![Lock transient](doc/plots/lock.png)
 
 ## 3. Blocks
 
@@ -95,7 +102,15 @@ A preset into the pattern of the 150 degree capacitor step drifts into the 330 d
 
 The divider and the mode flops are clocked by a thirteenth buffer on a0, and the other eleven nodes carry an equal gate load, so ph00 carries only its own output load.
 
-## 5. Running
+## 5. Closed loop on transistors
+
+The loop bench (benches/loop.py with benches/loop_tran.sp) runs the whole analog core as transistors at one corner: every leaf cell from the sign-off netlist, the parents vco_ring, divider and guilloche_core, twelve phase outputs and every logic output loaded by an inverter, and the control inputs driven through 1 kOhm. The reference is a 250 MHz sine squared by two inverters, because a PULSE source's breakpoints stopped the ASAP7 runs with a time step too small. The run starts from the preset voltages (vctrl and the C1 node at the tap, vreg at twice the tap) and from zero elsewhere, ramps vdd in 1 ns, releases the ring preset at 5 ns and closes the loop at 15 ns, when the pump is enabled, the precharge lets go, the LDO input moves from the tap to vctrl and the divider leaves reset. The first reference edge comes 0.6 to 0.8 ns after the first feedback edge, and the run goes on for 260 ns after the loop closes, with a maximum step of 2 ps.
+
+The preset codes at each corner are listed in the bench. The measured oscillator gain (about 4 per volt at vreg 0.50 V) is well above the 2.5 per volt that the filter was sized for, so the bench presets C1 code 0 and pump code 7, which bring the damping near 1. The filter and pump range are to be resized from the measured gain before the trims are built.
+
+The bench prints locked (every phase error of the last 16 reference cycles within 50 ps and the mean VCO frequency over them within 0.1 % of 3.0 GHz), static_phase_error_ps (magnitude of the mean error over the last 16 cycles), power_mw (all current from vdd over the last 16 cycles), the starting phase error, vctrl at loop close, the lock time, the twelve phases and the mode word in lock, and the CPU time of the run.
+
+## 6. Running
 
 The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Python 3.11 with NumPy and pytest, and the sign-off command `signoff`, which judges the figures against the specification's rows. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -108,6 +123,6 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Python
 
 CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-## 6. Open items
+## 7. Open items
 
 signoff/pending lists every row of the specification that is not yet met, with its best figure and reason, and every part and planted fault that is not built yet. doc/design_review.rst keeps the design review's findings with their covering tests, and doc/failures/ holds a short note on each design failure met so far.
