@@ -2,7 +2,7 @@
 
 ## 1. What failed
 
-At tt with pump code 4 and C1 code 4 (90 pF) the transistor loop took the phase error from -0.77 ns through an overshoot of +540 ps and then down at only about 4 % a cycle, a time constant near 125 ns. It was still about 400 ps off 100 ns after loop close, so it could not meet the 16 cycles within 50 ps in a run of practical length.
+At tt with pump code 4 and C1 code 4 (90 pF) the transistor loop took the phase error from -0.77 ns through an overshoot of +540 ps and then down at only about 3 % a cycle, a time constant near 125 ns. It was still about 400 ps off 85 ns after loop close, so it could not meet the 16 cycles within 50 ps in a run of practical length.
 
 ## 2. Cause
 
