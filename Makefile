@@ -5,8 +5,10 @@
 PYTHON  ?= python3
 CONFIG  := signoff/guilloche.toml
 CORNER  ?= tt
+RECORD  := doc/records
 
-.PHONY: all setup test lock vco pump divider loop signoff clean
+.PHONY: all setup test lock loop model logic vco pump divider ldo supply \
+        supply-full plots signoff clean
 
 all: test
 
@@ -14,10 +16,10 @@ all: test
 #  Set-up
 # ------------------------------------------------------------------------------
 setup:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
-	@command -v ngspice >/dev/null || { echo "ngspice is needed"; exit 1; }
-	@command -v signoff >/dev/null || { echo "signoff is needed"; exit 1; }
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	@for tool in ngspice iverilog vvp yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is needed"; exit 1; }; done
 
 # ------------------------------------------------------------------------------
 #  Unit tests of the measurement code
@@ -28,13 +30,27 @@ test: setup
 # ------------------------------------------------------------------------------
 #  Benches at one corner (CORNER=tt by default)
 # ------------------------------------------------------------------------------
+# lock is the whole transistor loop from the logic's codes, run until the
+# lock window has held for 16 cycles; CI runs the two-run form (loop).
 lock: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) benches/loop.py --full --corner $(CORNER)
 
-loop: lock
-
-vco pump divider: setup
+loop model vco pump divider ldo supply: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic: setup
+	signoff sim $(CONFIG) logic
+
+# full ripple periods of the supply bench, recorded under doc/records
+supply-full: setup
+	@mkdir -p $(RECORD)
+	$(PYTHON) benches/supply.py --full --corner $(CORNER) | tee $(RECORD)/supply-full-$(CORNER).txt
+
+# ------------------------------------------------------------------------------
+#  Datasheet plots from the last sign-off run
+# ------------------------------------------------------------------------------
+plots: setup
+	$(PYTHON) doc/plots/plots.py build/signoff/guilloche
 
 # ------------------------------------------------------------------------------
 #  Whole sign-off

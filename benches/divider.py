@@ -30,6 +30,10 @@ FMAX_TOP_GHZ = 6.0
 FMAX_STEP_GHZ = 0.25
 GAIN_OFFSETS_PS = (-100, -20, 0, 20, 100)
 WINDOW_OFFSETS_PS = np.arange(20, 71, 2)
+HELD_RATIO = 12
+HELD_CYCLES = 24      # fin cycles with the chain held
+PULSE_CYCLES = 16     # ref cycles of the enabled up pulse
+CLEAR_FB_PS = (300, -300, 500)
 
 
 # ------------------------------------------------------------------------------
@@ -191,7 +195,9 @@ def pfd_deck(head, offsets_ps):
     deck += clock("ref", "ref", TEST_PERIOD, TEST_PERIOD)
     deck += edges_source("fb", "fb", rises, TEST_PERIOD / 2)
     deck += level("dd", "vdd", True)
-    deck += "Xpfd ref fb up upb dn dnb vdd 0 pfd\n"
+    deck += level("en", "en_src", True)
+    deck += f"Ren en_src en {SOURCE_OHMS}\nCw_en en 0 {{cwire}}\n"
+    deck += "Xpfd ref fb en up upb dn dnb vdd 0 pfd\n"
     for out in ("up", "upb", "dn", "dnb"):
         deck += load_inverter(out, 4)
     deck += ".save time v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) i(vdd)\n"
@@ -234,6 +240,130 @@ def run_pfd(head, vdd, name):
     y = np.array([np.mean(balance[off]) for off in sorted(balance)]) * 1e12
     gain = np.polyfit(x, y, 1)[0]
     return float(np.mean(overlap)) * 1e12, float(gain)
+
+
+def run_pfd_enable(head, vdd, name):
+    """PFD held by en across ref and fb edges, then one enabled up pulse.
+
+    en is low for the first cycles, while fb edges land on both sides of
+    the ref edges. It rises with ref edge 5 and falls with the ref edge
+    PULSE_CYCLES after the one that sets up, with fb held low as it is
+    with the divider in reset. Returns the highest up or dn level with en
+    low and the up pulse width less PULSE_CYCLES ref periods.
+    """
+    period = TEST_PERIOD
+    first = 5 * period
+    last = first + (PULSE_CYCLES + 1) * period
+    stop = last + 1.5 * period
+    rises = [(k + 1) * period + off * 1e-12 for k, off in enumerate(CLEAR_FB_PS)]
+    deck = head
+    deck += clock("ref", "ref", period, period)
+    deck += edges_source("fb", "fb", rises, 0.3 * period)
+    deck += (f"Ven en_src 0 pwl(0 0 {first:.12g} 0 {first + EDGE:.12g} {{vdd}} "
+             f"{last:.12g} {{vdd}} {last + EDGE:.12g} 0)\n"
+             f"Ren en_src en {SOURCE_OHMS}\nCw_en en 0 {{cwire}}\n")
+    deck += level("dd", "vdd", True)
+    deck += "Xpfd ref fb en up upb dn dnb vdd 0 pfd\n"
+    for out in ("up", "upb", "dn", "dnb"):
+        deck += load_inverter(out, 4)
+    deck += ".save time v(ref) v(fb) v(en) v(up) v(dn)\n"
+    deck += transient(1e-12, stop)
+    result = spice.run(deck, spice.run_folder(name), name, stop=stop)
+    t = result["time"]
+    held = (t > RAMP) & (t < first)
+    highest = float(max(result["v(up)"][held].max(), result["v(dn)"][held].max()))
+    dn_rises = waves.crossings(t, result["v(dn)"], vdd / 2, "rise")
+    if dn_rises.size:
+        raise spice.SimulationError("dn rose with en low or fb held")
+    pulse = pulse_in(t, result["v(up)"], vdd / 2, first, last)
+    if pulse is None:
+        raise spice.SimulationError("no up pulse with en high")
+    ref_rises = waves.crossings(t, result["v(ref)"], vdd / 2, "rise")
+    setting = ref_rises[ref_rises < pulse[0]][-1]
+    if setting < first + 0.5 * period:
+        raise spice.SimulationError("up was set by the ref edge that came with en")
+    return highest, (pulse[1] - pulse[0] - PULSE_CYCLES * period) * 1e12
+
+
+# ------------------------------------------------------------------------------
+#  Divider held in reset
+# ------------------------------------------------------------------------------
+
+def run_held(head, vdd, name):
+    """Count prescaler and fb with the chain held, then the first fb edges.
+
+    N = 12 at 3.0 GHz. rst is held for HELD_CYCLES fin cycles and released
+    midway between two fin rising edges.
+    """
+    period = 1e-9 / 3.0
+    release = (HELD_CYCLES + 1) * period
+    stop = release + (3 * HELD_RATIO + 2) * period
+    tag = "held"
+    code = HELD_RATIO - 8
+    deck = head + clock(f"f{tag}", f"fin{tag}", period, period / 2)
+    deck += level(f"dd{tag}", f"vdd{tag}", True)
+    deck += (f"Vrst{tag} rst{tag}_src 0 pwl(0 0 {RAMP:g} {{vdd}} {release:.12g} {{vdd}} "
+             f"{release + EDGE:.12g} 0)\n"
+             f"Rrst{tag} rst{tag}_src rst{tag} {SOURCE_OHMS}\n")
+    for k in range(3):
+        deck += level(f"p{k}{tag}", f"p{k}{tag}_src", (code >> k) & 1)
+        deck += f"Rp{k}{tag} p{k}{tag}_src p{k}{tag} {SOURCE_OHMS}\n"
+    deck += (f"Xdiv{tag} fin{tag} fb{tag} p0{tag} p1{tag} p2{tag} rst{tag} "
+             f"cc{tag} cq0{tag} cq1{tag} vdd{tag} 0 divider\n")
+    deck += f"Cmode{tag} fin{tag} 0 {{2f*cscale}}\n"
+    deck += load_inverter(f"fb{tag}", 2, "pfd")
+    deck += load_inverter(f"fb{tag}", 2, "win")
+    for out in ("cc", "cq0", "cq1"):
+        deck += load_inverter(f"{out}{tag}", 2)
+    deck += level("dd", "vdd", True)
+    deck += (f".save time v(fin{tag}) v(rst{tag}) v(fb{tag}) v(cc{tag}) "
+             f"v(cq0{tag}) v(cq1{tag})\n")
+    deck += transient(1e-12, stop)
+    result = spice.run(deck, spice.run_folder(name), name, stop=stop)
+    t = result["time"]
+    fin = waves.crossings(t, result[f"v(fin{tag})"], vdd / 2, "rise")
+    released = waves.crossings(t, result[f"v(rst{tag})"], vdd / 2, "fall")
+    if released.size != 1:
+        raise spice.SimulationError(f"rst crossed vdd/2 {released.size} times falling")
+    released = released[0]
+
+    # count prescaler with the chain held
+    start = 4 * period
+    cnt = waves.crossings(t, result[f"v(cc{tag})"], vdd / 2, "rise")
+    cnt = cnt[(cnt > start) & (cnt < released)]
+    if cnt.size < 3:
+        raise spice.SimulationError(f"cnt_clk gave {cnt.size} edges with the chain held")
+    inside = np.count_nonzero((fin >= cnt[0]) & (fin < cnt[-1]))
+    ratio = inside / (cnt.size - 1)
+    falls = waves.crossings(t, result[f"v(fin{tag})"], vdd / 2, "fall")
+    falls = falls[(falls > start) & (falls < released)]
+    q0 = waves.logic_at(t, result[f"v(cq0{tag})"], falls, vdd)
+    q1 = waves.logic_at(t, result[f"v(cq1{tag})"], falls, vdd)
+    states = 2 * q1 + q0
+    step = {0: 1, 1: 3, 3: 2, 2: 0}
+    if any(step[int(a)] != int(b) for a, b in zip(states[:-1], states[1:])):
+        raise spice.SimulationError("count prescaler left the Johnson sequence")
+
+    # fb held, then its first edges
+    held = (t > start) & (t < released)
+    fb_held = float(np.mean(result[f"v(fb{tag})"][held]))
+    fb = waves.crossings(t, result[f"v(fb{tag})"], vdd / 2, "rise")
+    if np.any(fb < released):
+        raise spice.SimulationError("fb rose with the chain held")
+    if fb.size < 3:
+        raise spice.SimulationError(f"fb gave {fb.size} edges after release")
+    lags = []
+    for edge in fb:
+        before = fin[fin < edge]
+        lags.append(edge - before[-1])
+    delay = float(np.mean(lags))
+    if max(lags) - min(lags) > 0.2 * period:
+        raise spice.SimulationError("fin to fb delay differs between edges")
+    launch = fb[0] - delay
+    first = np.count_nonzero((fin > released) & (fin < launch + period / 2))
+    counts = np.diff(fb) / period
+    return {"ratio": ratio, "states": len(set(states.tolist())), "fb_held_v": fb_held,
+            "first": first, "delay_ps": delay * 1e12, "counts": counts}
 
 
 # ------------------------------------------------------------------------------
@@ -320,6 +450,21 @@ def main():
         reset, gain = run_pfd(head, vdd, f"{tag}_pfd")
         figures.append(("pfd_reset_ps", reset, 2))
         figures.append(("pfd_gain", gain, 4))
+
+        highest, error = run_pfd_enable(head, vdd, f"{tag}_pfd_enable")
+        figures.append(("pfd_clear_ok", int(highest < 0.1 * vdd), 0))
+        figures.append(("pfd_clear_max_v", highest, 3))
+        figures.append(("pfd_pulse_error_ps", error, 2))
+
+        held = run_held(head, vdd, f"{tag}_held")
+        if not exact(held["counts"], HELD_RATIO):
+            raise spice.SimulationError(f"N = {HELD_RATIO} after release gave {held['counts']}")
+        figures.append(("cnt_ratio_held", held["ratio"], 3))
+        figures.append(("cnt_states_held", held["states"], 0))
+        figures.append(("div_fb_held_v", held["fb_held_v"], 3))
+        figures.append(("div_fb_held", int(held["fb_held_v"] > vdd / 2), 0))
+        figures.append(("div_first_edge_cycles", held["first"], 0))
+        figures.append(("div_delay_ps", held["delay_ps"], 1))
 
         narrow, wide = run_window(head, vdd, f"{tag}_window")
         figures.append(("window_ps", narrow, 1))

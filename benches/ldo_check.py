@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-#  ldo_check.py  block checks of the LDO and the vset ladder
+#  ldo_check.py  block checks of the vset ladder
 # ==============================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -26,9 +25,6 @@ CORNERS = {
     "ff": ("FF", 0.735,  -40,   0.8,   0.8),
 }
 
-VINS = (0.20, 0.25, 0.30)
-LOADS = (0.0, 3e-3, 6e-3)
-
 
 def header(corner):
     model, vdd, temp, rscale, cscale = CORNERS[corner]
@@ -45,169 +41,6 @@ def header(corner):
 
 def folder(name):
     return spice.run_folder(f"ldo_check/{name}")
-
-
-# ------------------------------------------------------------------------------
-#  LDO benches
-# ------------------------------------------------------------------------------
-
-def open_loop_copy():
-    """ldo with the amplifier's feedback gate brought out as fbx."""
-    text = (SPICE / "ldo.sp").read_text()
-    text = re.sub(r"^\.subckt ldo (.*)$", r".subckt ldo_open \1 fb fbx", text, flags=re.M)
-    text = re.sub(r"^(Nmin1\s+\S+\s+)fb(\s)", r"\1fbx\2", text, flags=re.M)
-    text = re.sub(r"^\.ends ldo\b", ".ends ldo_open", text, flags=re.M)
-    return text
-
-
-def ldo_deck(corner, vin, load, analysis, vin_ac=False, vdd_ac=False, loop_open=False, extra=""):
-    vdd = CORNERS[corner][1]
-    lines = [header(corner)]
-    if loop_open:
-        lines.append(open_loop_copy())
-        lines.append("Xldo vin vreg en vdd 0 ibias fb fbx ldo_open")
-        # 1 kH and 1 F hold the DC loop closed and open it above a few mHz
-        lines.append("Lbreak fb fbx 1e3")
-        lines.append("Cbreak fbx inj 1")
-        lines.append("Vinj inj 0 0 ac 1")
-    else:
-        lines.append(f".include {SPICE / 'ldo.sp'}")
-        lines.append("Xldo vin vreg en vdd 0 ibias ldo")
-    lines.append(f"Vdd vdd 0 {vdd}" + (" ac 1" if vdd_ac else ""))
-    lines.append(f"Ven en 0 {vdd}")
-    # the bias block's 10 uA sink, as a bench stimulus
-    lines.append("Ibias ibias 0 10u")
-    lines.append(f"Vin vin 0 {vin}" + (" ac 1" if vin_ac else ""))
-    if load > 0:
-        lines.append(f"Rload vreg 0 {2 * vin / load:.6g}")
-    lines.append(extra)
-    lines.append(analysis)
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def tag(corner, vin, load):
-    return f"{corner}_vin{int(round(vin * 1000))}_{int(round(load * 1e3))}ma"
-
-
-def dc_point(corner, vin, load):
-    deck = ldo_deck(corner, vin, load, ".op")
-    result = spice.run(deck, folder("op_" + tag(corner, vin, load)), "op")
-    plot = result.plot("v(vreg)")
-    return float(plot["v(vreg)"][0]), float(-plot["i(vdd)"][0])
-
-
-def crossing(f, mag, phase):
-    """Unity-gain frequency and phase margin of a loop gain."""
-    above = np.where((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-    if len(above) == 0:
-        return None, None
-    k = above[0]
-    x = np.log(mag[k]) / (np.log(mag[k]) - np.log(mag[k + 1]))
-    fu = np.exp(np.log(f[k]) + x * (np.log(f[k + 1]) - np.log(f[k])))
-    return fu, 180 + phase[k] + x * (phase[k + 1] - phase[k])
-
-
-def loop_gain(corner, vin, load):
-    deck = ldo_deck(corner, vin, load, ".ac dec 40 1k 20g", loop_open=True)
-    plot = spice.run(deck, folder("lg_" + tag(corner, vin, load)), "lg").plot("frequency")
-    f = plot["frequency"].real
-    gain = -plot["v(fb)"] / plot["v(fbx)"]
-    mag = np.abs(gain)
-    phase = np.unwrap(np.angle(gain)) * 180 / np.pi
-    fu, margin = crossing(f, mag, phase)
-    return mag[0], fu, margin
-
-
-def closed_loop(corner, vin, load):
-    deck = ldo_deck(corner, vin, load, ".ac dec 40 1k 20g", vin_ac=True)
-    plot = spice.run(deck, folder("cl_" + tag(corner, vin, load)), "cl").plot("frequency")
-    f = plot["frequency"].real
-    mag = np.abs(plot["v(vreg)"])
-    low = np.where(mag < mag[0] / np.sqrt(2))[0]
-    return (f[low[0]] if len(low) else None), 20 * np.log10(mag.max() / mag[0])
-
-
-def supply_rejection(corner, vin, load):
-    deck = ldo_deck(corner, vin, load, ".ac dec 40 1k 1g", vdd_ac=True)
-    plot = spice.run(deck, folder("ps_" + tag(corner, vin, load)), "ps").plot("frequency")
-    f = plot["frequency"].real
-    rejection = -20 * np.log10(np.abs(plot["v(vreg)"]))
-    band = f <= 10e6
-    at = lambda x: float(np.interp(np.log10(x), np.log10(f), rejection))
-    return at(1e6), at(10e6), float(rejection[band].min())
-
-
-def noise(corner, vin, load):
-    """vreg noise divided by the DC gain of 2, so referred to vctrl."""
-    deck = ldo_deck(corner, vin, load, ".noise v(vreg) Vin dec 20 1k 1g", vin_ac=True)
-    plot = spice.run(deck, folder("no_" + tag(corner, vin, load)), "no").plot("onoise_spectrum")
-    f = plot["frequency"].real
-    density = plot["onoise_spectrum"].real / 2
-    at = lambda x: float(np.interp(np.log10(x), np.log10(f), density))
-    return at(1e6), at(10e6), float(density[f >= 1e6].max())
-
-
-def load_step(corner, vin):
-    """3 to 6 mA at 100 ns and back at 300 ns, switched by an NMOS."""
-    vdd = CORNERS[corner][1]
-    half = 2 * vin / 3e-3
-    extra = "\n".join([
-        f"Rbase vreg 0 {half:.6g}",
-        f"Rstep vreg sw {half:.6g}",
-        "Nsw sw gs 0 0 nmos_lvt nfin=400 l=20n delvtrand={agauss(0,vtsigma,1)}",
-        f"Vgs gs_s 0 PULSE(0 {vdd} 100n 20p 20p 200n 1u)",
-        "Rgs gs_s gs 100",
-        ".option method=trap",
-    ])
-    deck = ldo_deck(corner, vin, 0, ".tran 5p 500n 0 10p", extra=extra)
-    result = spice.run(deck, folder(f"st_{corner}_vin{int(vin * 1000)}"), "st", stop=500e-9)
-    t, v = result["time"], result["v(vreg)"]
-    before = v[(t > 80e-9) & (t < 100e-9)].mean()
-    heavy = v[(t > 280e-9) & (t < 300e-9)].mean()
-    after = v[t > 480e-9].mean()
-    window = (t > 100e-9) & (t < 300e-9)
-    outside = np.where(window & (np.abs(v - heavy) > 0.01 * heavy))[0]
-    settle = t[outside[-1]] - 100e-9 if len(outside) else 0.0
-    return dict(droop_mv=(before - v[window].min()) * 1e3,
-                overshoot_mv=(v[t > 300e-9].max() - after) * 1e3,
-                settle_ns=settle * 1e9,
-                load_reg_mv=(before - heavy) * 1e3)
-
-
-def switching_load(corner, vin):
-    """3 mA in a resistor plus a 0 to 6 mA square current at 3 GHz."""
-    extra = "\n".join([
-        f"Rbase vreg 0 {2 * vin / 3e-3:.6g}",
-        "Iring vreg 0 PULSE(0 6m 0 10p 10p 157p 333.3p)",
-        ".option method=trap",
-    ])
-    deck = ldo_deck(corner, vin, 0, ".tran 2p 60n 0 5p", extra=extra)
-    result = spice.run(deck, folder(f"sw_{corner}_vin{int(vin * 1000)}"), "sw", stop=60e-9)
-    t, v = result["time"], result["v(vreg)"]
-    tail = t > 50e-9
-    mean = np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0])
-    return dict(mean_error_pct=(mean / (2 * vin) - 1) * 100, ripple_mv=(v[tail].max() - v[tail].min()) * 1e3)
-
-
-def quiescent(corner):
-    vdd = CORNERS[corner][1]
-    on = ldo_deck(corner, 0.25, 0, ".op")
-    off = on.replace(f"Ven en 0 {vdd}", "Ven en 0 0")
-    out = {}
-    for name, deck in (("on", on), ("off", off)):
-        plot = spice.run(deck, folder(f"iq_{corner}_{name}"), "iq").plot("v(vreg)")
-        out[name] = (float(-plot["i(vdd)"][0]), float(plot["v(vreg)"][0]))
-    return out
-
-
-def least_load(corner, vin, limit=0.02):
-    """Smallest resistive load that holds vreg within limit of 2 vin."""
-    for load in (0.1e-3, 0.25e-3, 0.5e-3, 1e-3, 1.5e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3):
-        vreg, _ = dc_point(corner, vin, load)
-        if abs(vreg / (2 * vin) - 1) <= limit:
-            return load
-    return None
 
 
 # ------------------------------------------------------------------------------
@@ -298,46 +131,6 @@ def show(name, value, digits=3):
         print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def check_ldo(corner):
-    for vin in VINS:
-        for load in LOADS:
-            key = f"ldo.{corner}.vin{int(round(vin * 1000))}.{int(round(load * 1e3))}ma"
-            vreg, idd = dc_point(corner, vin, load)
-            show(f"{key}.vreg_v", vreg, 4)
-            show(f"{key}.error_pct", (vreg / (2 * vin) - 1) * 100)
-            dc_gain, fu, margin = loop_gain(corner, vin, load)
-            show(f"{key}.loop_gain_dc", dc_gain)
-            show(f"{key}.unity_mhz", fu and fu / 1e6)
-            show(f"{key}.phase_margin_deg", margin)
-            bandwidth, peak = closed_loop(corner, vin, load)
-            show(f"{key}.bandwidth_mhz", bandwidth and bandwidth / 1e6)
-            show(f"{key}.peaking_db", peak, 2)
-            r1, r10, rmin = supply_rejection(corner, vin, load)
-            show(f"{key}.psrr_1mhz_db", r1)
-            show(f"{key}.psrr_10mhz_db", r10)
-            show(f"{key}.psrr_worst_db", rmin)
-    for vin in VINS:
-        n1, n10, nmax = noise(corner, vin, 6e-3)
-        key = f"ldo.{corner}.vin{int(round(vin * 1000))}.6ma"
-        show(f"{key}.noise_1mhz_nv", n1 * 1e9)
-        show(f"{key}.noise_10mhz_nv", n10 * 1e9)
-        show(f"{key}.noise_max_above_1mhz_nv", nmax * 1e9)
-    for vin in (0.20, 0.30):
-        step = load_step(corner, vin)
-        for name, value in step.items():
-            show(f"ldo.{corner}.vin{int(round(vin * 1000))}.step_{name}", value)
-    for vin in (0.20, 0.30):
-        for name, value in switching_load(corner, vin).items():
-            show(f"ldo.{corner}.vin{int(round(vin * 1000))}.ring_{name}", value)
-    q = quiescent(corner)
-    show(f"ldo.{corner}.idd_noload_ua", q["on"][0] * 1e6)
-    show(f"ldo.{corner}.idd_off_ua", q["off"][0] * 1e6)
-    show(f"ldo.{corner}.vreg_off_mv", q["off"][1] * 1e3)
-    for vin in VINS:
-        least = least_load(corner, vin)
-        show(f"ldo.{corner}.vin{int(round(vin * 1000))}.least_load_ma", least and least * 1e3)
-
-
 def check_vset(corner):
     taps_cache[corner] = taps(corner)
     for code, value in taps_cache[corner].items():
@@ -357,12 +150,8 @@ def check_vset(corner):
 
 def main():
     corners = [c for c in sys.argv[1:] if c in CORNERS] or list(CORNERS)
-    blocks = [b for b in sys.argv[1:] if b in ("ldo", "vset")] or ["ldo", "vset"]
     for corner in corners:
-        if "vset" in blocks:
-            check_vset(corner)
-        if "ldo" in blocks:
-            check_ldo(corner)
+        check_vset(corner)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # ==============================================================================
-#  pump.py  DC currents of the charge pump and bias block
+#  pump.py  pump currents, mismatch seeds, filter leakage, taps and noise
 # ==============================================================================
 
 import argparse
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,10 +18,11 @@ sys.path.insert(0, str(ROOT))
 from measure import spice  # noqa: E402
 from measure import corner as corner_setup  # noqa: E402
 
-CELLS = ("bias", "charge_pump")
+CELLS = ("bias", "charge_pump", "loop_filter", "vset")
 WINDOW = (0.20, 0.30)
-WIDE = (0.15, 0.32)
 NOMINAL = 0.25
+SEEDS = range(1, 11)
+EDGE_CODES = (0, 7)
 
 
 # ------------------------------------------------------------------------------
@@ -53,38 +56,47 @@ def inputs(name):
     return "\n".join(header) + "\n", "\n".join(netlist)
 
 
-# ------------------------------------------------------------------------------
-#  Cells
-# ------------------------------------------------------------------------------
-# up<k> and dn<k> drive one leg at code k, held_* keep both legs off (the pump
-# disabled, or enabled with up = dn = 0), and idle loads the bias at code 4.
-
-def code_bits(code):
-    return " ".join(f"b{i}={(code >> i) & 1}" for i in range(3))
+def seeded(header, seed):
+    # The first seed line of a deck wins, so the header's own is replaced.
+    lines = [line for line in header.splitlines() if not line.lower().startswith(".option seed")]
+    return "\n".join([f".option seed={seed}"] + lines) + "\n"
 
 
-CASES = {f"up{k}": f"{code_bits(k)} upon=1" for k in range(8)}
-CASES.update({f"dn{k}": f"{code_bits(k)} dnon=1" for k in range(8)})
-CASES.update({
-    "held_idle": f"{code_bits(7)}",
-    "held_en_up": f"{code_bits(7)} upon=1 enable=0",
-    "held_en_dn": f"{code_bits(7)} dnon=1 enable=0",
-    "idle": f"{code_bits(4)}",
-})
+def code_bits(code, names=("b0", "b1", "b2")):
+    return " ".join(f"{name}={(code >> i) & 1}" for i, name in enumerate(names))
 
 
-def deck(header, netlist, params):
-    body = (ROOT / "benches" / "pump_dc.sp").read_text()
-    cell = f"xcell out cpb cpp ldb ldl vdd 0 pump_cell {params}"
-    return "\n".join(["* guilloche pump DC", header, netlist, body, cell, ".end", ""])
+def bench_deck(title, header, netlist, body, params="", cell="", vtsigma="0"):
+    text = (ROOT / "benches" / body).read_text()
+    text = text.replace(".param vtsigma=0", f".param vtsigma={vtsigma}")
+    lines = [f"* guilloche {title}", header, netlist]
+    if params:
+        lines.append(f".param {params}")
+    lines += [text, cell, ".end", ""]
+    return "\n".join(lines)
 
 
-# ------------------------------------------------------------------------------
-#  Figures
-# ------------------------------------------------------------------------------
+def run(text, folder, name, stop=None):
+    # The bias start-up gives the operating point more than one basin, and
+    # ngspice's stepping fails on some seeds for one shunt value and not for
+    # its neighbours. A run whose operating point fails is repeated with the
+    # shunt moved by a decade either way, which changes no figure by more
+    # than 30 pA of metered current.
+    failure = None
+    for shunt in ("1e10", "1e11", "1e9"):
+        deck = text.replace(".option rshunt=1e10", f".option rshunt={shunt}")
+        try:
+            return spice.run(deck, folder, name, stop=stop)
+        except spice.SimulationError as error:
+            failure = error
+            log = Path(folder) / f"{name}.log"
+            text_log = log.read_text(errors="replace").lower() if log.exists() else ""
+            if "operating point" not in text_log and "operating point" not in str(error).lower():
+                raise
+    raise failure
 
-def current(plot, source="vm"):
-    name = f"i({source})"
+
+def vector(plot, name):
     if name not in plot:
         raise spice.SimulationError(f"no vector {name}")
     values = np.asarray(plot[name])
@@ -93,105 +105,304 @@ def current(plot, source="vm"):
     return values
 
 
-def figures(plots):
-    sweep = np.asarray(plots["idle"]["v(v-sweep)"])
+# ------------------------------------------------------------------------------
+#  DC currents and held leakage of the pump alone
+# ------------------------------------------------------------------------------
+# up<k> drives UP alone at code k. held_* keep both legs off: enabled with
+# up = dn = 0, or disabled with up or dn high.
+
+DC_CASES = {f"up{k}": f"{code_bits(k)} upon=1" for k in range(8)}
+DC_CASES.update({
+    "held_idle": code_bits(7),
+    "held_en_up": f"{code_bits(7)} upon=1 enable=0",
+    "held_en_dn": f"{code_bits(7)} dnon=1 enable=0",
+})
+
+
+def dc_runs(header, netlist, folder):
+    plots = {}
+    for case, params in DC_CASES.items():
+        cell = f"xcell out cpb cpp ldb ldl vdd 0 pump_cell {params}"
+        text = bench_deck("pump DC", header, netlist, "pump_dc.sp", cell=cell)
+        plots[case] = run(text, folder, case).plot("v(v-sweep)")
+    return plots
+
+
+def dc_figures(plots):
+    sweep = vector(plots["held_idle"], "v(v-sweep)")
     at = int(np.argmin(np.abs(sweep - NOMINAL)))
     if abs(sweep[at] - NOMINAL) > 1e-6:
         raise spice.SimulationError("sweep misses the nominal vctrl")
-
-    # current into vctrl, positive for UP
-    iup = {k: -current(plots[f"up{k}"]) for k in range(8)}
-    idn = {k: current(plots[f"dn{k}"]) for k in range(8)}
-    for k in range(8):
-        if iup[k][at] <= 0 or idn[k][at] <= 0:
-            raise spice.SimulationError(f"code {k} drives the wrong way")
+    inside = (sweep >= WINDOW[0] - 1e-9) & (sweep <= WINDOW[1] + 1e-9)
 
     out = {}
     for k in range(8):
-        out[f"icp_code{k}_ua"] = iup[k][at] * 1e6
-    for k in range(8):
-        out[f"idn_code{k}_ua"] = idn[k][at] * 1e6
-
-    def mismatch(span, codes):
-        inside = (sweep >= span[0] - 1e-9) & (sweep <= span[1] + 1e-9)
-        return max(np.max(np.abs(idn[k][inside] / iup[k][inside] - 1)) for k in codes) * 100
-
-    out["idn_iup_mismatch_pct"] = mismatch(WINDOW, (0, 7))
-    out["idn_iup_mismatch_all_codes_pct"] = mismatch(WINDOW, range(8))
-    out["idn_iup_mismatch_wide_pct"] = mismatch(WIDE, (0, 7))
-
-    inside = (sweep >= WINDOW[0] - 1e-9) & (sweep <= WINDOW[1] + 1e-9)
-    smallest = min(min(iup[k][at], idn[k][at]) for k in range(8))
-    leak = max(np.max(np.abs(current(plots[case])[inside]))
+        iup = -vector(plots[f"up{k}"], "i(vm)")
+        if iup[at] <= 0:
+            raise spice.SimulationError(f"code {k} drives the wrong way")
+        out[f"icp_code{k}_ua"] = iup[at] * 1e6
+        out[f"icp_code{k}_window_ratio"] = float(np.min(iup[inside]) / np.max(iup[inside]))
+    leak = max(np.max(np.abs(vector(plots[case], "i(vm)")[inside]))
                for case in ("held_idle", "held_en_up", "held_en_dn"))
     out["leak_na"] = leak * 1e9
-    out["leak_over_icp_pct"] = leak / smallest * 100
-
-    out["ibias_cp_ua"] = current(plots["idle"], "vcp")[at] * 1e6
-    out["ibias_ldo_ua"] = current(plots["idle"], "vldo")[at] * 1e6
+    out["ibias_cp_ua"] = vector(plots["held_idle"], "i(vcp)")[at] * 1e6
+    out["ibias_ldo_ua"] = vector(plots["held_idle"], "i(vldo)")[at] * 1e6
     return out
 
 
 # ------------------------------------------------------------------------------
-#  Pulses
+#  Pulse currents
 # ------------------------------------------------------------------------------
-# Charge over 2 ns windows after each pulse, less the idle current, against
-# the DC current at code 4 times the 100 ps width.
+# The servo settles Idn to Iup between pulses, so the currents are taken from
+# pulses as in lock: UP and DN together, and UP alone, each for 1 and 2 ns.
+# The difference of the two widths is one nanosecond of current with the edge
+# charge removed.
 
-PULSES = {"up": 2e-9, "dn": 4e-9, "both": 6e-9}
-WIDTH = 100e-12
-STOP = 8e-9
+PULSE_STOP = 24e-9
+WINDOWS = {"both1": (2.8e-9, 6e-9), "both2": (7.8e-9, 12e-9),
+           "up1": (13.8e-9, 17e-9), "up2": (18.8e-9, 23e-9)}
 
 
-def pulse_figures(plot, iup, idn):
-    time = np.asarray(plot["time"])
-    into = -current(plot)
-    idle = (time > 1.0e-9) & (time < 1.8e-9)
-    if not np.any(idle):
-        raise spice.SimulationError("no idle interval")
-    base = np.trapezoid(into[idle], time[idle]) / (time[idle][-1] - time[idle][0])
+POWER_UP = 200e-9
+
+
+def pulse_currents(plot, offset=0.0):
+    time_s = vector(plot, "time")
+    into = -vector(plot, "i(vm)")
     charge = {}
-    for name, start in PULSES.items():
-        window = (time >= start - 0.1e-9) & (time <= start + 1.9e-9)
-        charge[name] = np.trapezoid(into[window] - base, time[window])
-    return {
-        "q_up_fc": charge["up"] * 1e15,
-        "q_up_over_it": charge["up"] / (iup * WIDTH),
-        "q_dn_fc": charge["dn"] * 1e15,
-        "q_dn_over_it": -charge["dn"] / (idn * WIDTH),
-        "q_both_fc": charge["both"] * 1e15,
-    }
+    for name, (start, stop) in WINDOWS.items():
+        window = (time_s >= start + offset) & (time_s <= stop + offset)
+        if np.count_nonzero(window) < 10:
+            raise spice.SimulationError(f"too few points in pulse window {name}")
+        charge[name] = np.trapezoid(into[window], time_s[window])
+    iup = (charge["up2"] - charge["up1"]) / 1e-9
+    net = (charge["both2"] - charge["both1"]) / 1e-9
+    if iup <= 0:
+        raise spice.SimulationError("UP pulse delivers no charge")
+    return iup, iup - net
 
+
+def pulse_run(header, netlist, folder, name, code, vhold, seed=None, guess=None):
+    """Iup, Idn and the starting node voltages of one pulse run.
+
+    guess, the starting voltages of the zero-sigma run, is given to the
+    seeded runs as .nodeset, because without it the operating point of a few
+    seeds is not found.
+    """
+    head = seeded(header, seed) if seed else header
+    params = f"vhold={vhold} {code_bits(code)}"
+    text = bench_deck("pump pulses", head, netlist, "pump_pulse.sp", params=params,
+                      vtsigma="{mismatch_sigma_v}" if seed else "0")
+    if guess:
+        nodeset = " ".join(f"{node}={value:.5f}" for node, value in guess.items())
+        text = text.replace(".tran ", f".nodeset {nodeset}\n.tran ", 1)
+    try:
+        plot = run(text, folder, name, stop=PULSE_STOP).plot("time")
+    except spice.SimulationError:
+        # Last resort for a seed whose operating point is not found: ramp the
+        # supply from zero and give the servo 200 ns before the pulses.
+        text = text.replace("Vdd    vdd   0   {vdd}", "Vdd    vdd   0   PWL(0 0 2n {vdd})")
+        text = text.replace(".param tr=20p t0=0", f".param tr=20p t0={POWER_UP}")
+        text = text.replace(".tran 2p 24n 0 5p", f".tran 2p {PULSE_STOP + POWER_UP} 0 5p uic")
+        plot = spice.run(text, folder, name, stop=PULSE_STOP + POWER_UP).plot("time")
+        return pulse_currents(plot, POWER_UP), guess or {}
+    start = {node: float(values[0]) for node, values in plot.items()
+             if node.startswith("v(x") and "." in node}
+    return pulse_currents(plot), start
+
+
+def pulse_jobs():
+    jobs = [(f"p{k}_v25", k, NOMINAL, None) for k in range(8)]
+    for k in EDGE_CODES:
+        for v in WINDOW:
+            jobs.append((f"p{k}_v{round(v * 100)}", k, v, None))
+    for seed in SEEDS:
+        for k in EDGE_CODES:
+            jobs.append((f"s{seed}_p{k}", k, NOMINAL, seed))
+    return jobs
+
+
+def pulse_figures(results):
+    out = {}
+    for k in range(8):
+        iup, idn = results[f"p{k}_v25"]
+        out[f"icp_pulse_code{k}_ua"] = iup * 1e6
+        out[f"idn_code{k}_ua"] = idn * 1e6
+    ratios = [results[f"p{k}_v{round(v * 100)}"] for k in EDGE_CODES for v in WINDOW]
+    ratios += [results[f"p{k}_v25"] for k in EDGE_CODES]
+    out["idn_iup_mismatch_pct"] = max(abs(idn / iup - 1) for iup, idn in ratios) * 100
+    out["idn_iup_mismatch_all_codes_pct"] = max(
+        abs(results[f"p{k}_v25"][1] / results[f"p{k}_v25"][0] - 1) for k in range(8)) * 100
+
+    deviations = []
+    for k in EDGE_CODES:
+        icp = np.array([results[f"s{seed}_p{k}"][0] for seed in SEEDS])
+        out[f"icp_code{k}_seed_mean_ua"] = float(np.mean(icp)) * 1e6
+        out[f"icp_code{k}_sigma_pct"] = float(np.std(icp, ddof=1) / np.mean(icp)) * 100
+        out[f"icp_code{k}_range_pct"] = float((np.max(icp) - np.min(icp)) / np.mean(icp)) * 100
+        deviations += [results[f"s{seed}_p{k}"][1] / results[f"s{seed}_p{k}"][0] - 1
+                       for seed in SEEDS]
+    deviations = np.array(deviations)
+    out["idn_iup_seed_sigma_pct"] = float(np.std(deviations, ddof=1)) * 100
+    out["idn_iup_seed_worst_pct"] = float(np.max(np.abs(deviations))) * 100
+    return out
+
+
+# ------------------------------------------------------------------------------
+#  Filter leakage with the loop held
+# ------------------------------------------------------------------------------
+# Pump at code 0, held three ways, filter trim at both ends, vset in lock
+# with the precharge off.
+
+LEAK_CASES = {f"t{t}_{state}": f"{code_bits(t, ('t0', 't1', 't2'))} {pump}"
+              for t in (0, 7)
+              for state, pump in (("idle", "enable=0 upon=0 dnon=0"),
+                                  ("up", "enable=0 upon=1 dnon=0"),
+                                  ("dn", "enable=0 upon=0 dnon=1"))}
+
+
+def leak_figures(header, netlist, folder, least_icp):
+    worst = 0.0
+    for case, params in LEAK_CASES.items():
+        text = bench_deck("filter leakage", header, netlist, "filter_leak.sp", params=params)
+        plot = run(text, folder, f"leak_{case}").plot("v(v-sweep)")
+        worst = max(worst, float(np.max(np.abs(vector(plot, "i(vm)")))))
+    return {"filter_leak_na": worst * 1e9,
+            "filter_leak_over_icp_pct": worst / least_icp * 100}
+
+
+# ------------------------------------------------------------------------------
+#  R1 at each trim code
+# ------------------------------------------------------------------------------
+
+def r1_figures(header, netlist, folder):
+    out = {}
+    for t in range(8):
+        params = code_bits(t, ("t0", "t1", "t2"))
+        text = bench_deck("filter R1", header, netlist, "filter_r1.sp", params=params)
+        plot = run(text, folder, f"r1_t{t}").plot("i(vm)")
+        current = float(vector(plot, "i(vm)")[0])
+        if current <= 0:
+            raise spice.SimulationError(f"no current through R1 at trim code {t}")
+        out[f"r1_t{t}_ohm"] = 0.010 / current
+    return out
+
+
+# ------------------------------------------------------------------------------
+#  Taps and precharge levels
+# ------------------------------------------------------------------------------
+
+def tap_figures(header, netlist, folder):
+    out = {}
+    error = 0.0
+    for k in range(1, 6):
+        levels = {}
+        for prech in (0, 1):
+            params = f"{code_bits(k, ('s0', 's1', 's2'))} prech={prech}"
+            text = bench_deck("vset taps", header, netlist, "vset_taps.sp", params=params)
+            plot = run(text, folder, f"tap{k}_pre{prech}").plot("v(vin)")
+            levels[prech] = {name: float(vector(plot, name)[0]) for name in ("v(vin)", "v(vctrl)", "v(c1)")}
+        out[f"tap{k}_mv"] = levels[0]["v(vin)"] * 1e3
+        out[f"pretap{k}_mv"] = levels[1]["v(vctrl)"] * 1e3
+        error = max(error, abs(levels[1]["v(vctrl)"] - levels[0]["v(vin)"]),
+                    abs(levels[1]["v(c1)"] - levels[0]["v(vin)"]))
+    out["pretap_error_mv"] = error * 1e3
+    return out
+
+
+# ------------------------------------------------------------------------------
+#  Noise at the LDO input in lock
+# ------------------------------------------------------------------------------
+# The filter is at the trim code that this corner needs for R1 C1 = 140 ns.
+
+TRIM_AT = {"tt": 3, "ss": 0, "ff": 7, "sc": 0}
+
+
+def noise_figures(header, netlist, folder, corner):
+    params = code_bits(TRIM_AT.get(corner, 3), ("t0", "t1", "t2"))
+    text = bench_deck("filter noise", header, netlist, "filter_noise.sp", params=params)
+    plot = run(text, folder, "noise").plot("onoise_spectrum")
+    freq = np.real(vector(plot, "frequency"))
+    density = np.abs(vector(plot, "onoise_spectrum"))
+    out = {}
+    for name, f in (("vin_noise_nv_1mhz", 1e6), ("vin_noise_nv_10mhz", 10e6)):
+        if not freq[0] <= f <= freq[-1]:
+            raise spice.SimulationError(f"noise sweep misses {f:g} Hz")
+        out[name] = float(np.exp(np.interp(np.log(f), np.log(freq), np.log(density)))) * 1e9
+    return out
+
+
+# ------------------------------------------------------------------------------
+#  Clamp
+# ------------------------------------------------------------------------------
+
+CLAMP_STOP = 30e-9
+
+
+def clamp_figures(header, netlist, folder, guess=None):
+    text = bench_deck("pump clamp", header, netlist, "pump_clamp.sp")
+    if guess:
+        nodeset = " ".join(f"{node}={value:.5f}" for node, value in guess.items())
+        text = text.replace(".tran ", f".nodeset {nodeset}\n.tran ", 1)
+    plot = run(text, folder, "clamp", stop=CLAMP_STOP).plot("time")
+    time_s = vector(plot, "time")
+    vctrl = vector(plot, "v(vctrl)")
+    late = time_s > CLAMP_STOP - 5e-9
+    if np.ptp(vctrl[late]) > 0.005 or np.max(vctrl) < 0.28:
+        raise spice.SimulationError("vctrl did not settle at the clamp")
+    return {"vctrl_clamp_mv": float(np.max(vctrl)) * 1e3,
+            "vctrl_clamp_end_mv": float(np.mean(vctrl[late])) * 1e3}
+
+
+# ------------------------------------------------------------------------------
+#  Main
+# ------------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=("tt", "ss", "ff", "sc"),
                         help="build the header here (sc: ss models at -40 C)")
-    parser.add_argument("--pulse", action="store_true",
-                        help="also run 100 ps pulses at code 4 (not part of signoff)")
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs, at most 2")
     args = parser.parse_args()
+    start = time.process_time()
 
     try:
         header, netlist = inputs(args.corner)
+        corner = args.corner or os.environ.get("SIGNOFF_CORNER", "tt")
         folder = spice.run_folder(f"pump_{args.corner}" if args.corner else "pump")
-        plots = {}
-        for case, params in CASES.items():
-            result = spice.run(deck(header, netlist, params), folder, case)
-            plots[case] = result.plot("v(v-sweep)")
-        values = figures(plots)
-        if args.pulse:
-            body = (ROOT / "benches" / "pump_pulse.sp").read_text()
-            text = "\n".join(["* guilloche pump pulses", header, netlist, body, ".end", ""])
-            result = spice.run(text, folder, "pulse", stop=STOP)
-            values.update(pulse_figures(result.plot("time"), values["icp_code4_ua"] * 1e-6,
-                                        values["idn_code4_ua"] * 1e-6))
+        values = dc_figures(dc_runs(header, netlist, folder))
+
+        jobs = pulse_jobs()
+        results, guesses = {}, {}
+        with ThreadPoolExecutor(max(1, min(2, args.jobs))) as pool:
+            for seeded_pass in (False, True):
+                futures = {name: pool.submit(pulse_run, header, netlist, folder, name, code, v, seed,
+                                             guesses.get(f"p{code}_v25") if seed else None)
+                           for name, code, v, seed in jobs if bool(seed) == seeded_pass}
+                for name, future in futures.items():
+                    results[name], guesses[name] = future.result()
+        values.update(pulse_figures(results))
+
+        least = min(min(values[f"icp_code{k}_ua"], values[f"idn_code{k}_ua"]) for k in range(8)) * 1e-6
+        values["leak_over_icp_pct"] = values["leak_na"] * 1e-9 / least * 100
+        values.update(leak_figures(header, netlist, folder, least))
+        values.update(r1_figures(header, netlist, folder))
+        values.update(tap_figures(header, netlist, folder))
+        values.update(noise_figures(header, netlist, folder, corner))
+        values.update(clamp_figures(header, netlist, folder, guesses["p7_v25"]))
     except (spice.SimulationError, OSError, KeyError) as failure:
         print(f"pump: {failure}", file=sys.stderr)
         return 1
 
+    values["cpu_s"] = time.process_time() - start + child_cpu()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

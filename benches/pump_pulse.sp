@@ -1,41 +1,58 @@
 * ==============================================================================
-*  pump_pulse.sp  charge of 100 ps pump pulses into held vctrl
+*  pump_pulse.sp  charge of pump pulses into held vctrl
 * ==============================================================================
 
 .param vtsigma=0
-.param tw=100p tr=20p
+
+* Some seeds need source stepping to find the operating point, which a 10 GOhm
+* shunt on every node lets ngspice finish.
+.option rshunt=1e10
+.param tr=20p t0=0
 
 * ------------------------------------------------------------------------------
 *  Supplies, bias and held vctrl
 * ------------------------------------------------------------------------------
+* The bench sets the code (b0 b1 b2), the held vctrl (vhold) and vtsigma.
 Vdd    vdd   0   {vdd}
-Vc     vc    0   0.25
+Vc     vc    0   {vhold}
 Vm     vc    out 0
 Rben   vdd   ben 1k
 xbias  ben   icp ldo vdd 0 bias
 Nldo   ldo   ldo vdd vdd pmos_lvt nfin=4 l=40n delvtrand={agauss(0,vtsigma,1)}
 
 * ------------------------------------------------------------------------------
-*  Logic drive, code 4
+*  Logic drive
 * ------------------------------------------------------------------------------
-* UP alone at 2 ns, DN alone at 4 ns, both together at 6 ns. Widths are taken
-* at half swing.
-Vup    ups   0   PWL(0 0 {2n-tr/2} 0 {2n+tr/2} {vdd} {2n+tw-tr/2} {vdd} {2n+tw+tr/2} 0
-+                    {6n-tr/2} 0 {6n+tr/2} {vdd} {6n+tw-tr/2} {vdd} {6n+tw+tr/2} 0)
-Vupb   upbs  0   PWL(0 {vdd} {2n-tr/2} {vdd} {2n+tr/2} 0 {2n+tw-tr/2} 0 {2n+tw+tr/2} {vdd}
-+                    {6n-tr/2} {vdd} {6n+tr/2} 0 {6n+tw-tr/2} 0 {6n+tw+tr/2} {vdd})
-Vdn    dns   0   PWL(0 0 {4n-tr/2} 0 {4n+tr/2} {vdd} {4n+tw-tr/2} {vdd} {4n+tw+tr/2} 0
-+                    {6n-tr/2} 0 {6n+tr/2} {vdd} {6n+tw-tr/2} {vdd} {6n+tw+tr/2} 0)
-Vdnb   dnbs  0   PWL(0 {vdd} {4n-tr/2} {vdd} {4n+tr/2} 0 {4n+tw-tr/2} 0 {4n+tw+tr/2} {vdd}
-+                    {6n-tr/2} {vdd} {6n+tr/2} 0 {6n+tw-tr/2} 0 {6n+tw+tr/2} {vdd})
+* UP and DN together for 1 ns at 3 ns and 2 ns at 8 ns, UP alone for 1 ns at
+* 14 ns and 2 ns at 19 ns, all t0 later. The difference of each pair of
+* charges is one nanosecond of current with the edge charge removed. Widths are taken at
+* half swing.
+Vup    ups   0   PWL(0 0 {t0+3n-tr/2} 0 {t0+3n+tr/2} {vdd} {t0+4n-tr/2} {vdd} {t0+4n+tr/2} 0
++                    {t0+8n-tr/2} 0 {t0+8n+tr/2} {vdd} {t0+10n-tr/2} {vdd} {t0+10n+tr/2} 0
++                    {t0+14n-tr/2} 0 {t0+14n+tr/2} {vdd} {t0+15n-tr/2} {vdd} {t0+15n+tr/2} 0
++                    {t0+19n-tr/2} 0 {t0+19n+tr/2} {vdd} {t0+21n-tr/2} {vdd} {t0+21n+tr/2} 0)
+Vupb   upbs  0   PWL(0 {vdd} {t0+3n-tr/2} {vdd} {t0+3n+tr/2} 0 {t0+4n-tr/2} 0 {t0+4n+tr/2} {vdd}
++                    {t0+8n-tr/2} {vdd} {t0+8n+tr/2} 0 {t0+10n-tr/2} 0 {t0+10n+tr/2} {vdd}
++                    {t0+14n-tr/2} {vdd} {t0+14n+tr/2} 0 {t0+15n-tr/2} 0 {t0+15n+tr/2} {vdd}
++                    {t0+19n-tr/2} {vdd} {t0+19n+tr/2} 0 {t0+21n-tr/2} 0 {t0+21n+tr/2} {vdd})
+Vdn    dns   0   PWL(0 0 {t0+3n-tr/2} 0 {t0+3n+tr/2} {vdd} {t0+4n-tr/2} {vdd} {t0+4n+tr/2} 0
++                    {t0+8n-tr/2} 0 {t0+8n+tr/2} {vdd} {t0+10n-tr/2} {vdd} {t0+10n+tr/2} 0)
+Vdnb   dnbs  0   PWL(0 {vdd} {t0+3n-tr/2} {vdd} {t0+3n+tr/2} 0 {t0+4n-tr/2} 0 {t0+4n+tr/2} {vdd}
++                    {t0+8n-tr/2} {vdd} {t0+8n+tr/2} 0 {t0+10n-tr/2} 0 {t0+10n+tr/2} {vdd})
 Rup    ups   up   200
 Rupb   upbs  upb  200
 Rdn    dns   dn   200
 Rdnb   dnbs  dnb  200
+Cup    up    0    {cwire}
+Cupb   upb   0    {cwire}
+Cdn    dn    0    {cwire}
+Cdnb   dnb   0    {cwire}
 Ven    en    0    {vdd}
-Vb2    b2    0    {vdd}
+Vb0    b0    0    {vdd*b0}
+Vb1    b1    0    {vdd*b1}
+Vb2    b2    0    {vdd*b2}
 
-xpump  up upb dn dnb 0 0 b2 en out icp vdd 0 charge_pump
+xpump  up upb dn dnb b0 b1 b2 en out icp vdd 0 charge_pump
 
-.tran 1p 8n 0 1p
+.tran 2p 24n 0 5p
 .option method=trap

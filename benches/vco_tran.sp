@@ -1,24 +1,29 @@
 * ==============================================================================
-*  vco_tran.sp  coupled ring, phase buffers and mode flops
+*  vco_tran.sp  coupled ring, buffers and mode flops as in the core
 * ==============================================================================
-
+{seed}
 .include {header}
 .include {netlist}
 {parents}
-.param vtsigma=0
+.param vtsigma={vtsigma}
+{temp}
 
-* supplies
+* ------------------------------------------------------------------------------
+*  Supplies
+* ------------------------------------------------------------------------------
 Vdd  vdd  0 PWL(0 0 0.1n {{vdd}})
 {supply}
 
-* band, preset and fallback through source impedance
+* ------------------------------------------------------------------------------
+*  Band, preset and fallback through source impedance
+* ------------------------------------------------------------------------------
 Vb0  sb0  0 PWL({band0})
 Vb1  sb1  0 PWL({band1})
 Vb2  sb2  0 PWL({band2})
 Rb0  sb0  band0    500
 Rb1  sb1  band1    500
 Rb2  sb2  band2    500
-Vpr  spr  0 PULSE({{vdd}} 0 {preset_ns}n 20p 20p 1 2)
+Vpr  spr  0 PWL({preset})
 Rpr  spr  preset   500
 Vfb  sfb  0 {fallback}
 Rfb  sfb  fallback 500
@@ -28,10 +33,11 @@ Cw_band2    band2    0 {{cwire}}
 Cw_preset   preset   0 {{cwire}}
 Cw_fallback fallback 0 {{cwire}}
 
-* ring
+* ------------------------------------------------------------------------------
+*  Ring and phase buffers, 330 degree map
+* ------------------------------------------------------------------------------
 Xring vreg 0 band0 band1 band2 preset fallback a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2 vco_ring
 
-* phase buffers
 Xp00 a0 ph00 vreg vdd 0 phase_buf
 Xp01 d2 ph01 vreg vdd 0 phase_buf
 Xp02 c2 ph02 vreg vdd 0 phase_buf
@@ -45,40 +51,82 @@ Xp09 d0 ph09 vreg vdd 0 phase_buf
 Xp10 c0 ph10 vreg vdd 0 phase_buf
 Xp11 b0 ph11 vreg vdd 0 phase_buf
 
-* mode flops, word d0 b2 c0 c2
-Xm3 ph09 ph00 preset q3 vdd 0 mode_flop
-Xm2 ph03 ph00 preset q2 vdd 0 mode_flop
-Xm1 ph10 ph00 preset q1 vdd 0 mode_flop
-Xm0 ph02 ph00 preset q0 vdd 0 mode_flop
+* ------------------------------------------------------------------------------
+*  Internal clock and matching node loads, as in guilloche_core
+* ------------------------------------------------------------------------------
+Xpclk a0 clk vreg vdd 0 phase_buf
+Xna1 a1 vreg 0 node_load
+Xna2 a2 vreg 0 node_load
+Xnb0 b0 vreg 0 node_load
+Xnb1 b1 vreg 0 node_load
+Xnb2 b2 vreg 0 node_load
+Xnc0 c0 vreg 0 node_load
+Xnc1 c1 vreg 0 node_load
+Xnc2 c2 vreg 0 node_load
+Xnd0 d0 vreg 0 node_load
+Xnd1 d1 vreg 0 node_load
+Xnd2 d2 vreg 0 node_load
 
-* dummy loads for the remaining phases
-* Each output gets a gate load near that of a flop data input. ph00 already
-* drives four flop clocks and stands in for the divider input.
-Nl01p l01 ph01 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nl01n l01 ph01 0 0 nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Cw_l01 l01 0 {{cwire}}
-Nl04p l04 ph04 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nl04n l04 ph04 0 0 nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Cw_l04 l04 0 {{cwire}}
-Nl05p l05 ph05 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nl05n l05 ph05 0 0 nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Cw_l05 l05 0 {{cwire}}
-Nl06p l06 ph06 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nl06n l06 ph06 0 0 nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Cw_l06 l06 0 {{cwire}}
-Nl07p l07 ph07 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nl07n l07 ph07 0 0 nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Cw_l07 l07 0 {{cwire}}
-Nl08p l08 ph08 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nl08n l08 ph08 0 0 nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Cw_l08 l08 0 {{cwire}}
-Nl11p l11 ph11 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nl11n l11 ph11 0 0 nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Cw_l11 l11 0 {{cwire}}
+.subckt node_load in vreg vss
+Np out in vreg vreg pmos_lvt nfin=4 l=20n delvtrand={{agauss(0,vtsigma,1)}}
+Nn out in vss  vss  nmos_lvt nfin=4 l=20n delvtrand={{agauss(0,vtsigma,1)}}
+Nx vss in vss  vss  nmos_lvt nfin=8 l=20n delvtrand={{agauss(0,vtsigma,1)}}
+Cw out vss {{cwire}}
+.ends node_load
 
+* ------------------------------------------------------------------------------
+*  Mode flops, word d0 b2 c0 c2
+* ------------------------------------------------------------------------------
+Xm3 ph09 clk preset q3 vdd 0 mode_flop
+Xm2 ph03 clk preset q2 vdd 0 mode_flop
+Xm1 ph10 clk preset q1 vdd 0 mode_flop
+Xm0 ph02 clk preset q0 vdd 0 mode_flop
+
+* ------------------------------------------------------------------------------
+*  Next-stage loads
+* ------------------------------------------------------------------------------
+* The divider input on clk is stood in for by the gate area of its two first
+* cells (32 fins). One wide inverter in their place left a fast node that
+* stopped the ff runs with a time step too small. Each next stage drives 1 fF
+* of its own load for the same reason.
+.subckt next_stage in vdd vss
+Np out in vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
+Nn out in vss vss nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
+Cw out vss {{cwire}}
+Cl out vss {{1f*cscale}}
+.ends next_stage
+
+Xl00 ph00 vdd 0 next_stage
+Xl01 ph01 vdd 0 next_stage
+Xl02 ph02 vdd 0 next_stage
+Xl03 ph03 vdd 0 next_stage
+Xl04 ph04 vdd 0 next_stage
+Xl05 ph05 vdd 0 next_stage
+Xl06 ph06 vdd 0 next_stage
+Xl07 ph07 vdd 0 next_stage
+Xl08 ph08 vdd 0 next_stage
+Xl09 ph09 vdd 0 next_stage
+Xl10 ph10 vdd 0 next_stage
+Xl11 ph11 vdd 0 next_stage
+Xlq0 q0   vdd 0 next_stage
+Xlq1 q1   vdd 0 next_stage
+Xlq2 q2   vdd 0 next_stage
+Xlq3 q3   vdd 0 next_stage
+Xlc1 clk  vdd 0 next_stage
+Xlc2 clk  vdd 0 next_stage
+Xlc3 clk  vdd 0 next_stage
+Xlc4 clk  vdd 0 next_stage
+Xlc5 clk  vdd 0 next_stage
+Xlc6 clk  vdd 0 next_stage
+Xlc7 clk  vdd 0 next_stage
+Xlc8 clk  vdd 0 next_stage
+
+* ------------------------------------------------------------------------------
+*  Analysis
+* ------------------------------------------------------------------------------
 .options method=trap
 .tran {step}p {stop_ns}n uic
-.save v(vreg) i(vdd) i(vsup) v(q0) v(q1) v(q2) v(q3)
+.save v(vreg) i(vdd) v(clk) v(q0) v(q1) v(q2) v(q3)
 + v(ph00) v(ph01) v(ph02) v(ph03) v(ph04) v(ph05) v(ph06) v(ph07) v(ph08) v(ph09) v(ph10) v(ph11)
 {saves}
 .end

@@ -10,7 +10,9 @@ requirements and the architecture. Each finding below was shown with a failing
 case, the architecture was fixed, and the fix is carried into the circuits and
 benches listed. The table gives each finding with its failing case, severity,
 fix as built, the covering test or run, and whether that test exists in this
-tree today.
+tree today. DR-15 to DR-19 came from a second reading of the plan, and DR-20 to
+DR-28 from a review of the first closed loop as built, with runs of the ring
+under mismatch.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -27,25 +29,25 @@ tree today.
      - serious
      - The loop is sized from S measured by the VCO bench (Icp R1 = 40 mV, R1 C1 = 90 ns, Kvco/N = 2 S fref).
      - vco bench prints S at vreg 0.40, 0.50 and 0.60 V for every code; model bench bandwidth with the pump code at each end.
-     - vco bench yes; model bench no
+     - vco bench yes; model bench yes (bandwidth printed only where every N locks, listed)
    * - DR-2
      - R1 and C1 move together over the corners, so R1 C1 spans 0.64 to 1.44 and no untrimmed C1 meets bandwidth, peaking and relock together.
      - serious
      - C1 is built of a base and 3-bit trim segments switched at the bottom plate (loop_filter).
      - model bench bandwidth and peaking over N and corners with each trim one step off; linear-loop unit test.
-     - no (model bench not built)
+     - model bench yes (bandwidth and peaking not printed until every N locks); linear-loop unit tests yes
    * - DR-3
      - Counting cnt_clk alone over 32 reference cycles leaves the gain estimate up to 26 % off at N = 8.
      - serious
      - The prescaler brings out its state bits (div4 q0, q1) so a count resolves one VCO cycle; pump codes step geometrically.
      - logic bench at N = 8, 12, 13 with the window phase swept; unit test of the trim arithmetic.
-     - no (logic not built)
+     - logic bench yes
    * - DR-4
      - A binary search at the middle tap keeps a band that reaches only 6 % above that tap, so N = 12 can fail at a corner.
      - serious
      - The search is followed by a span check at the lowest and highest taps (control logic).
      - logic bench with the target swept across a band; model cold lock at N = 8 and 13 at ss and ff.
-     - no (logic not built)
+     - logic bench yes
    * - DR-5
      - With the DN switch in the drain, the DN leg needs vctrl above 0.24 V at 0.665 V, so a 0.15 V window start gives a 50 ps offset.
      - serious
@@ -63,7 +65,7 @@ tree today.
      - serious
      - T-switch precharge; pump output switches at near-zero Vds through the replica-held dump node.
      - pump bench leakage over Icp at ss with the pump held; loop bench static phase error.
-     - pump bench yes; filter and LDO input not in it
+     - pump bench yes, with the filter (filter_leak_over_icp_pct)
    * - DR-8
      - With the isolation switches open the freed plates float, ring A loses its coupling load and runs 1.4 to 2 times faster in fallback.
      - serious
@@ -87,13 +89,13 @@ tree today.
      - serious
      - Recount after a change of N or no lock, discard of windows with a missing reference edge, and a calibration failure status bit (control logic).
      - logic bench cases for each.
-     - no (logic not built)
+     - logic bench yes
    * - DR-12
      - The lock detector ran on the reference, so lock stayed asserted through a dropout while vctrl drifted.
      - minor
      - A watchdog clears lock and holds the pump on the first missing reference edge (control logic).
      - logic bench dropout case.
-     - no (logic not built)
+     - logic bench yes
    * - DR-13
      - Isolation switches only in the branches that touch ring A load the b and d nodes alone, a systematic offset between the rings.
      - minor
@@ -106,3 +108,87 @@ tree today.
      - The VCO bench decides the mode reached from preset at every band and corner. The 150 degree pattern drifts into the 330 degree mode, so the preset, mode word (1010) and phase map follow the 330 degree mode.
      - vco bench prints the capacitor step, the mode word and all twelve phases at every band.
      - vco bench yes
+   * - DR-15
+     - Buffer threshold mismatch alone breaks the 4 degree spacing whatever the sizes, because the ring node's slope at mid-supply is limited to about 3 vreg / T.
+     - serious
+     - Confirmed by the review of the first loop and folded into DR-25. The phase buffer must slice each ring node at its own mean (an AC-coupled, self-biased first stage) before the ring itself is tuned.
+     - mismatch bench with the ring-only and buffers-only breakdown (not built; phase_spacing_mismatch in signoff/pending).
+     - no
+   * - DR-16
+     - A band kept with 3 % to spare loses lock when the chip warms from -40 to 125 C, because vctrl reaches its clamp while the next band would have held.
+     - serious
+     - The band search keeps the code with the most room on both sides of the target and requires more room than a drift margin register (8 %). The VCO bench measures each band's drift from -40 to 125 C at the corner's process and supply (largest 1.3 % tt, 3.2 % ss, 2.0 % ff). The model bench fits cold and hot tables of the bands the calibration can keep.
+     - vco bench drift_pct_code<k>; logic bench cases dr16 (ramps of 8 us at N = 8, 12, 13); model bench temp_ramp at every corner.
+     - vco bench yes; logic bench yes (the four ramps miss with the fitted tt tables, listed); model bench yes (held at ff, 17.5 ps; no figure at tt and ss, where the cold lock before the ramp fails)
+   * - DR-17
+     - The pump code goes stale when N steps within a band: calibrated at N = 12 and stepped to 8, the loop gain rises by about half, because S changes along the tap span (2.3 to 6.8 per volt at tt).
+     - serious
+     - Cold calibration counts the kept band at all five taps, stores one pump code for each tap interval, and loads the code of the new target's interval at each change of N. A target within the drift margin of a band end runs the band search again.
+     - logic bench cases dr17 (12 down to 8 and back at each corner); model bench relock_n with the 12 to 8 and back sequence.
+     - yes (logic bench misses listed; model bench relock fails at some steps, listed)
+   * - DR-18
+     - The filter trim pulse drives vctrl into its clamp from the middle tap, and the count during the pulse averages the ramp, so the ratio reads R1 C1 about a third too long.
+     - serious
+     - The pulse runs from the lowest tap at the lowest pump code with the precharge released, and the proportional step is taken as (C1 - C2) + I/2. With the pump's new range (8.5 uA at code 0, tt) the pulse stays 40 mV or more below the clamp. The trim now switches R1 segments (DR-22), and the gain trim scales its pump codes by the kept R1.
+     - logic bench case dr18_arithmetic against real arithmetic; model bench cold lock at every corner.
+     - yes; the count of the integral step is only about 3 at ss, which misreads R1 C1 (signoff/pending filter_trim_counts)
+   * - DR-19
+     - A code change during the band search tips the ring into another mode, the search keeps a code too slow for the wanted mode and the recheck fails, so cold lock takes about 2 us.
+     - serious
+     - After a failed recheck the rings are preset again and the band search is repeated before the gain trim.
+     - logic bench cases dr19 (tt, ss); model bench mode_flip at every corner.
+     - yes (1614 ns tt and 1574 ns ff in the model bench, over 1500; listed)
+   * - DR-20
+     - The first regulator could not regulate at the ring's real load: its amplifier output stopped at its tail, so at light load vreg sat 18 % (tt) to 45 % (ss) above twice its input.
+     - serious
+     - The regulator was redesigned: a PMOS-input first stage with a lag-lead, an NMOS driver into a diode on vdd that the 800-fin pass device mirrors 50 to 1, and a 2 kOhm divider as the least load. ldo bench worst error 0.21 % tt, 0.73 % ss, 0.12 % ff over the taps from ring A at band 0 to the coupled ring at band 7 (old regulator at ss 40.6 %). The VCO bench measures range, overlap and S through it.
+     - ldo bench (project row ldo_accuracy); vco bench through the regulator.
+     - yes
+   * - DR-21
+     - With the measured S, 0.2 % per % of pushing needs 23 to 28 dB of supply rejection up to 10 MHz at the real load, and the first regulator gave 5 to 20 dB.
+     - serious
+     - The pass gate follows vdd through the diode mirror. Rejection at the 3 GHz load is 52 / 56 dB (tt), 43 / 39 dB (ss) and 58 / 61 dB (ff) at 1 / 10 MHz; the supply bench gives 0.021, 0.072 and 0.038 % per % (old regulator at ss 1.08).
+     - supply bench at every corner (specification row supply_pushing); ldo bench psrr figures.
+     - yes (1 and 3 MHz covered by part periods, see README)
+   * - DR-22
+     - A switched-off C1 trim segment left its bottom plate floating and its off switch drained C1 by 0.45 uA at ss, 2 % of the least pump current.
+     - serious
+     - The trim switches series segments of R1 (110, 220 and 480 Ohm on 680 Ohm), whose leakage stays between vctrl and the C1 node. C1 is a fixed 140 pF and C2 3.5 pF. Worst leakage with the pump held and every switch in its worst state: 0.024 % tt, 0.055 % ss, 0.023 % ff of the least Icp.
+     - pump bench filter_leak_over_icp_pct (project row filter_leakage).
+     - yes
+   * - DR-23
+     - The pump mirrors ran in weak inversion, so 15 mV a device spread Icp at code 4 from 4 to 76 uA over ten seeds and Idn/Iup by 35 % (one sigma).
+     - serious
+     - Degenerated UP fingers copy a coded resistor drop, the bias feeds them through a follower, and a servo sets the DN gate so that Idn equals Iup at a shared node between pulses. Over ten seeds Idn/Iup is within 5.6 % (tt), 7.4 % (ss) and 3.5 % (ff), and Icp spreads 12 to 16 % (one sigma), which the gain trim absorbs because its count includes Icp.
+     - pump bench over seeds 1 to 10 at every corner (project row pump_seed_match); logic gain trim from the pulse count.
+     - yes
+   * - DR-24
+     - In lock the regulator input reached vctrl through three 2-fin switches in series, whose thermal noise (9 to 12 nV per root hertz) alone costs 4 to 5 ps of jitter.
+     - serious
+     - With vsel 0 one wide transmission gate connects vctrl to the regulator input and the taps reach the filter only through the precharge. The noise at the input by .noise is 4.25 (tt), 4.71 (ss) and 3.96 (ff) nV per root hertz at 1 MHz (old path at ss 21.4).
+     - pump bench vin_noise_nv_1mhz (project row ldo_input_noise); jitter bench by source (not built).
+     - yes (.noise); jitter bench no
+   * - DR-25
+     - Phase spacing under mismatch: 16.6 degrees mean and 23.1 worst against 4, three quarters from the level restorers of the phase buffers.
+     - serious
+     - Not yet fixed. The phase buffers and the ring's spread are the next work on the phase path.
+     - mismatch bench (not built; phase_spacing_mismatch in signoff/pending).
+     - no
+   * - DR-26
+     - The taps scaled with vdd, so the lowest was 0.190 V at ss, below the pump's window; the vctrl clamp was in no netlist; make lock failed on a fresh clone.
+     - minor
+     - Both tap ladders hang from an NMOS-diode reference, giving 205 to 295 mV at tt, 201 to 289 mV at ss and 208 to 300 mV at ff. A comparator in the pump steers UP away at about 0.31 V (314, 309, 319 mV). The loop bench prints every row it feeds.
+     - pump bench tap1_mv, tap5_mv and vctrl_clamp_mv (project rows); make lock.
+     - yes (the clamp spreads 23 mV per sigma under mismatch, listed)
+   * - DR-27
+     - At ss under mismatch a TSPC mode flop put out a runt above vdd/2 after every clock edge, so logic sampling the word at another instant would count a failed check.
+     - serious
+     - The flop is a static master-slave flop of clocked inverters with the clear on a NOR in both latches. Over four mismatch seeds the largest excursion is 0.012 V at every corner (old flop 0.198 V at ss). The logic takes the word only after a two-flop synchroniser and three equal reads.
+     - vco bench mode_runt_v (project row mode_flop_runt); logic bench dr27 cases.
+     - yes
+   * - DR-28
+     - At ff a free-running ring settled in the 60 degree mode in one start of eight and still counted 12 distinct phases under mismatch, so a count alone does not prove the mode.
+     - minor
+     - Every bench keeps the capacitor step and the word as the mode proof, and the logic never releases the ring without a preset.
+     - vco bench mode_step_deg and mode_ok at every corner; logic sequence.
+     - yes

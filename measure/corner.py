@@ -43,7 +43,7 @@ def inputs(name=None):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SimulationError("PDK_ROOT is not set")
-    folder = ROOT / "build" / "corner" / name
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build") / "corner" / name
     folder.mkdir(parents=True, exist_ok=True)
 
     params = dict(vdd=corner["vdd"], **corner.get("params", {}))

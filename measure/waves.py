@@ -127,6 +127,40 @@ def mode_word(t, bits, times, vdd):
     return word
 
 
+def runt_excursion(t, y, edges, vdd):
+    """Highest excursion of a flop output from its settled level between edges.
+
+    Each interval between consecutive clock edges is judged against the
+    logic level (0 or vdd) that y holds at the interval's closing edge.
+    An interval whose opening and closing levels differ holds a real
+    transition and is left out. At least one interval must remain.
+    """
+    t = _vector(t, "t", 2)
+    y = _vector(y, "y", 2)
+    if t.size != y.size:
+        raise ValueError(f"t has {t.size} samples and y has {y.size}")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    edges = _edges(edges, "edges", 2)
+    vdd = _scalar(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError("vdd must be positive")
+    levels = logic_at(t, y, edges, vdd)
+
+    worst = None
+    for k in range(edges.size - 1):
+        if levels[k] != levels[k + 1]:
+            continue
+        inside = (t >= edges[k]) & (t < edges[k + 1])
+        if not np.any(inside):
+            raise ValueError(f"no samples between edges {k} and {k + 1}")
+        excursion = float(np.max(np.abs(y[inside] - levels[k + 1] * vdd)))
+        worst = excursion if worst is None else max(worst, excursion)
+    if worst is None:
+        raise ValueError("every interval holds a transition")
+    return worst
+
+
 # ------------------------------------------------------------------------------
 #  Phases of a multiphase clock
 # ------------------------------------------------------------------------------

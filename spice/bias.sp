@@ -15,8 +15,8 @@ Ncln   fb   enb  vss  vss  nmos_lvt nfin=1  l=20n  delvtrand={agauss(0,vtsigma,1
 * ------------------------------------------------------------------------------
 *  Reference loop
 * ------------------------------------------------------------------------------
-* The current is Vgs(Nref) / Rref, so Icp x R1 in the loop does not depend on
-* the resistor spread.
+* The current is Vgs(Nref) / Rref, so Icp tracks 1 / rscale and Icp x R1
+* at a fixed R1 code does not move with the resistor spread.
 Nref   fb   vg   vss  vss  nmos_lvt nfin=8  l=40n  delvtrand={agauss(0,vtsigma,1)}
 Nfol   pg   fb   vg   vss  nmos_lvt nfin=32 l=20n  delvtrand={agauss(0,vtsigma,1)}
 Rref   vg   vss  {26.5k*rscale}
@@ -37,7 +37,11 @@ Nstp   fb    sense vdd vdd  pmos_lvt nfin=1  l=40n  delvtrand={agauss(0,vtsigma,
 * ------------------------------------------------------------------------------
 *  Outputs
 * ------------------------------------------------------------------------------
-Nocp   ibias_cp  vg vss vss nmos_lvt nfin=8 l=40n delvtrand={agauss(0,vtsigma,1)}
+* The pump current is copied by a second follower with its own Rref, so a
+* threshold offset moves it by only 15 mV over vg (0.27 V). A plain mirror of
+* Nref in weak inversion moved it by 40 %.
+Nocp   ibias_cp  fb scp vss nmos_lvt nfin=32 l=20n delvtrand={agauss(0,vtsigma,1)}
+Rcp    scp       vss    {26.5k*rscale}
 Noldo  ibias_ldo vg vss vss nmos_lvt nfin=8 l=40n delvtrand={agauss(0,vtsigma,1)}
 
 * ------------------------------------------------------------------------------
@@ -51,5 +55,6 @@ Cw_sense     sense     vss {cwire}
 Cw_sen       sen       vss {cwire}
 Cw_ibias_cp  ibias_cp  vss {cwire}
 Cw_ibias_ldo ibias_ldo vss {cwire}
+Cw_scp       scp       vss {cwire}
 
 .ends bias

@@ -25,7 +25,9 @@ Nmn_f2  fb   fbb  vss  vss nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
 * ------------------------------------------------------------------------------
 *  Count prescaler
 * ------------------------------------------------------------------------------
-xcnt fin cnt_clk cnt_q0 cnt_q1 rst vdd vss div4
+* Its clear is tied off, so it keeps counting fin while rst holds the chain
+* and the logic can count VCO cycles with the loop open.
+xcnt fin cnt_clk cnt_q0 cnt_q1 vss vdd vss div4
 
 * ------------------------------------------------------------------------------
 *  Wire load

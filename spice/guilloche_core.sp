@@ -19,7 +19,7 @@ xldo    vin vreg ldo_en vdd vss ibias_ldo                      ldo
 * ------------------------------------------------------------------------------
 *  Phase detector, pump and filter
 * ------------------------------------------------------------------------------
-xpfd    ref fb up upb dn dnb vdd vss                           pfd
+xpfd    ref fb cp_en up upb dn dnb vdd vss                     pfd
 xwin    ref fb win vdd vss                                     lock_window
 xpump   up upb dn dnb icp0 icp1 icp2 cp_en vctrl ibias_cp vdd vss charge_pump
 xfilter vctrl vint ctrim0 ctrim1 ctrim2 vdd vss                loop_filter

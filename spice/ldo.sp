@@ -4,54 +4,80 @@
 
 .subckt ldo vin vreg en vdd vss ibias
 
-* enable inverter
-Nmenp  enb   en    vdd   vdd pmos_lvt nfin=1    l=20n delvtrand={agauss(0,vtsigma,1)}
-Nmenn  enb   en    vss   vss nmos_lvt nfin=1    l=20n delvtrand={agauss(0,vtsigma,1)}
+* ------------------------------------------------------------------------------
+*  Enable and bias
+* ------------------------------------------------------------------------------
+Nmenp  enb   en    vdd   vdd pmos_lvt nfin=1   l=20n  delvtrand={agauss(0,vtsigma,1)}
+Nmenn  enb   en    vss   vss nmos_lvt nfin=1   l=20n  delvtrand={agauss(0,vtsigma,1)}
 
-* bias input, 2.5 uA a fin
-Nmbias ibias ibias vdd   vdd pmos_lvt nfin=4    l=40n delvtrand={agauss(0,vtsigma,1)}
+* 2.5 uA a fin
+Nmbias ibias ibias vdd   vdd pmos_lvt nfin=4   l=40n  delvtrand={agauss(0,vtsigma,1)}
+Nmtgs  tailg enb   ibias vdd pmos_lvt nfin=1   l=20n  delvtrand={agauss(0,vtsigma,1)}
+Nmtgu  tailg en    vdd   vdd pmos_lvt nfin=1   l=20n  delvtrand={agauss(0,vtsigma,1)}
 
-* tail gate switch
-Nmtgs  tailg enb   ibias vdd pmos_lvt nfin=1    l=20n delvtrand={agauss(0,vtsigma,1)}
-Nmtgu  tailg en    vdd   vdd pmos_lvt nfin=1    l=20n delvtrand={agauss(0,vtsigma,1)}
+* ------------------------------------------------------------------------------
+*  First stage
+* ------------------------------------------------------------------------------
+* 20 uA tail. Every device runs in weak inversion, so the NMOS mirror sits
+* near 0.22 V and the first-stage output at 0.20 to 0.27 V at ss, which keeps
+* the input pair in saturation down to vin 0.2 V. fb drives the output side,
+* because the gate driver inverts.
+Nmtail tail  tailg vdd   vdd pmos_lvt nfin=8   l=40n  delvtrand={agauss(0,vtsigma,1)}
+Nmin1  mir   vin   tail  vdd pmos_lvt nfin=64  l=80n  delvtrand={agauss(0,vtsigma,1)}
+Nmin2  o1    fb    tail  vdd pmos_lvt nfin=64  l=80n  delvtrand={agauss(0,vtsigma,1)}
+Nmld1  mir   mir   vss   vss nmos_lvt nfin=64  l=160n delvtrand={agauss(0,vtsigma,1)}  $ long for gain
+Nmld2  o1    mir   vss   vss nmos_lvt nfin=64  l=160n delvtrand={agauss(0,vtsigma,1)}
 
-* error amplifier
-* The tail runs at 32 x ibias (320 uA) for low input noise and a gate pole
-* well above crossover. The wide inputs sit in weak inversion, which leaves the
-* tail about 0.1 V of headroom at ss with vin 0.3 V.
-Nmtail tail  tailg vdd   vdd pmos_lvt nfin=128  l=40n delvtrand={agauss(0,vtsigma,1)}
-Nmin1  mir   fb    tail  vdd pmos_lvt nfin=64   l=40n delvtrand={agauss(0,vtsigma,1)}
-Nmin2  gate  vin   tail  vdd pmos_lvt nfin=64   l=40n delvtrand={agauss(0,vtsigma,1)}
-Nmld1  mir   mir   foot  vss nmos_lvt nfin=64   l=80n delvtrand={agauss(0,vtsigma,1)}  $ long for output resistance
-Nmld2  gate  mir   foot  vss nmos_lvt nfin=64   l=80n delvtrand={agauss(0,vtsigma,1)}
-Nmfoot foot  en    vss   vss nmos_lvt nfin=128  l=20n delvtrand={agauss(0,vtsigma,1)}  $ 10 mV drop
+* lag-lead
+* The stage gives its full gain (20 to 40) at low frequency for accuracy and
+* gm x Rz (2 to 3) above 13 MHz, so the output capacitor sets a single pole up
+* to the crossover (8 to 600 MHz over corner, tap and ring load).
+Rz     o1    oz    {10k*rscale}
+Cz     oz    vss   {1.2p*cscale}
 
-* pass device
-* Sized for 6 mA at ss with about 75 mV across it and the gate near 0.25 V.
-Nmpass vreg  gate  vdd   vdd pmos_lvt nfin=2000 l=20n delvtrand={agauss(0,vtsigma,1)}
+* ------------------------------------------------------------------------------
+*  Gate driver
+* ------------------------------------------------------------------------------
+* Ndrv sinks from a diode that the pass device mirrors 50 to 1. The gate then
+* follows vdd at every frequency, which is what rejects the supply. The fixed
+* 20 uA source keeps Ndrv between 25 and 65 uA over the whole load, so its gate
+* (the first-stage output) moves little and the first stage stays balanced.
+Nmdrv  gate  o1    vss   vss nmos_lvt nfin=64  l=40n  delvtrand={agauss(0,vtsigma,1)}  $ weak inversion
+Nmdio  gate  gate  vdd   vdd pmos_lvt nfin=16  l=40n  delvtrand={agauss(0,vtsigma,1)}
+Nmfix  gate  tailg vdd   vdd pmos_lvt nfin=8   l=40n  delvtrand={agauss(0,vtsigma,1)}
 
-* shutdown clamps
-Nmoffg gate  en    vdd   vdd pmos_lvt nfin=4    l=20n delvtrand={agauss(0,vtsigma,1)}
-Nmoffv vreg  enb   vss   vss nmos_lvt nfin=8    l=20n delvtrand={agauss(0,vtsigma,1)}
+* ------------------------------------------------------------------------------
+*  Pass device
+* ------------------------------------------------------------------------------
+* 3.2 mA at ss with the gate at vss and 65 mV across it. 40 nm halves the
+* leakage of 20 nm (2 nA a fin at ss with the gate at vdd).
+Nmpass vreg  gate  vdd   vdd pmos_lvt nfin=800 l=40n  delvtrand={agauss(0,vtsigma,1)}
 
-* feedback divider, 0.4 mA bleed at 0.6 V
-Rtop   vreg  fb    {750*rscale}
-Rbot   fb    vss   {750*rscale}
+* ------------------------------------------------------------------------------
+*  Shutdown clamps
+* ------------------------------------------------------------------------------
+Nmoffg gate  en    vdd   vdd pmos_lvt nfin=4   l=20n  delvtrand={agauss(0,vtsigma,1)}
+Nmoffo o1    enb   vss   vss nmos_lvt nfin=2   l=20n  delvtrand={agauss(0,vtsigma,1)}
+Nmoffv vreg  enb   vss   vss nmos_lvt nfin=8   l=20n  delvtrand={agauss(0,vtsigma,1)}
 
-* compensation
-* Ccomp splits the gate and output poles, so the crossover depends little on
-* the load. Cff adds phase lead near crossover for light load at ff.
-Ccomp  gate  vreg  {0.25p*cscale}
-Cff    vreg  fb    {0.5p*cscale}
+* ------------------------------------------------------------------------------
+*  Feedback divider and output capacitor
+* ------------------------------------------------------------------------------
+* The 0.2 to 0.3 mA bleed is the least load, which keeps the pass device
+* conducting when ring A runs alone at band 0 (about 0.05 mA).
+Rtop   vreg  fb    {1k*rscale}
+Rbot   fb    vss   {1k*rscale}
+Cdec   vreg  vss   {40p*cscale}
 
-* decoupling
-Cdec   vreg  vss   {20p*cscale}
-
+* ------------------------------------------------------------------------------
+*  Wire load
+* ------------------------------------------------------------------------------
 Cw_enb   enb   vss {cwire}
 Cw_tailg tailg vss {cwire}
 Cw_tail  tail  vss {cwire}
 Cw_mir   mir   vss {cwire}
-Cw_foot  foot  vss {cwire}
+Cw_o1    o1    vss {cwire}
+Cw_oz    oz    vss {cwire}
 Cw_gate  gate  vss {cwire}
 Cw_fb    fb    vss {cwire}
 Cw_vreg  vreg  vss {cwire}

@@ -3,9 +3,10 @@
 * ==============================================================================
 * Each side is a resettable TSPC flop with its data tied high. The shared
 * reset fires when up and dn are both high, so the two overlap for about
-* 50 ps on every edge and the detector has no dead zone.
+* 50 ps on every edge and the detector has no dead zone. With en low the
+* reset is held, so both sides stay cleared whatever ref and fb do.
 
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb vdd vss
 
 * ------------------------------------------------------------------------------
 *  Up side
@@ -44,10 +45,15 @@ Nmn_d5  dnb  dn   vss  vss nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
 * hardly moves over the corners, because the capacitance stays in inversion
 * longer where the devices are fast. The inverter is skewed high to answer
 * early on the slow edge.
-Nmp_r1  rsb  up   vdd  vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
-Nmp_r2  rsb  dn   vdd  vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
+* rsb = not(up dn + enb)
+Nmp_e1  enb  en   vdd  vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmn_e1  enb  en   vss  vss nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmp_r4  rp   enb  vdd  vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)} $ 2 fins to keep the release edge
+Nmp_r1  rsb  up   rp   vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmp_r2  rsb  dn   rp   vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmn_r1  rsb  up   rx   vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmn_r2  rx   dn   vss  vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmn_r4  rsb  enb  vss  vss nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmc_rs  vss  rsb  vss  vss nmos_lvt nfin=7 l=200n delvtrand={agauss(0,vtsigma,1)} $ load capacitor
 Nmp_r3  rst  rsb  vdd  vdd pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)} $ skewed high
 Nmn_r3  rst  rsb  vss  vss nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
@@ -67,6 +73,8 @@ Cw_yd   yd   vss {cwire}
 Cw_dy   dy   vss {cwire}
 Cw_dn   dn   vss {cwire}
 Cw_dnb  dnb  vss {cwire}
+Cw_enb  enb  vss {cwire}
+Cw_rp   rp   vss {cwire}
 Cw_rsb  rsb  vss {cwire}
 Cw_rx   rx   vss {cwire}
 Cw_rst  rst  vss {cwire}

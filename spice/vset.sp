@@ -1,5 +1,5 @@
 * ==============================================================================
-*  vset.sp  LDO set-point mux, taps and loop filter precharge
+*  vset.sp  LDO set-point mux, referenced taps, filter precharge
 * ==============================================================================
 
 .subckt vset vsel0 vsel1 vsel2 pre vset vctrl c1 vdd vss
@@ -22,20 +22,28 @@ Nmpdrvp  pdrv   pren   vdd    vdd pmos_lvt nfin=16   l=20n delvtrand={agauss(0,v
 Nmpdrvn  pdrv   pren   vss    vss nmos_lvt nfin=16   l=20n delvtrand={agauss(0,vtsigma,1)}
 
 * ------------------------------------------------------------------------------
-*  Tap ladder, always on, 12.5 uA
+*  Tap reference and ladder, always on, 17 uA
 * ------------------------------------------------------------------------------
-Rh0      vdd    th5    {32k*rscale}
-Rh1      th5    th4    {2k*rscale}
-Rh2      th4    th3    {2k*rscale}
-Rh3      th3    th2    {2k*rscale}
-Rh4      th2    th1    {2k*rscale}
-Rh5      th1    vss    {16k*rscale}
+* The ladder hangs from an NMOS diode at about 12 uA a fin, where its Vgs
+* (0.46 V) moves by 2 % or less over the three corners, against 5 % for a
+* ladder from vdd. The taps are 0.205 to 0.295 V at tt, 22.5 mV apart, so that
+* the lowest stays above 0.20 V at ss and the highest below 0.30 V at ff.
+Rhf      vdd    tht    {14.6k*rscale}
+Nmhd     tht    tht    vss    vss nmos_lvt nfin=1    l=40n delvtrand={agauss(0,vtsigma,1)}
+Rh0      tht    th5    {35.5k*rscale}
+Rh1      th5    th4    {4.92k*rscale}
+Rh2      th4    th3    {4.92k*rscale}
+Rh3      th3    th2    {4.92k*rscale}
+Rh4      th2    th1    {4.92k*rscale}
+Rh5      th1    vss    {44.8k*rscale}
 
 * ------------------------------------------------------------------------------
 *  vset tree
 * ------------------------------------------------------------------------------
-* Code 0 passes vctrl, codes 1 to 5 the taps th1 to th5, codes 6 and 7 th5.
-Nmva0    va     b1n    vctrl  vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
+* Codes 1 to 5 pass the taps th1 to th5, codes 6 and 7 th5. Code 0 opens the
+* tree output and closes one wide transmission gate from vctrl, so in lock
+* the LDO input sees vctrl through about 150 ohm and no series switches.
+Nmva0    va     b1n    th1    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmva2    va     vsel1  th2    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmvb1    vb     b1n    th1    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmvb3    vb     vsel1  th3    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
@@ -45,20 +53,39 @@ Nmvloa   vlo    b0n    va     vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,v
 Nmvlob   vlo    vsel0  vb     vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmvhic   vhi    b1n    vc     vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmvhi5   vhi    vsel1  th5    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
-Nmvlo    vset   b2n    vlo    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
-Nmvhi    vset   vsel2  vhi    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmvlo    vtree  b2n    vlo    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmvhi    vtree  vsel2  vhi    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmvt     vset   sel0b  vtree  vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
+
+* code 0 decode
+Nmd0p    dn1    vsel0  vdd    vdd pmos_lvt nfin=4    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmd1p    dn2    vsel1  dn1    vdd pmos_lvt nfin=4    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmd2p    sel0   vsel2  dn2    vdd pmos_lvt nfin=4    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmd0n    sel0   vsel0  vss    vss nmos_lvt nfin=1    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmd1n    sel0   vsel1  vss    vss nmos_lvt nfin=1    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmd2n    sel0   vsel2  vss    vss nmos_lvt nfin=1    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmsbp    sel0b  sel0   vdd    vdd pmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmsbn    sel0b  sel0   vss    vss nmos_lvt nfin=2    l=20n delvtrand={agauss(0,vtsigma,1)}
+
+* lock path
+Nmtgn    vset   sel0   vctrl  vss nmos_lvt nfin=64   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nmtgp    vset   sel0b  vctrl  vdd pmos_lvt nfin=32   l=20n delvtrand={agauss(0,vtsigma,1)}
 
 * ------------------------------------------------------------------------------
-*  Precharge ladder, on while pre is high
+*  Precharge reference and ladder, on while pre is high
 * ------------------------------------------------------------------------------
-* The ladder is 224 ohm, so its taps settle C1 in time. Rl5 is 2 ohm short
-* to leave room for the foot switch.
-Rl0      vdd    tl5    {128*rscale}
-Rl1      tl5    tl4    {8*rscale}
-Rl2      tl4    tl3    {8*rscale}
-Rl3      tl3    tl2    {8*rscale}
-Rl4      tl2    tl1    {8*rscale}
-Rl5      tl1    foot   {62*rscale}
+* The same diode density and ladder ratios as the tap ladder at 160 times
+* the current, so the precharge taps match the LDO taps at every corner and
+* settle C1 in time (about 70 ohm at a tap). Rl5 is 2 ohm short to leave room
+* for the foot switch.
+Rpf      vdd    tlt    {91*rscale}
+Nmpd     tlt    tlt    foot   vss nmos_lvt nfin=140  l=40n delvtrand={agauss(0,vtsigma,1)}
+Rl0      tlt    tl5    {142*rscale}
+Rl1      tl5    tl4    {19.7*rscale}
+Rl2      tl4    tl3    {19.7*rscale}
+Rl3      tl3    tl2    {19.7*rscale}
+Rl4      tl2    tl1    {19.7*rscale}
+Rl5      tl1    foot   {177*rscale}
 Nmfoot   foot   pdrv   vss    vss nmos_lvt nfin=2500 l=20n delvtrand={agauss(0,vtsigma,1)}  $ 2 ohm at tt
 
 * ------------------------------------------------------------------------------
@@ -104,6 +131,13 @@ Cw_vc    vc     vss {cwire}
 Cw_vlo   vlo    vss {cwire}
 Cw_vhi   vhi    vss {cwire}
 Cw_vset  vset   vss {cwire}
+Cw_vtree vtree  vss {cwire}
+Cw_tht   tht    vss {cwire}
+Cw_tlt   tlt    vss {cwire}
+Cw_sel0  sel0   vss {cwire}
+Cw_sel0b sel0b  vss {cwire}
+Cw_dn1   dn1    vss {cwire}
+Cw_dn2   dn2    vss {cwire}
 Cw_tl1   tl1    vss {cwire}
 Cw_tl2   tl2    vss {cwire}
 Cw_tl3   tl3    vss {cwire}

@@ -14,7 +14,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import spice  # noqa: E402
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+def test_ngspice_on_path():
+    # the runner tests below fail without ngspice, never skip
+    assert shutil.which("ngspice") is not None
+
 
 DIVIDER = """resistor divider
 V1 in 0 1.2

@@ -132,6 +132,66 @@ def test_mode_word_garbled():
 
 
 # ------------------------------------------------------------------------------
+#  runt_excursion
+# ------------------------------------------------------------------------------
+
+def flop_output(edges, level, runts, vdd=0.7, points=2000):
+    """Output held at level with a 4 ps triangle runt of given height after edges."""
+    t = np.linspace(edges[0], edges[-1], points * (len(edges) - 1) + 1)
+    y = np.full(t.size, level * vdd)
+    for edge, height in zip(edges, runts):
+        shape = np.clip(1 - np.abs(t - edge - 12e-12) / 2e-12, 0, None)
+        y = y + (1 - 2 * level) * height * shape
+    return t, y
+
+
+def test_runt_of_low_output():
+    edges = np.arange(6) * 200e-12
+    t, y = flop_output(edges, 0, [0.0, 0.1, 0.42, 0.2, 0.0])
+    assert waves.runt_excursion(t, y, edges, 0.7) == pytest.approx(0.42, abs=2e-3)
+
+
+def test_runt_of_high_output_is_toward_ground():
+    edges = np.arange(6) * 200e-12
+    t, y = flop_output(edges, 1, [0.05, 0.3, 0.0, 0.0, 0.0])
+    assert waves.runt_excursion(t, y, edges, 0.7) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_runt_picks_worst_in_either_order():
+    edges = np.arange(4) * 200e-12
+    for runts in ([0.1, 0.25, 0.0], [0.25, 0.1, 0.0]):
+        t, y = flop_output(edges, 0, runts)
+        assert waves.runt_excursion(t, y, edges, 0.7) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_runt_leaves_out_a_real_transition():
+    edges = np.arange(5) * 200e-12
+    t, y = flop_output(edges, 0, [0.0, 0.0, 0.05, 0.0])
+    y = np.where(t > 230e-12, 0.7 - y, y)
+    assert waves.runt_excursion(t, y, edges, 0.7) == pytest.approx(0.05, abs=2e-3)
+
+
+def test_runt_needs_a_quiet_interval():
+    edges = np.array([0.0, 200e-12])
+    t = np.linspace(0, 200e-12, 201)
+    with pytest.raises(ValueError):
+        waves.runt_excursion(t, np.where(t > 20e-12, 0.7, 0.0), edges, 0.7)
+
+
+@pytest.mark.parametrize("bad", GARBLED)
+def test_runt_garbled(bad):
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        waves.runt_excursion(t, bad, [0.0, 0.5e-9], 0.7)
+    with pytest.raises(ValueError):
+        waves.runt_excursion(t, np.zeros(101), bad, 0.7)
+    with pytest.raises(ValueError):
+        waves.runt_excursion(t, np.zeros(101), [0.5e-9, 0.2e-9], 0.7)
+    with pytest.raises(ValueError):
+        waves.runt_excursion(t, np.zeros(101), [0.0, 0.5e-9], 0.0)
+
+
+# ------------------------------------------------------------------------------
 #  phases_deg
 # ------------------------------------------------------------------------------
 

@@ -8,3 +8,5 @@ The amplifier output cannot rise above its tail node, which sits near vin + 0.3 
 
 ## Fix
 Not fixed. The ring draws several milliamps whenever the regulator is enabled, so the no-load rise is not met in use, but the 2 % accuracy at 3 mA is not met at vin = 0.20 V. A larger bleed would trade quiescent current for the light-load figure.
+
+The regulator was later redesigned with a gate driver that can turn the pass device off, and a measurement with the ring as the load replaced this one (ldo-ring-load-accuracy.md).

@@ -8,3 +8,5 @@ The five-transistor amplifier has an NMOS mirror load, so the pass gate is held 
 
 ## Fix
 Not fixed. The figure needs a gate drive referred to vdd (a PMOS mirror load, which needs an NMOS or level-shifted input for vin of 0.2 V) or a second gain stage. Either changes the amplifier topology that this block was given.
+
+The regulator was later redesigned with the pass gate referred to vdd through a diode mirror (ldo-ring-load-rejection.md).
