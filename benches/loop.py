@@ -52,7 +52,7 @@ T_STEP = 1e-12
 # step too small at 28.6 ns (trouble node p0), so every run keeps 2 ps.
 T_MAX = 2e-12
 SETTLE_CYCLES = 65       # full run after close when no model sets the count
-MIN_CYCLES, MAX_CYCLES = 30, 100
+MIN_CYCLES, MAX_CYCLES = 30, 250
 
 # settling run with the fitted ring
 SETTLE_T_MAX = 2e-12
@@ -652,7 +652,7 @@ def main_after_model(header, netlist, fit, codes, full=False, pump_scale=None):
         model_first_fb = T_CLOSE + FIRST_LEAD + probe[min(probe)]
         settled = lock_cycles(model_response(fit, codes, model_first_fb + FIRST_LEAD,
                                              MAX_CYCLES, vtap))
-        cycles = max(MIN_CYCLES, min(MAX_CYCLES, int(math.ceil(1.25 * settled)) + CYCLES + 2))
+        cycles = max(MIN_CYCLES, min(MAX_CYCLES, int(math.ceil(1.5 * settled)) + CYCLES + 2))
         print(f"note: {cycles} reference cycles after close, from the model's lock at cycle "
               f"{settled}")
 

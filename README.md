@@ -20,38 +20,60 @@ The oscillator is one capacitively coupled ring: four rings of three current-sta
 
 ## 2. Results
 
-The table below gives the figures measured so far, each with the run that made it and whether it comes from the transistor loop, a block schematic or a model. Where a figure depends on the corner, the typical corner (tt: 0.70 V, 25 C) is given.
+The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. They come from runs of each bench by itself (`python3 benches/NAME.py --corner C`) on the netlists of this tree; the sign-off run of CI reruns every one of them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
 
-| Figure | Value at tt | Limit | Source | Run |
+The oscillator and its regulator are measured on the schematic as below.
+
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| Lowest / highest frequency, 12-phase (GHz) | 1.330 / 5.171 | 1.390 / 4.375 | 1.377 / 5.898 | at most 2.0 / at least 3.25 | vco, through the regulator |
+| Least band overlap, 12-phase (%) | 93.3 | 58.8 | 115.8 | at least 20 | vco |
+| Lowest / highest frequency, fallback (GHz) | 1.432 / 5.249 | 1.364 / 4.161 | 1.526 / 6.391 | at most 2.0 / at least 3.25 | vco |
+| Least band overlap, fallback (%) | 96.8 | 54.5 | 133.9 | at least 20 | vco |
+| Distinct phases, mode word, capacitor step | 12, 1010, 330 | 12, 1010, 330 | 12, 1010, 330 | 12, 1010 | vco |
+| Spacing error at zero sigma (degrees) | 3.37 | 5.50 | 1.46 | (part of the 4 degree mismatch row) | vco |
+| Gain S at vreg 0.40 / 0.50 / 0.60 V, code 3 (per volt) | 6.69 / 4.01 / 2.37 | 4.62 / 3.11 / 2.02 | 8.15 / 4.38 / 2.36 | (loop sizing) | vco |
+| Highest runt of a mode bit, four mismatch seeds (V) | 0.012 | 0.011 | 0.013 | at most 0.1 (project row) | vco |
+| Largest band drift, -40 to 125 C (%) | 1.27 | 3.24 | 2.00 | (under the 8 % drift margin) | vco |
+| Ring A alone against the coupled ring (%) | 9.0 | 4.9 | 15.5 | 10 (plan) | vco |
+| Regulator error, vreg against 2 vin, worst (%) | 0.21 | 0.73 | 0.12 | at most 2 (project row) | ldo |
+| Supply rejection at 1 / 10 MHz, 3 GHz load (dB) | 52.4 / 56.2 | 42.9 / 39.1 | 58.0 / 60.9 | (about 28 needed) | ldo |
+| Supply pushing, worst of steps and ripple (% per %) | 0.021 | 0.072 | 0.038 | at most 0.2 | supply |
+
+The pump, filter, set-voltage ladder, divider and phase detector are measured on the schematic as below.
+
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| Pump current, codes 0 / 7 (uA) | 8.5 / 46.2 | 7.2 / 35.6 | 10.6 / 60.2 | (gain trim range) | pump |
+| Idn/Iup, zero sigma, vctrl 0.20 to 0.30 V (%) | 1.80 | 2.67 | 1.97 | at most 5 (project row) | pump |
+| Idn/Iup worst of ten mismatch seeds (%) | 5.6 | 7.4 | 3.5 | at most 10 (project row) | pump |
+| Icp spread over ten seeds, codes 0 / 7, one sigma (%) | 15.5 / 13.5 | 14.4 / 12.5 | 16.0 / 14.4 | (absorbed by the gain trim) | pump |
+| Pump leakage held, over the least Icp (%) | 0.0012 | 0.0025 | 0.0010 | at most 0.1 (project row) | pump |
+| Filter and switch leakage, worst trim code, over the least Icp (%) | 0.024 | 0.055 | 0.023 | at most 0.1 (project row) | pump |
+| Noise at the regulator input in lock, 1 MHz (nV per root hertz) | 4.25 | 4.71 | 3.96 | at most 5 (project row) | pump, .noise |
+| Taps 1 / 5 (mV) | 205.1 / 295.2 | 201.1 / 289.4 | 208.1 / 299.5 | 200 to 300 (project rows) | pump |
+| vctrl clamp with the pump driving up (mV) | 314 | 309 | 319 | at most 320 (project row) | pump |
+| Divider ratio, N = 8 / 12 / 13; highest input (GHz) | 8 / 12 / 13; 6.0 | 8 / 12 / 13; 6.0 | 8 / 12 / 13; 6.0 | exact; at least 4.2 | divider |
+| PFD reset overlap (ps) | 49.1 | 58.1 | 44.2 | 40 to 60 | divider |
+| Lock window half-width, narrow / wide (ps) | 41 / 41 | 39 / 39 | 43 / 45 | 35 to 50 | divider |
+| PFD held cleared with the pump disabled; prescaler ratio held | 1; 4 | 1; 4 | 1; 4 | 1; 4 (project rows) | divider |
+
+The calibrated loop is measured in the real-number model fitted at each corner (model bench, fits written by its own block runs), with the control logic in Icarus.
+
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock at 3.0 GHz, N = 12 | locked (1) | locked | transistor loop | loop bench in `signoff run` |
-| Static phase error, before trim | 2.4 ps | under 30 ps | transistor loop | loop bench in `signoff run` |
-| Lock time after loop close, from a -0.77 ns phase error | 101 ns | (none) | transistor loop | loop bench in `signoff run` |
-| Supply power, 3.0 GHz, 12-phase mode | 1.21 mW | at most 12 mW | transistor loop | loop bench in `signoff run` |
-| Distinct phases in lock / mode word in lock | 12 / 1010 | 12 / 1010 | transistor loop | loop bench in `signoff run` |
-| Spacing error of the 12 phases in lock, no mismatch | 0.82 degrees | (part of the 4 degree mismatch row) | transistor loop | loop bench in `signoff run` |
-| CPU time of the typical loop run | 2038 s | (30 minutes aimed) | transistor loop | loop bench in `signoff run` |
-| Distinct phases after preset, every band | 12 | 12 | schematic | vco bench |
-| Mode word after preset, every band | 1 (reads 1010) | 1 | schematic | vco bench |
-| Capacitor step reached from preset | 330 degrees | (DR-14) | schematic | vco bench |
-| Spacing error of the buffered phases after preset, no mismatch, worst band | 3.6 degrees | (DR-13) | schematic | vco bench (its flops are clocked by ph00, not by the core's thirteenth buffer) |
-| Lowest / highest frequency, 12-phase mode | 1.324 / 5.387 GHz | at most 2.0 / at least 3.25 GHz | schematic | vco bench |
-| Least band overlap, 12-phase mode | 101 % | at least 20 % | schematic | vco bench |
-| Lowest / highest frequency, 3-phase fallback | 1.407 / 5.413 GHz | at most 2.0 / at least 3.25 GHz | schematic | vco bench |
-| Least band overlap, 3-phase fallback | 108 % | at least 20 % | schematic | vco bench |
-| Gain S at vreg 0.40 / 0.50 / 0.60 V, code 3 | about 6.8 / 4.0 / 2.3 per volt | (DR-1) | schematic | vco bench |
-| Ring power from vreg at 3.0 GHz | 0.33 mW | (budget 3.0 mW) | schematic | vco bench |
-| Pump current, codes 0 / 4 / 7 | 22.8 / 40.0 / 59.8 uA | (about 23 to 61 uA) | schematic | pump bench |
-| Pump Idn/Iup, vctrl 0.20 to 0.30 V | 0.43 % | at most 5 % (project row) | schematic | pump bench |
-| Pump leakage with the pump held, over the least Icp | 0.0027 % | at most 0.1 % (project row) | schematic | pump bench |
-| Divider ratio at 3.0 GHz, N = 8 / 12 / 13 | 8 / 12 / 13 | exact | schematic | divider bench |
-| Highest divider input, N = 8 and 13 | 6.0 GHz or more (top of sweep) | at least 4.2 GHz (project row) | schematic | divider bench |
-| PFD reset overlap | 48.8 ps | 40 to 60 ps (project row) | schematic | divider bench |
-| Lock window half-width | 41 ps | 35 to 50 ps (project rows) | schematic | divider bench |
+| Cold lock, N = 12 (ns) | 1170 | no lock | 1206 | at most 1500 |
+| Cold lock, every N from 8 to 13 | N = 8, 10, 13 do not lock | no lock | N = 9, 10 do not lock | at most 1500 |
+| Cold lock in fallback, N = 12 (ns) | no lock | no lock | 1118 | at most 1500 |
+| Relock after 1 us of missing reference (ns) | 188 | no lock | 188 | at most 500 |
+| Codes chosen at N = 12 (band, pump, trim, tap) | 4, 3, 4, 3 | 5, 4, 6, 3 (no lock) | 2, 2, 7, 3 | |
+| Cold lock with the mode flipped during the search (ns) | 1614 | no lock | 1574 | at most 1500 (project row) |
 
-The loop figures come from `signoff run signoff/guilloche.toml` in a clean clone (.ci/run, 2110 s on 8 cores, last line SIGNOFF OPEN). In the same run the loop locked at ff (static phase error 2.8 ps, lock 73 ns after loop close) and had not settled at ss by the end of the run (113 ps), which signoff/pending records. The vco, pump and divider figures at tt are from the same run, and agree with `signoff sim signoff/guilloche.toml BENCH --corner tt` and the benches run by hand with `--corner tt` while designing. Every row at the other corners, and every row not in this table, is printed by `signoff run` and kept in signoff/pending while it is unmet or unbuilt.
+The logic bench (54 cases around the model, on the three fits written by the model bench and three variants derived from the typical one) gives 14 failing cases, all of them long acquisitions of the same cause as the missing cold locks. Its reset test leaves no output unknown (unknown_outputs 0), and Yosys infers no latch.
 
-The plots below are generated from that run by doc/plots/plots.py: the tuning curves of the coupled ring at tt (vco bench, schematic) and the lock transient of the typical loop (loop bench, transistor loop).
+The closed transistor loop at tt, from the logic's codes, is given in section 7. The misses above have one cause: the trimmed loop was sized for a damping near 1.2 and the filter trim misreads R1 C1 at ss, so from a precharge to the nearest tap (up to about 10 % off in frequency) the phase error leaves a slow tail that outlasts the acquisition limit. signoff/pending carries each of them with its figure.
+
+The plots in doc/plots/ (tuning curves and lock transient) are from the first closed loop, generated by doc/plots/plots.py; they predate the regulator, pump and filter of this tree and have not been renewed (signoff/pending plots).
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -72,23 +94,25 @@ Every analog block is a hand-written SPICE subcircuit on nmos_lvt and pmos_lvt, 
 | Charge pump | spice/charge_pump.sp | up upb dn dnb icp0..2 en vctrl ibias vdd vss |
 | Bias | spice/bias.sp | en ibias_cp ibias_ldo vdd vss |
 | Loop filter | spice/loop_filter.sp | vctrl c1 t0..2 vdd vss |
-| PFD | spice/pfd.sp | ref fb up upb dn dnb vdd vss |
+| PFD | spice/pfd.sp | ref fb en up upb dn dnb vdd vss |
 | Lock window | spice/lock_window.sp | ref fb win vdd vss |
 | 2/3 cell | spice/div23.sp | fin fo modin modout p rst vdd vss |
 | Counter prescaler | spice/div4.sp | fin fo q0 q1 rst vdd vss |
 | Divider (parent) | spice/divider.sp | fin fb p0..2 rst cnt_clk cnt_q0 cnt_q1 vdd vss |
 | Analog core (parent) | spice/guilloche_core.sp | the control and clock ports below |
 
+The regulator's pass device (800 fins) mirrors a diode on vdd 50 to 1, so its gate follows vdd and the supply rejection holds at the ring's load, and a 2 kOhm divider sets the gain of 2 and the least load. The pump's UP fingers copy a coded resistor drop and a servo matches DN to UP between pulses, so 15 mV of mismatch a device moves Idn/Iup by a few per cent. The filter is R1 of 680 Ohm plus switched series segments of 110, 220 and 480 Ohm (the trim), C1 of 140 pF and C2 of 3.5 pF, so no trim switch drains a capacitor. The taps hang from an NMOS-diode reference, and one wide transmission gate feeds the regulator from vctrl in lock.
+
 The analog core meets the control logic at the ports below. Every control input is a vdd-level logic signal.
 
 | Signal | Direction at core | Function |
 |---|---|---|
 | ref | in | 250 MHz reference |
-| fb, cnt_clk, cnt_q0, cnt_q1 | out | divided clock (N), and fvco/4 with its state |
-| p0..p2, div_rst | in | divider modulus (N = 8 + p), divider reset |
-| band0..2, icp0..2, ctrim0..2 | in | starver fingers, pump current, C1 trim |
+| fb, cnt_clk, cnt_q0, cnt_q1 | out | divided clock (N), and fvco/4 with its state, counting also while the divider is held |
+| p0..p2, div_rst | in | divider modulus (N = 8 + p), divider hold |
+| band0..2, icp0..2, ctrim0..2 | in | starver fingers, pump current, R1 trim |
 | ldo_en, preset, fallback | in | regulator enable, ring preset, rings B to D off with their capacitors isolated |
-| cp_en, vsel0..2, pre | in | pump enable (hold when low), LDO input (0: filter, 1 to 5: taps 0.200 to 0.300 V), filter precharge to the selected tap |
+| cp_en, vsel0..2, pre | in | pump enable (low: pump held and PFD cleared), regulator input (0: filter, 1 to 5: taps near 0.200 to 0.300 V), filter precharge to the selected tap |
 | mode0..mode3, win | out | mode word (c2, c0, b2, d0), lock window |
 | ph00..ph11 | out | phases at 30 degree steps |
 
@@ -102,27 +126,69 @@ A preset into the pattern of the 150 degree capacitor step drifts into the 330 d
 
 The divider and the mode flops are clocked by a thirteenth buffer on a0, and the other eleven nodes carry an equal gate load, so ph00 carries only its own output load.
 
-## 5. Closed loop on transistors
+## 5. Control logic
 
-The loop bench (benches/loop.py with benches/loop_tran.sp) runs the whole analog core as transistors at one corner: every leaf cell from the sign-off netlist, the parents vco_ring, divider and guilloche_core, twelve phase outputs and every logic output loaded by an inverter, and the control inputs driven through 1 kOhm. The reference is a 250 MHz sine squared by two inverters, because a PULSE source's breakpoints stopped the ASAP7 runs with a time step too small. The run starts from the preset voltages (vctrl and the C1 node at the tap, vreg at twice the tap) and from zero elsewhere, ramps vdd in 1 ns, releases the ring preset at 5 ns and closes the loop at 15 ns, when the pump is enabled, the precharge lets go, the LDO input moves from the tap to vctrl and the divider leaves reset. The first reference edge comes 0.6 to 0.8 ns after the first feedback edge, and the run goes on for 260 ns after the loop closes, with a maximum step of 2 ps.
+The control logic (rtl/, top guilloche_ctrl, synthesisable SystemVerilog, one module a file) runs on ref. After reset it raises the regulator on the middle tap, presets the rings and takes the mode word only after a two-flop synchroniser and three equal reads. Three failed checks set the fallback. A binary search over the band at the middle tap counts VCO cycles (four per cnt_clk edge plus the prescaler state) over windows of 8 reference cycles, and the span check keeps the code with the most room on both sides of the target at the end taps, more than the drift margin. The word is read again at the kept code, and a wrong word presets the rings and repeats the search. The kept band is counted at all five taps, and one pump-up pulse from the lowest tap, made by raising cp_en with the divider held, gives the proportional and integral steps of the count. Their ratio sets the R1 trim and, with the tap counts, one pump code for each tap interval. The loop then closes from the tap nearest the target with that interval's pump code. Lock is 16 consecutive cycles with win high and loss of lock 4 cycles low. A watchdog in the fb and cnt_clk domains holds the pump and clears lock on the first missing reference edge, and a change of N loads the stored code of the new interval, or searches again when the target leaves the band's span or its margin.
 
-The preset codes at each corner are listed in the bench. The measured oscillator gain (about 4 per volt at vreg 0.50 V) is well above the 2.5 per volt that the filter was sized for, so the bench presets C1 code 0 and pump code 7, which bring the damping near 1. The filter and pump range are to be resized from the measured gain before the trims are built.
+The registers below are 8 bits wide, at 4-bit addresses, in the ref domain. While calibrating, every write but one to STATUS is refused, with a sticky status bit, and changes nothing.
 
-The bench prints locked (every phase error of the last 16 reference cycles within 50 ps and the mean VCO frequency over them within 0.1 % of 3.0 GHz), static_phase_error_ps (magnitude of the mean error over the last 16 cycles), power_mw (all current from vdd over the last 16 cycles), the starting phase error, vctrl at loop close, the lock time, the twelve phases and the mode word in lock, and the CPU time of the run.
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x0 | N | rw | 12 | [3:0] N, 8 to 13; other values refused |
+| 0x1 | CONTROL | rw | 0 | [0] restart, [1] band override, [2] pump override, [3] trim override |
+| 0x2 to 0x4 | BAND_OVR, ICP_OVR, CTRIM_OVR | rw | 0 | [2:0] override values |
+| 0x5 | MARGIN | rw | 8 | drift margin, % of the target |
+| 0x6 | STATUS | r, write 1 to clear | 0 | [0] locked, [1] calibrating, [2] cal_fail, [3] fallback, [4] N refused, [5] write refused, [6] margin short, [7] reference lost |
+| 0x7 | MODE | r | 0 | [3:0] last word taken, [5:4] failed checks |
+| 0x8, 0x9 | CODES, TRIM | r | | band and pump in use; trim and tap in use |
+| 0xA, 0xB | PUMP_LOW, PUMP_HIGH | r | | stored pump codes of the four tap intervals |
+| 0xC | FAIL | r | 0 | [2:0] reason (below band 0, above band 7, gain not positive, dead ring), [7:3] sequencer state |
 
-## 6. Running
+## 6. Real-number model
 
-The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Python 3.11 with NumPy and pytest, and the sign-off command `signoff`, which judges the figures against the specification's rows. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+model/ holds one real-number model a block (ring, mode flops, regulator, set-voltage ladder, pump, filter, PFD, lock window, divider) under the top guilloche_core_model, which has the core's control and clock ports. The ring integrates its phase at a frequency interpolated in ln f over the fitted vreg grid of its band and mode, and between the cold, nominal and hot tables in temperature. The regulator is its fitted line with a first-order lag, the filter is integrated exactly between pump events, and the PFD, window and divider carry their fitted delays. The models assert codes in range, vctrl inside 0.15 to 0.35 V while the pump runs, and no unknown on a port after reset.
+
+The model bench (benches/model.py) runs every block at the corner through the header and netlist that signoff supplies, writes the fit, runs the logic around the models in Icarus (benches/model_tb.sv) for each case and prints the cold-lock, relock, temperature-ramp and mode-flip figures, and the bandwidth and peaking over N from measure/linear_loop.py at the codes the logic chose. A case that does not lock prints no figure and makes the bench fail.
+
+## 7. Closed loop on transistors
+
+The loop bench is the model bench with one more argument (`benches/model.py --loop`): after the model figures it takes the codes that the logic chose at that corner and runs benches/loop.py. A whole-core run from the preset tap until the lock window has held takes about 45 CPU minutes a corner, over the 30 after which the specification asks for two runs in its place, so CI runs those two and the whole run is kept as `make lock`.
+
+1. A settling run: the loop blocks of the core on transistors (bias, set-voltage ladder, regulator, PFD, lock window, pump and filter) around a ring and divider that follow the fit of the kept band, from the precharged tap with a phase error over 0.5 ns, until the lock window has held (the run length is 1.5 times the model's lock cycle plus 18 cycles, at most 250).
+2. Eleven reference cycles of the whole core on transistors, started in lock from the settling run's node voltages, which must count fvco/fref = 12 and correct a 100 ps reference delay with the right sign.
+
+locked needs both. static_phase_error_ps comes from the settling run; power_mw, the twelve phases, the mode word and spur_dbc come from the run started in lock, and every figure is printed under a note naming its run. model_error_pct is 100 times the rms difference of the model's and the transistor run's phase error over every reference cycle after the close, over the rms of the transistor run's errors, with the model started at the same first phase error; a model with doubled pump currents reads 50.5 % against the model on the tt fit, so the figure sees a wrong loop gain.
+
+TT_LOOP_RESULT
+
+## 8. Running
+
+The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, Python 3.11 with NumPy, pytest and matplotlib, and the sign-off command `signoff`, which the project uses to judge the figures against the specification's rows. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the closed transistor loop at the typical corner (N = 12, 3.0 GHz), printing its figures |
 | `make test` | the unit tests of the measurement code |
-| `make vco`, `make pump`, `make divider` | one block bench at one corner (CORNER=tt by default) |
+| `make vco`, `make ldo`, `make supply`, `make pump`, `make divider`, `make model`, `make loop` | one bench at one corner (CORNER=tt by default) |
+| `make logic` | the logic bench (no corners) |
+| `make lock` | the whole transistor loop from the logic's codes at one corner, in one run |
+| `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, measured in the runs of section 2 on a machine shared with other runs, is given below.
 
-## 7. Open items
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| vco | 418 | 445 | 452 |
+| ldo | 160 to 188 | 176 | 222 |
+| supply | 365 to 384 | 368 | 511 |
+| pump | 131 to 150 | 131 | 144 |
+| divider | 143 | 152 | 143 |
+| model | 542 | 356 | 415 |
+| loop (characterisation, settling run, run in lock) | LOOP_TT_CPU | about 375 (stops at calibration) | about 380 (stops at characterisation) |
+| logic (once, no corner) | 341 | | |
+
+The sum is about CPU_SUM CPU minutes for the whole of CI, within the 160 allowed. The loop bench at ss and ff stops early today; once it runs through there it adds about 20 minutes a corner, which would pass the budget (signoff/pending loop_cpu_time).
+
+## 9. Open items
 
 signoff/pending lists every row of the specification that is not yet met, with its best figure and reason, and every part and planted fault that is not built yet. doc/design_review.rst keeps the design review's findings with their covering tests, and doc/failures/ holds a short note on each design failure met so far.

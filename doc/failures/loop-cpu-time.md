@@ -21,7 +21,7 @@ The same 55 ns of the tt deck (band 2, pump code 7, C1 code 0, tap 3) was run wi
 
 KLU brings nothing here. The 3 ps step costs a quarter less and moves the errors by under a tenth of the 30 ps limit, and it ran at tt and ss, but the full run at ff with the preset codes stopped with a time step too small at 28.6 ns (trouble node p0). A 5 ps step in the settling run below stopped the same way at 27 ns at tt (trouble node icp0). Every loop run therefore keeps the 2 ps step, and the CPU times below, taken at 3 ps, grow by about a third.
 
-The full run now ends once the 16 cycles of the lock window are in, with its length set by a count of reference cycles (1.25 times the model's lock cycle, plus 18, between 30 and 100 cycles, or 65 cycles when no model is there). It still took 2250 CPU seconds at tt for 65 cycles with the preset codes (`benches/loop.py --corner tt --preset --full`, on a machine loaded with other runs), so CI runs the two-run substitute, and the full run stays as `benches/loop.py --full`:
+The full run now ends once the 16 cycles of the lock window are in, with its length set by a count of reference cycles (1.5 times the model's lock cycle, plus 18, between 30 and 250 cycles, or 65 cycles when no model is there). It still took 2250 CPU seconds at tt for 65 cycles with the preset codes (`benches/loop.py --corner tt --preset --full`, on a machine loaded with other runs), so CI runs the two-run substitute, and the full run stays as `benches/loop.py --full`:
 
 1. A settling run with the oscillator and divider behavioural and fitted at the corner (the kept band's f(vreg) from the fit file and the divider's first-edge count and delay), with the bias, set-voltage ladder, LDO, PFD, lock window, pump and filter on transistors, from the same start as the full run.
 2. Eleven reference cycles of the whole core on transistors, started in lock from the settling run's last state. A reference delay of 100 ps from the sixth edge on must be corrected. A 3.5 ns probe run first finds the first feedback edge after the divider release, so that the reference is aligned to it.
