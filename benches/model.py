@@ -765,7 +765,7 @@ def ring_runs(header, netlist, folder, vdd, taps, pool, start, temps=None, bands
     return out
 
 
-def characterise(header, netlist, folder):
+def characterise(header, netlist, folder, temperatures=True):
     """Measure every block at the corner through the netlist and write the fit file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -826,7 +826,9 @@ def characterise(header, netlist, folder):
         notes.append(f"cold calibration failed ({error}), temperature bands picked "
                      f"from the tables")
     bands = [b for b in (kept - 1, kept, kept + 1) if b in BANDS]
-    runs = [t for t in (-40.0, 125.0) if abs(t - temp) > 1e-6]
+    # The loop bench needs no temperature tables, so it copies the nominal
+    # ones and saves the two ring runs.
+    runs = [t for t in (-40.0, 125.0) if abs(t - temp) > 1e-6] if temperatures else []
     if runs:
         starts = {}
         for at in runs:
@@ -844,8 +846,11 @@ def characterise(header, netlist, folder):
             for band in bands:
                 for k in range(len(grid)):
                     values[f"{stem}_b{band}_f{k}"] = values[f"vco12_b{band}_f{k}"]
-    notes.append(f"cold and hot tables for bands {', '.join(map(str, bands))}, "
-                 f"from runs at taps 1, 3 and 5")
+    if temperatures:
+        notes.append(f"cold and hot tables for bands {', '.join(map(str, bands))}, "
+                     f"from runs at taps 1, 3 and 5")
+    else:
+        notes.append("cold and hot tables copied from the nominal ones, not measured")
     path = fitting.write_fit(folder / "model.fit", values, notes)
     state["cpu_s"] = cpu_seconds() - before
     state["bands_t"] = bands
@@ -1073,11 +1078,21 @@ def main():
     start = cpu_seconds()
     header, netlist = inputs(args.corner)
     folder = spice.run_folder(f"model_{args.corner or os.environ.get('SIGNOFF_CORNER', 'run')}")
-    fit = characterise(header, netlist, folder)
+    fit = characterise(header, netlist, folder, temperatures=not args.loop)
     show("characterise_cpu_s", LAST["cpu_s"])
     for note in LAST["notes"][1:]:
         print(f"note: {note}")
     print(f"note: fit file {fit}")
+
+    # The loop bench takes the logic's codes at N = 12 and leaves the model's
+    # own figures to the model bench.
+    if args.loop:
+        sys.path.insert(0, str(ROOT / "benches"))
+        import loop as loop_bench
+        if not hasattr(loop_bench, "main_after_model"):
+            print("model: benches/loop.py has no main_after_model", file=sys.stderr)
+            return 1
+        return loop_bench.main_after_model(header, netlist, fit, calibrate(fit, 12))
 
     before = cpu_seconds()
     figures, failures, cold, loops = model_figures(fit)
@@ -1098,17 +1113,7 @@ def main():
     show("bench_cpu_s", cpu_seconds() - start)
     for failure in failures:
         print(f"model: {failure}", file=sys.stderr)
-    if failures:
-        return 1
-
-    if args.loop:
-        sys.path.insert(0, str(ROOT / "benches"))
-        import loop as loop_bench
-        if not hasattr(loop_bench, "main_after_model"):
-            print("model: benches/loop.py has no main_after_model", file=sys.stderr)
-            return 1
-        return loop_bench.main_after_model(header, netlist, fit, calibrate(fit, 12))
-    return 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
