@@ -122,7 +122,8 @@ def reset_test(folder, rtl, models):
 
 def synthesis(folder, rtl):
     script = f"read_slang {' '.join(str(p) for p in rtl)}; synth -top {TOP}; stat"
-    env = dict(os.environ, TMPDIR=str(folder))
+    # yosys-abc stalls with a long TMPDIR where TERM is unset, as under CI
+    env = dict(os.environ, TMPDIR="/tmp")
     result = subprocess.run(["yosys", "-p", script], cwd=folder, capture_output=True,
                             text=True, env=env)
     log = result.stdout + result.stderr
