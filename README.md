@@ -159,7 +159,7 @@ The loop bench is the model bench with one more argument (`benches/model.py --lo
 
 locked needs both. static_phase_error_ps comes from the settling run; power_mw, the twelve phases, the mode word and spur_dbc come from the run started in lock, and every figure is printed under a note naming its run. model_error_pct is 100 times the rms difference of the model's and the transistor run's phase error over every reference cycle after the close, over the rms of the transistor run's errors, with the model started at the same first phase error; a model with doubled pump currents reads 50.5 % against the model on the tt fit, so the figure sees a wrong loop gain.
 
-At tt, from the logic's codes (band 4, pump code 3, trim code 4, tap 3), the settling run locked 517 ns after the close from a -713 ps start, with a static phase error of 14.9 ps, vctrl 242.7 mV and vreg 485.1 mV in lock. The run started in lock counted 12.000, recovered 83 % of a -96.5 ps reference step in its eleven cycles, and gave 0.84 mW from vdd, twelve phases within 1.02 degrees of their steps, word 1010 and a reference spur of -49.0 dBc. The model's step response differs from the settling run by 95 % (model_error_pct), because the transistor run slips cycles after the close from the tap-nearest precharge (about 6 % fast) and the model does not. These figures are from benches/loop.py's main_after_model on the model bench's tt fit, run by hand with the same codes the loop bench takes; CI reruns the whole chain. At ss the model with the logic does not lock, so the loop bench has no codes there, and the ff run from the logic's codes is recorded in the CI log.
+At tt, from the logic's codes (band 4, pump code 3, trim code 4, tap 3), the settling run locked 517 ns after the close from a -713 ps start, with a static phase error of 14.9 ps, vctrl 242.7 mV and vreg 485.1 mV in lock. The run started in lock counted 12.000, recovered 83 % of a -96.5 ps reference step in its eleven cycles, and gave 0.84 mW from vdd, twelve phases within 1.02 degrees of their steps, word 1010 and a reference spur of -49.0 dBc. The model's step response differs from the settling run by 95 % (model_error_pct), because the transistor run slips cycles after the close from the tap-nearest precharge (about 6 % fast) and the model does not. These figures are from benches/loop.py's main_after_model on the model bench's tt fit, run by hand with the same codes the loop bench takes; CI reruns the whole chain. The sign-off run of CI gave the same figures at tt. At ff, from the logic's codes (band 2, pump code 2, trim code 7, tap 3), the settling run locked with a static phase error of 23.4 ps, the run started in lock counted 12.000 and recovered 63 % of its reference step, and power was 1.07 mW (model_error_pct 99 %). At ss the model with the logic does not lock, so the loop bench has no codes there.
 
 ## 8. Running
 
@@ -184,10 +184,10 @@ CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on ever
 | pump | 131 to 150 | 131 | 144 |
 | divider | 143 | 152 | 143 |
 | model | 542 | 356 | 415 |
-| loop (characterisation, settling run, run in lock) | about 2030 (450, 1012, 503) | about 330 (stops at calibration) | about 1500 (estimate, like tt) |
+| loop (characterisation, settling run, run in lock) | about 2030 (450, 1025, 539) | about 330 (stops at calibration) | about 1800 (runs 1336) |
 | logic (once, no corner) | 341 | | |
 
-The sum is about 150 CPU minutes for the whole of CI, close to the 160 allowed. The loop bench at ss stops at calibration today; once it runs through there it adds about 25 minutes, which would pass the budget (signoff/pending loop_cpu_time).
+A clean-clone run of .ci/run on 8 cores took 2430 s of wall time and 159 CPU minutes, of which about 30 were yosys-abc stalled in the logic bench under a long TMPDIR with TERM unset (the bench now gives yosys TMPDIR=/tmp), so a run takes about 130 CPU minutes, within the 160 allowed. The loop bench at ss stops at calibration today; once it runs through there it adds about 25 minutes, which would pass the budget (signoff/pending loop_cpu_time).
 
 ## 9. Open items
 
