@@ -158,24 +158,7 @@ def assemble(header, netlist, params, body, extra=""):
 
 def core_lines():
     """Instance lines of guilloche_core, continuations joined, and its ports."""
-    lines = []
-    for line in (ROOT / "spice" / "guilloche_core.sp").read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    body, ports = [], None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            ports = words[2:]
-        elif not words[0].lower().startswith(".ends"):
-            body.append(line)
-    if ports is None:
-        raise BenchError("guilloche_core.sp holds no subcircuit")
-    return body, ports
+    return spice.subckt_lines(ROOT / "spice" / "guilloche_core.sp")
 
 
 def loop_blocks():
@@ -277,10 +260,39 @@ def regulator_start(header, netlist, vtap):
     The node settles through 10 kOhm and 1.2 pF over tens of nanoseconds, so
     from 0 V the pass device stays off and vreg sags before the loop closes.
     """
+    # The load is the ring's, cload vreg f at N fref: with 1 kOhm the node
+    # started about 7 mV low at ss and crept up over 50 ns after the close.
     key = round(vtap * 1e4)
     if key not in LAG:
-        LAG[key] = vco.lag_start(header, netlist, vtap)
+        LAG[key] = vco.lag_start(header, netlist, vtap, load=f"{1 / (CLOAD * N * FREF):.6g}")
     return f".ic v(xcore.xldo.oz)={LAG[key]:.6g}\n"
+
+
+def regulator_state(header, netlist, vtap):
+    """.ic line of the bias and regulator at their operating point, and vreg.
+
+    The operating point is taken with the tap on the regulator's input and
+    the ring's load (cload vreg f at N fref) on its output, the state the
+    calibration leaves them in before the close. Started from 0 V with only
+    the lag-lead node set, vreg sat 4 to 8 mV low at the close at ss and
+    crept up over 50 ns, which the loop took as a frequency step.
+    """
+    key = ("state", round(vtap * 1e4))
+    if key not in LAG:
+        text = vco.LDO_START.format(header=header, netlist=netlist, vin=vtap,
+                                    load=f"{1 / (CLOAD * N * FREF):.6g}", temp="")
+        plot = spice.run(text, spice.run_folder(f"loop_ldo_op_{key[1]}")).plot("v(vreg)")
+        nodes = {}
+        for name, value in plot.items():
+            found = re.fullmatch(r"v\(((?:xbias|xldo)\.[^)]+|ibias_ldo)\)", name)
+            if found:
+                nodes[f"xcore.{found.group(1)}"] = float(np.real(value[0]))
+        if "xcore.xldo.oz" not in nodes:
+            raise BenchError("the regulator's operating point has no lag-lead node")
+        LAG[key] = (nodes, float(np.real(plot["v(vreg)"][0])))
+    nodes, vreg = LAG[key]
+    line = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodes.items()))
+    return line + "\n", vreg
 
 
 def full_deck(header, netlist, codes, fit, tref, stop):
@@ -391,7 +403,8 @@ def settle_deck(header, netlist, codes, fit, tref, stop):
     blocks, ports = loop_blocks()
     params = code_params(codes)
     params.update(reference_params(netlist, tref))
-    params.update({"vctrl0": vtap, "vint0": vtap, "vreg0": 2 * vtap, "vddstart": 0,
+    start, vreg0 = regulator_state(header, netlist, vtap)
+    params.update({"vctrl0": vtap, "vint0": vtap, "vreg0": vreg0, "vddstart": corner_setup.vdd(),
                    "tpreset": T_PRESET, "tclose": T_CLOSE, "cload": CLOAD,
                    "divfirst": fit["div_first_cycles"] + fit["div_delay"] * TARGET,
                    "tstop": stop, "tstep": T_STEP, "tmax": SETTLE_T_MAX})
@@ -399,7 +412,7 @@ def settle_deck(header, netlist, codes, fit, tref, stop):
     body = body.replace("@PORTS@", " ".join("0" if p == "vss" else p for p in ports))
     body = body.replace("@CURVE@", fitted_curve(fit, codes["band"]))
     saves = "\n".join(f".save v({node})" for node in state_nodes(netlist))
-    body = body.replace(".tran ", saves + "\n" + regulator_start(header, netlist, vtap) + ".tran ", 1)
+    body = body.replace(".tran ", saves + "\n" + start + ".tran ", 1)
     return assemble(header, netlist, params, body, blocks), params
 
 
@@ -605,8 +618,8 @@ def report(figures, names, run):
             print(f"{name} = {value}")
 
 
-def save_response(folder, response, label):
-    path = Path(folder) / "phase_error_by_cycle.json"
+def save_response(folder, response, label, name="phase_error_by_cycle.json"):
+    path = Path(folder) / name
     path.write_text(json.dumps({"run": label,
                                 "errors_ps": {str(k): v * 1e12 for k, v in response.items()}},
                                indent=1))
@@ -694,6 +707,7 @@ def main_after_model(header, netlist, fit, codes, full=False, pump_scale=None):
     tref = model_first_fb - start_error
     cycles = max(compared) + 1
     model = model_response(fit, codes, tref, cycles, vtap)
+    save_response(folder, model, MODEL_RUN.format(label), "model_phase_error_by_cycle.json")
     figures = {"model_error_pct": compare.model_error_pct(compared, model),
                "model_start_offset_ps": (same_phase[min(same_phase)] - start_error) * 1e12}
     if pump_scale:
@@ -729,7 +743,7 @@ def main():
             characterise = None
         if characterise is not None:
             folder = spice.run_folder("loop_fit")
-            fit = characterise(header, netlist, folder)
+            fit = characterise(header, netlist, folder, temperatures=False, fallback=False)
             codes = calibrate(fit, n=N)
             print("note: codes from the model bench's calibration")
     if codes is None:

@@ -31,11 +31,13 @@ xcore   @PORTS@ loop_blocks
 * fghz follows the kept band's 12-phase curve of the fit against vreg. The
 * phase node counts VCO cycles from the divider release, and the feedback
 * rises when that count reaches divfirst and every N cycles after. The ring
-* draws cload * vreg * f from vreg once its preset is released.
+* draws cload * vreg * f from vreg from the start, as it does through the
+* calibration before the close, and the bias and regulator start at their
+* operating point under that load (the bench's .ic line).
 Bfreq   fghz 0 V = pwl(v(vreg), @CURVE@)
 Bphase  0 phase I = v(fghz) * u(time - {tclose})
 Cphase  phase 0 1n
-Bload   vreg 0 I = {cload} * 1e9 * v(vreg) * v(fghz) * u(time - {tpreset})
+Bload   vreg 0 I = {cload} * 1e9 * v(vreg) * v(fghz)
 Bdiv    fb_ideal 0 V = {vdd/2} * (1 + tanh(20 * sin(6.283185307
 +       * (v(phase) - {divfirst}) / {ndiv})))
 +       * 0.5 * (1 + tanh(20 * (v(phase) - {divfirst} + {ndiv/2} - 1)))
@@ -59,6 +61,9 @@ xlwn win vdd 0 next_stage
 * ------------------------------------------------------------------------------
 .options method=trap rshunt=1e12
 .save v(ref) v(fb) v(phase) v(fghz) i(vdd) v(xcore.vctrl) v(xcore.vint) v(xcore.vin) v(vreg)
-.ic v(xcore.vctrl)={vctrl0} v(xcore.vint)={vint0} v(vreg)={vreg0} v(phase)=0
+* The pump's servo holds its balance node rep at vctrl while the pump is
+* off, so rep starts there; from 0 V it took about 90 ns to charge, and
+* the DN sink stayed off meanwhile.
+.ic v(xcore.vctrl)={vctrl0} v(xcore.vint)={vint0} v(vreg)={vreg0} v(phase)=0 v(xcore.xpump.rep)={vctrl0}
 .tran {tstep} {tstop} 0 {tmax} uic
 .end

@@ -80,6 +80,9 @@ xlwn win vdd 0 next_stage
 * The run starts from the filter and regulator voltages given (the preset tap,
 * or the lock values of a settled run) and from zero elsewhere, since a DC
 * operating point of the whole core with its dynamic nodes does not converge.
-.ic v(xcore.vctrl)={vctrl0} v(xcore.vint)={vint0} v(xcore.vreg)={vreg0}
+* The pump's servo holds its balance node rep at vctrl while the pump is
+* off, so rep starts there; from 0 V it took about 90 ns to charge, and
+* the DN sink stayed off meanwhile.
+.ic v(xcore.vctrl)={vctrl0} v(xcore.vint)={vint0} v(xcore.vreg)={vreg0} v(xcore.xpump.rep)={vctrl0}
 .tran {tstep} {tstop} 0 {tmax} uic
 .end

@@ -112,28 +112,9 @@ def ring_core(extra=0.0):
     Returns the subcircuit text, its ports, and the ports that nothing
     inside uses any more, which the instance ties to ground.
     """
-    text = (ROOT / "spice" / "guilloche_core.sp").read_text()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    body, ports = [], None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            ports = words[2:]
-            continue
-        if words[0].lower().startswith(".ends"):
-            continue
-        if words[0][0] in "xX" and words[-1] in NOT_RING:
-            continue
-        body.append(line)
-    if ports is None:
-        raise spice.SimulationError("guilloche_core.sp holds no subcircuit")
+    lines, ports = spice.subckt_lines(ROOT / "spice" / "guilloche_core.sp")
+    body = [line for line in lines
+            if not (line.split()[0][0] in "xX" and line.split()[-1] in NOT_RING)]
     if extra:
         body += [f"Cx_{node} {node} vss {extra:.6g}" for node in RING_NODES]
     nodes = set()
@@ -743,11 +724,12 @@ def regulator_tau(points, gain, offset):
     return tau
 
 
-def ring_runs(header, netlist, folder, vdd, taps, pool, start, temps=None, bands=None):
+def ring_runs(header, netlist, folder, vdd, taps, pool, start, temps=None, bands=None,
+              modes=(0, 1)):
     """One run a mode over every band, or the given bands at each of temps."""
     jobs = []
     if temps is None:
-        for fallback in (0, 1):
+        for fallback in modes:
             tag = f"model_ring{3 if fallback else 12}"
             jobs.append((("nominal", fallback), pool.submit(
                 run_ring, header, netlist, folder, fallback, list(BANDS), taps, vdd, tag,
@@ -765,8 +747,13 @@ def ring_runs(header, netlist, folder, vdd, taps, pool, start, temps=None, bands
     return out
 
 
-def characterise(header, netlist, folder, temperatures=True):
-    """Measure every block at the corner through the netlist and write the fit file."""
+def characterise(header, netlist, folder, temperatures=True, fallback=True):
+    """Measure every block at the corner through the netlist and write the fit file.
+
+    temperatures=False copies the cold and hot tables from the nominal ones,
+    and fallback=False the fallback tables from the 12-phase ones, for the
+    loop bench, which runs the 12-phase mode at the corner's temperature.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = cpu_seconds()
@@ -782,7 +769,8 @@ def characterise(header, netlist, folder, temperatures=True):
         # every run goes through the pool, so no more than JOBS run at once
         supply, start = pool.submit(run_supply, header, netlist, folder, vdd, taps).result()
         filters = pool.submit(run_filter, header, netlist, folder, vdd)
-        rings = ring_runs(header, netlist, folder, vdd, taps, pool, start)
+        rings = ring_runs(header, netlist, folder, vdd, taps, pool, start,
+                          modes=(0, 1) if fallback else (0,))
         timing = pool.submit(run_timing, header, netlist, folder, vdd)
         filters = filters.result()
         twelve = rings[("nominal", 0)]
@@ -801,7 +789,11 @@ def characterise(header, netlist, folder, temperatures=True):
     values.update({f"tap{k + 1}": tap for k, tap in enumerate(taps)})
     values.update({f"vco_v{k}": v for k, v in enumerate(grid)})
     values.update(tuning_table(twelve, grid))
-    values.update(tuning_table(rings[("nominal", 1)], grid, stem="vco3"))
+    if fallback:
+        values.update(tuning_table(rings[("nominal", 1)], grid, stem="vco3"))
+    else:
+        values.update(tuning_table(twelve, grid, stem="vco3"))
+        notes.append("fallback tables copied from the 12-phase ones, not measured")
     clamped = pumps.pop("clamped")
     values.update(pumps)
     values.update(filters)
@@ -814,7 +806,7 @@ def characterise(header, netlist, folder, temperatures=True):
         notes.append("vctrl_clamp is where UP at code 7 falls to a tenth of its value at 0.25 V")
     path = fitting.write_fit(folder / "model.fit", values, notes)
     state = dict(values=values, notes=notes, taps=taps, twelve=twelve,
-                 fallback=rings[("nominal", 1)], load=load, clamped=clamped)
+                 fallback=rings.get(("nominal", 1)), load=load, clamped=clamped)
 
     # temperature tables for the bands the cold calibration can keep
     try:
@@ -1022,11 +1014,34 @@ def model_figures(fit):
     take("fallback", lambda r: dict(cold_lock_fallback_ns=need(r, "cold_lock_fallback_ns")[0]))
 
     def relocks(r):
+        # A step whose new N leaves the kept band runs the band search again
+        # (search_A_B = 1); the row is the relock within the band, and the
+        # searched steps are printed apart as relock_search_ns.
         steps = {k: v for k, v in r.items() if k.startswith("relock_") and k.endswith("_ns")}
         if not steps:
             raise ScenarioError("no relock figure")
-        worst = max(steps, key=steps.get)
-        return dict(relock_n_ns=steps[worst], relock_n_worst_step=worst[:-3])
+        within, searched = {}, {}
+        for key, value in steps.items():
+            found = re.search(r"_(\d+)_(\d+)_ns$", key)
+            pair = (int(found.group(1)), int(found.group(2))) if found else (12, 13)
+            flag = r.get(f"search_{pair[0]}_{pair[1]}")
+            if flag is None:
+                raise ScenarioError(f"no search flag for {key}")
+            (searched if int(flag) else within)[key] = value
+        out = {}
+        if within:
+            worst = max(within, key=within.get)
+            out.update(relock_n_ns=within[worst], relock_n_worst_step=worst[:-3],
+                       relock_n_steps_within=len(within))
+        else:
+            raise ScenarioError("every step of N ran the band search again")
+        if searched:
+            worst = max(searched, key=searched.get)
+            out.update(relock_search_ns=searched[worst], relock_search_worst_step=worst[:-3],
+                       relock_n_steps_searched=len(searched))
+        else:
+            out.update(relock_n_steps_searched=0)
+        return out
 
     take("relock", relocks)
     take("dropout", lambda r: dict(relock_dropout_ns=need(r, "relock_dropout_ns")[0]))
@@ -1078,7 +1093,8 @@ def main():
     start = cpu_seconds()
     header, netlist = inputs(args.corner)
     folder = spice.run_folder(f"model_{args.corner or os.environ.get('SIGNOFF_CORNER', 'run')}")
-    fit = characterise(header, netlist, folder, temperatures=not args.loop)
+    fit = characterise(header, netlist, folder, temperatures=not args.loop,
+                       fallback=not args.loop)
     show("characterise_cpu_s", LAST["cpu_s"])
     for note in LAST["notes"][1:]:
         print(f"note: {note}")

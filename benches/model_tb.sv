@@ -395,8 +395,20 @@ module model_tb;
       error($sformatf("VCO at %0.5f GHz, not N fref", last_vco_hz * 1.0e-9));
   endtask
 
+  // A step whose new N leaves the kept band's drift margin runs the band
+  // search again. Such a step is a new calibration, not a relock within the
+  // band, and is printed with a search flag. ST_WIN_RUN is state code 4 in
+  // the enumeration of ctrl_seq.sv.
+  localparam logic [4:0] SEQ_WIN_RUN = 5'd4;
+  bit searched = 1'b0;
+
+  always @(posedge ref_clk)
+    if (ctrl.seq.state_code == SEQ_WIN_RUN)
+      searched = 1'b1;
+
   task automatic relock(int from, int to, string name, string prefix);
     real at;
+    searched = 1'b0;
     reg_write(ADDR_N, 8'(to));
     wait_unlock(200.0);
     if (locked) begin
@@ -409,6 +421,7 @@ module model_tb;
       return;
     end
     figure(name, at - write_taken);
+    $display("search_%0d_%0d = %0d", from, to, searched);
     #(CYCLES * period + 1.0);
     measure_last(CYCLES);
     $display("%sicp_%0d_%0d = %0d", prefix, from, to, icp);

@@ -313,7 +313,7 @@ def tap_figures(header, netlist, folder):
 # ------------------------------------------------------------------------------
 #  Noise at the LDO input in lock
 # ------------------------------------------------------------------------------
-# The filter is at the trim code that this corner needs for R1 C1 = 140 ns.
+# The filter is at the trim code that this corner needs for R1 C1 = 89 ns.
 
 TRIM_AT = {"tt": 3, "ss": 0, "ff": 7, "sc": 0}
 

@@ -99,7 +99,7 @@ Ven  en   0 {{vdd}}
 Xbias en ibias_cp ibias_ldo vdd 0 bias
 Ncp  ibias_cp ibias_cp vdd vdd pmos_lvt nfin=11 l=40n delvtrand={{agauss(0,vtsigma,1)}}
 Xldo vin vreg en vdd 0 ibias_ldo ldo
-Rload vreg 0 {{1k*rscale}}
+Rload vreg 0 {load}
 {temp}
 .op
 .end
@@ -109,11 +109,12 @@ Rload vreg 0 {{1k*rscale}}
 LAG = {}
 
 
-def lag_start(header, netlist, vin, temp=None):
-    """The regulator's lag-lead node at vin with a 1 kOhm load, from .op."""
-    text = LDO_START.format(header=header, netlist=netlist, vin=vin,
+def lag_start(header, netlist, vin, temp=None, load="{1k*rscale}"):
+    """The regulator's lag-lead node at vin, from .op with a 1 kOhm load or load."""
+    text = LDO_START.format(header=header, netlist=netlist, vin=vin, load=load,
                             temp=f".temp {temp}" if temp is not None else "")
-    r = spice.run(text, spice.run_folder(f"vco_ldo_op_{round(vin * 1000)}_{temp}"))
+    tag = "" if load == "{1k*rscale}" else "_load"
+    r = spice.run(text, spice.run_folder(f"vco_ldo_op_{round(vin * 1000)}_{temp}{tag}"))
     return float(r.plot("v(xldo.oz)")["v(xldo.oz)"][0])
 
 

@@ -27,15 +27,15 @@ under mismatch.
    * - DR-1
      - A supply-tuned FinFET ring has S of 2 to 3 per volt, not 0.6, so the loop gain was 4 times too high and the gain trim could not succeed.
      - serious
-     - The loop is sized from S measured by the VCO bench (Icp R1 = 40 mV, R1 C1 = 90 ns, Kvco/N = 2 S fref).
-     - vco bench prints S at vreg 0.40, 0.50 and 0.60 V for every code; model bench bandwidth with the pump code at each end.
-     - vco bench yes; model bench yes (bandwidth printed only where every N locks, listed)
+     - The loop is sized from S measured through the regulator by the VCO bench; the gain trim sets Icp R1 Kvco / N near 42 per us and R1 C1 trims to about 89 ns (C1 90 pF), a damping near 1.
+     - vco bench prints S at vreg 0.40, 0.50 and 0.60 V for every code; model bench bandwidth and peaking at the logic's codes for N = 8 to 13.
+     - yes: model bench 11.06 to 12.68 MHz, 1.83 dB (tt); 12.17 to 12.96 MHz, 1.59 dB (ss); 10.83 to 11.76 MHz, 1.76 dB (ff)
    * - DR-2
      - R1 and C1 move together over the corners, so R1 C1 spans 0.64 to 1.44 and no untrimmed C1 meets bandwidth, peaking and relock together.
      - serious
      - C1 is built of a base and 3-bit trim segments switched at the bottom plate (loop_filter).
-     - model bench bandwidth and peaking over N and corners with each trim one step off; linear-loop unit test.
-     - model bench yes (bandwidth and peaking not printed until every N locks); linear-loop unit tests yes
+     - model bench bandwidth and peaking over N and corners at the trim the logic chose; linear-loop unit test.
+     - model bench yes (R1 trim code 2 tt, 0 ss, 5 ff at N = 12; figures under DR-1); linear-loop unit tests yes
    * - DR-3
      - Counting cnt_clk alone over 32 reference cycles leaves the gain estimate up to 26 % off at N = 8.
      - serious
@@ -119,25 +119,25 @@ under mismatch.
      - serious
      - The band search keeps the code with the most room on both sides of the target and requires more room than a drift margin register (8 %). The VCO bench measures each band's drift from -40 to 125 C at the corner's process and supply (largest 1.3 % tt, 3.2 % ss, 2.0 % ff). The model bench fits cold and hot tables of the bands the calibration can keep.
      - vco bench drift_pct_code<k>; logic bench cases dr16 (ramps of 8 us at N = 8, 12, 13); model bench temp_ramp at every corner.
-     - vco bench yes; logic bench yes (the four ramps miss with the fitted tt tables, listed); model bench yes (held at ff, 17.5 ps; no figure at tt and ss, where the cold lock before the ramp fails)
+     - vco bench yes; logic bench yes (misses listed in signoff/pending); model bench yes, held at every corner (worst phase error 11.5 ps tt, 23.9 ps ss, 11.3 ps ff)
    * - DR-17
      - The pump code goes stale when N steps within a band: calibrated at N = 12 and stepped to 8, the loop gain rises by about half, because S changes along the tap span (2.3 to 6.8 per volt at tt).
      - serious
-     - Cold calibration counts the kept band at all five taps, stores one pump code for each tap interval, and loads the code of the new target's interval at each change of N. A target within the drift margin of a band end runs the band search again.
+     - Cold calibration counts the kept band at all five taps, stores one pump code for each tap interval, and loads the code of the new target's interval at each change of N. A target within the drift margin of a band end runs the band search again; the model bench prints such steps apart (relock_search_ns), and relock_n_ns is the worst step that stays in the band.
      - logic bench cases dr17 (12 down to 8 and back at each corner); model bench relock_n with the 12 to 8 and back sequence.
-     - yes (logic bench misses listed; model bench relock fails at some steps, listed)
+     - yes: model bench relock within the band 348 ns tt, 388 ns ss, 324 ns ff; steps that search again 1032, 1064 and 1000 ns (no row; signoff/pending research_relock)
    * - DR-18
      - The filter trim pulse drives vctrl into its clamp from the middle tap, and the count during the pulse averages the ramp, so the ratio reads R1 C1 about a third too long.
      - serious
-     - The pulse runs from the lowest tap at the lowest pump code with the precharge released, and the proportional step is taken as (C1 - C2) + I/2. With the pump's new range (8.5 uA at code 0, tt) the pulse stays 40 mV or more below the clamp. The trim now switches R1 segments (DR-22), and the gain trim scales its pump codes by the kept R1.
+     - The pulse runs from the lowest tap at pump code 4 with the precharge released, and the proportional step is taken as (C1 - C2) + I/2. At code 4 (23.8 uA, tt) the pulse reaches about 245 mV from the 205 mV tap, 60 mV or more below the clamp. The trim switches R1 segments (DR-22), and the gain trim scales its pump codes by the kept R1.
      - logic bench case dr18_arithmetic against real arithmetic; model bench cold lock at every corner.
-     - yes; the count of the integral step is only about 3 at ss, which misreads R1 C1 (signoff/pending filter_trim_counts)
+     - yes. The pulse now runs at pump code 4 and is aligned with its count window (doc/failures/logic-pulse-window.md); the integral step is about 11 counts at ss, band 1, and the trim target allows for the 11 to 19 % that R1 C2 and the regulator's lag take from the proportional step.
    * - DR-19
      - A code change during the band search tips the ring into another mode, the search keeps a code too slow for the wanted mode and the recheck fails, so cold lock takes about 2 us.
      - serious
      - After a failed recheck the rings are preset again and the band search is repeated before the gain trim.
      - logic bench cases dr19 (tt, ss); model bench mode_flip at every corner.
-     - yes (1614 ns tt and 1574 ns ff in the model bench, over 1500; listed)
+     - yes. The recheck is also read during the recount after the search, so a flip during the search no longer fails the span check (doc/failures/logic-mode-flip-span.md): model bench 1326 ns tt, 1314 ns ss, 1290 ns ff.
    * - DR-20
      - The first regulator could not regulate at the ring's real load: its amplifier output stopped at its tail, so at light load vreg sat 18 % (tt) to 45 % (ss) above twice its input.
      - serious
@@ -153,7 +153,7 @@ under mismatch.
    * - DR-22
      - A switched-off C1 trim segment left its bottom plate floating and its off switch drained C1 by 0.45 uA at ss, 2 % of the least pump current.
      - serious
-     - The trim switches series segments of R1 (110, 220 and 480 Ohm on 680 Ohm), whose leakage stays between vctrl and the C1 node. C1 is a fixed 140 pF and C2 3.5 pF. Worst leakage with the pump held and every switch in its worst state: 0.024 % tt, 0.055 % ss, 0.023 % ff of the least Icp.
+     - The trim switches series segments of R1 (110, 220 and 480 Ohm on 680 Ohm), whose leakage stays between vctrl and the C1 node. C1 is a fixed 90 pF and C2 2.25 pF (140 and 3.5 pF until the loop was found overdamped, doc/failures/loop-overdamped-tail.md). Worst leakage with the pump held and every switch in its worst state: 0.024 % tt, 0.055 % ss, 0.023 % ff of the least Icp.
      - pump bench filter_leak_over_icp_pct (project row filter_leakage).
      - yes
    * - DR-23

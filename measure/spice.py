@@ -122,6 +122,32 @@ def run(deck, folder, name="run", stop=None):
     return Result(plots, log)
 
 
+def subckt_lines(path):
+    """Element lines of the one subcircuit in path, and its ports.
+
+    Continuation lines are joined, comments and the .subckt and .ends lines
+    left out.
+    """
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body, ports = [], None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif not words[0].lower().startswith(".ends"):
+            body.append(line)
+    if ports is None:
+        raise SimulationError(f"{Path(path).name} holds no subcircuit")
+    return body, ports
+
+
 def tail(text, lines=20):
     return "\n".join(text.splitlines()[-lines:])
 

@@ -21,7 +21,7 @@ module ctrl_seq #(
   parameter int         FILTER_TRIM   = 1,
   parameter int         BAND_RESET    = 4,
   parameter int         ICP_RESET     = 0,
-  parameter int         PULSE_CODE    = 0,
+  parameter int         PULSE_CODE    = 4,
   parameter int         PULSE_LENGTH  = 16,
   parameter int         CTRIM_RESET   = 4,
   parameter logic [3:0] WORD_WANTED   = 4'b1010
@@ -431,7 +431,11 @@ module ctrl_seq #(
       ST_PULSE_RUN: begin
         next_vsel  = 3'd0;
         next_pre   = 1'b0;
-        next_cp_en = (k >= 8'(PULSE_LENGTH - 1)) && (k <= 8'(2 * PULSE_LENGTH - 1));
+        // The output register and the PFD's first ref edge put the current
+        // about two cycles after cp_en, so cp_en leads the second count
+        // window by two cycles and lasts PULSE_LENGTH cycles. A pulse one
+        // cycle late read the proportional step a quarter short at tt.
+        next_cp_en = (k >= 8'(PULSE_LENGTH - 2)) && (k <= 8'(2 * PULSE_LENGTH - 3));
       end
       ST_TRIM, ST_CLOSE_PRE: begin
         next_band = kept;
@@ -483,6 +487,7 @@ module ctrl_seq #(
   task automatic mode_failed(input logic recheck);
     fail_count <= fail_count + 1'b1;
     skip_check <= recheck;
+    searching  <= 1'b0;   // a search ended by a failed mode has no span check
     if (32'(fail_count) + 1 >= FAIL_LIMIT)
       fallback <= 1'b1;
     k     <= '0;
@@ -684,6 +689,11 @@ module ctrl_seq #(
                       kept      <= sar_next;
                       searching <= 1'b1;
                       counted   <= 3'b010;
+                      // An early recheck during the recount catches a mode
+                      // lost during the search before the span is judged;
+                      // the recheck at the kept code follows as before.
+                      recheck_pending <= !fallback;
+                      recheck_k       <= '0;
                       start_step(STEP_RECOUNT, tap_valid);
                     end else begin
                       sar_bit <= sar_bit - 2'd1;

@@ -7,11 +7,11 @@ module ctrl_trim #(
                                            12'd499,  12'd415,  12'd337, 12'd256},
   parameter logic [95:0] R1_LAW         = {12'd1490, 12'd1392, 12'd1282, 12'd1184,
                                            12'd1019, 12'd921,  12'd812,  12'd713},
-  parameter int          GAIN_TARGET_Q8 = 43,
-  parameter int          TAU_TARGET_Q8  = 560,
+  parameter int          GAIN_TARGET_Q8 = 41,
+  parameter int          TAU_TARGET_Q8  = 310,
   parameter int          CTRIM_MEASURE  = 4,
   parameter int          FILTER_TRIM    = 1,
-  parameter int          PULSE_CODE     = 0,
+  parameter int          PULSE_CODE     = 4,
   parameter int          PULSE_LENGTH   = 16
 ) (
   input  logic              clk,
@@ -83,7 +83,20 @@ module ctrl_trim #(
   //  Filter trim
   // ----------------------------------------------------------------------------
   // Pp / I is R1 C1 over the pulse window at the trim code in use during the
-  // pulse. The code chosen brings R1 C1 nearest TAU_TARGET_Q8 / 256 windows.
+  // pulse. The code chosen brings R1 C1 nearest TAU_TARGET_Q8 / 256 windows
+  // of 16 cycles (PULSE_LENGTH is a multiple of 16). R1 C2 and the
+  // regulator's lag carry part of the proportional step into the settled
+  // window, so Pp reads about 13 % short (11 % at tt, 19 % at ss on the
+  // fits); the target of 310 (77.5 ns read) stands for about 89 ns, a
+  // damping near 1 at the gain target.
+
+  // Constant factors are folded into one constant each, so that synthesis
+  // builds a single multiplier per product.
+  localparam logic [31:0] WANTED_SCALE = 32'(TAU_TARGET_Q8) * 32'(resistance(CTRIM_MEASURE));
+
+  function automatic logic [31:0] measured_scale(input int t);
+    return 32'd128 * 32'(resistance(t)) * 32'(PULSE_LENGTH / 16);
+  endfunction
 
   logic [31:0] wanted;
   logic [31:0] measured [8];
@@ -92,11 +105,11 @@ module ctrl_trim #(
   logic [2:0]  best_code;
 
   always_comb begin
-    wanted     = 32'(TAU_TARGET_Q8) * 32'(short(16'(integral))) * 32'(resistance(CTRIM_MEASURE));
+    wanted     = WANTED_SCALE * 32'(short(16'(integral)));
     best_error = '1;
     best_code  = 3'(CTRIM_MEASURE);
     for (int t = 0; t < 8; t++) begin
-      measured[t] = 32'(short(double_p)) * 32'd128 * 32'(resistance(t));
+      measured[t] = measured_scale(t) * 32'(short(double_p));
       error[t]    = measured[t] > wanted ? measured[t] - wanted : wanted - measured[t];
       if (error[t] < best_error) begin
         best_error = error[t];
@@ -113,6 +126,9 @@ module ctrl_trim #(
   // code's current, since Pp was taken in interval 1 at the pulse's pump and
   // trim codes over PULSE_LENGTH cycles, and M_i sums two 16-cycle counts.
 
+  localparam logic [55:0] RIGHT_SCALE = 56'(GAIN_TARGET_Q8) * 56'(resistance(CTRIM_MEASURE)) *
+                                         56'(current(PULSE_CODE)) * 56'(PULSE_LENGTH / 16);
+
   logic [29:0] product;
   logic [55:0] left  [7];
   logic [55:0] right;
@@ -122,8 +138,7 @@ module ctrl_trim #(
   always_comb begin
     kept    = (FILTER_TRIM != 0) ? best_code : 3'(CTRIM_MEASURE);
     product = 30'(short(double_p)) * 30'(short(16'(gain[index[1:0]]))) * 30'(resistance(kept));
-    right   = 56'(GAIN_TARGET_Q8) * 56'(wide(middle[index[1:0]])) * 56'(short(16'(gain[0]))) *
-              56'(resistance(CTRIM_MEASURE)) * 56'(current(PULSE_CODE)) * 56'(PULSE_LENGTH / 16);
+    right   = RIGHT_SCALE * 56'(20'(wide(middle[index[1:0]])) * 20'(short(16'(gain[0]))));
     code    = 3'd0;
     for (int k = 0; k < 7; k++) begin
       left[k] = 56'(product) * 56'(threshold(k)) * 56'd256;

@@ -26,14 +26,14 @@ module guilloche_ctrl #(
   parameter int BAND_RESET     = 4,
   parameter int ICP_RESET      = 0,
   parameter int CTRIM_RESET    = 4,
-  parameter int PULSE_CODE     = 0,
+  parameter int PULSE_CODE     = 4,   // middle code: at code 0 the integral step was 4 counts at ss
   parameter int PULSE_LENGTH   = 16,
   parameter logic [95:0] ICP_LAW = {12'd1388, 12'd1157, 12'd942, 12'd715,
                                     12'd499,  12'd415,  12'd337, 12'd256},
   parameter logic [95:0] R1_LAW  = {12'd1490, 12'd1392, 12'd1282, 12'd1184,
                                     12'd1019, 12'd921,  12'd812,  12'd713},
-  parameter int GAIN_TARGET_Q8 = 43,
-  parameter int TAU_TARGET_Q8  = 560
+  parameter int GAIN_TARGET_Q8 = 41,
+  parameter int TAU_TARGET_Q8  = 310
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,

@@ -8,9 +8,10 @@
 *  R1, base and switched series segments
 * ------------------------------------------------------------------------------
 * R1 = 680 + 110 t0 + 220 t1 + 480 t2 ohm plus the on switches, 720 to 1500
-* ohm. That spans 1/1.44 to 1/0.64 of the 1 kOhm nominal, so R1 C1 trims to
-* within about 7 % over the whole cscale x rscale spread. A bit high opens
-* its switch and puts its segment in series.
+* ohm. With C1 = 90 pF the lowest code gives about 94 ns at the slow
+* passives (x1.44 on R1 C1) and the highest about 86 ns at the fast ones
+* (x0.64), so R1 C1 reaches the 89 ns target within 6 % at both ends. A bit
+* high opens its switch and puts its segment in series.
 * Every switch sits between vctrl and c1, which carry the same DC voltage, so
 * an off switch has no drain-source voltage and leaks nothing out of the
 * filter. The switches are sized for 10 to 20 ohm at ss.
@@ -33,13 +34,13 @@ Nt2n   t2b   t2    vss   vss  nmos_lvt nfin=4  l=20n delvtrand={agauss(0,vtsigma
 * ------------------------------------------------------------------------------
 *  C1 and C2
 * ------------------------------------------------------------------------------
-* R1 C1 = 140 ns at the nominal R1, and C2 = C1 / 40 puts the C2 pole at 41
-* times the zero. With Icp R1 Kvco / N trimmed to 42 per microsecond the
-* linear loop gives 7.2 to 14.7 MHz and at most 1.4 dB of peaking over the
-* measured S (2.0 to 8.3 per volt), N = 8 to 13 and the pump code steps, and
-* 7.0 to 15.3 MHz with 10 % errors in the gain count and the trim.
-C1     c1    vss   {140p*cscale}
-C2     vctrl vss   {3.5p*cscale}
+* R1 C1 = 89 ns, near 1 kOhm, holds the damping near 1 at the trimmed gain
+* Icp R1 Kvco / N of about 42 per microsecond, so a close from the nearest
+* tap settles without the slow tail of R1 C1 (140 ns gave a damping of 1.2
+* and tails past the 500 ns acquisition limit). C2 = C1 / 40 puts the C2 pole
+* at 41 times the zero.
+C1     c1    vss   {90p*cscale}
+C2     vctrl vss   {2.25p*cscale}
 
 * ------------------------------------------------------------------------------
 *  Wire load

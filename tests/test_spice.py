@@ -145,3 +145,23 @@ def test_cut_raw_file_raises(tmp_path):
 def test_raw_file_cut_mid_value_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_raw(cut_raw(tmp_path, 100))
+
+
+# ------------------------------------------------------------------------------
+#  Subcircuit lines
+# ------------------------------------------------------------------------------
+
+def test_subckt_lines_joins_and_drops(tmp_path):
+    path = tmp_path / "cell.sp"
+    path.write_text("* a cell\n.subckt cell a b vdd vss\n* comment\nR1 a b\n+ 1k\n"
+                    "xinv a b vdd vss inv\n.ends cell\n")
+    body, ports = spice.subckt_lines(path)
+    assert ports == ["a", "b", "vdd", "vss"]
+    assert body == ["R1 a b  1k", "xinv a b vdd vss inv"]
+
+
+def test_subckt_lines_without_subckt_raises(tmp_path):
+    path = tmp_path / "none.sp"
+    path.write_text("R1 a b 1k\n")
+    with pytest.raises(spice.SimulationError):
+        spice.subckt_lines(path)

@@ -13,4 +13,8 @@ The trim reads R1 C1 from the ratio of the proportional to the integral count st
 1. The pulse at pump code 2 over 32 cycles (the window and target scaled to match): the trim chose code 3 at ss instead of 6, but every cold lock grew by 190 ns (1518 ns at tt, over the limit) and ss still did not lock within 4 us, because the loop was still overdamped. Reverted.
 2. A shorter target R1 C1 set through the testbench's parameter override: the override did not reach the logic (the Icarus -P option sets only top-level parameters), so this attempt measured nothing and is not counted.
 
-The pulse must give more counts without a longer cold sequence, and the loop's damping target must come down so that the tail from a tap-nearest precharge fits the 500 ns acquisition limit. Both stay open (signoff/pending filter_trim_counts and loop_damping).
+3. The pulse at code 0 over 24 cycles (scratch copy, C1 100 pF): the trim still chose code 2 at ss, N = 12, and every cold lock grew by about 100 ns. Not kept.
+
+## 4. Fix
+
+Part of the misreading was a pulse one cycle late against its window (logic-pulse-window.md). The pulse now runs at pump code 4, the middle of the range, over 16 cycles: at ss the integral step is about 11 counts at band 1 (4 at code 0) and the doubled proportional step about 39. Code 4's current over the other codes' differs from the tt law by at most 9 % at ss, no more than code 0's did. With the filter resized (loop-overdamped-tail.md) the model bench's trim chose code 2 at tt, 0 at ss (the lowest R1, about 94 ns) and 5 at ff at N = 12, and the loop locked at every N and corner.

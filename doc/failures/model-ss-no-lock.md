@@ -6,8 +6,8 @@ With the fit of the model bench at ss (`python3 benches/model.py --corner ss`, f
 
 ## 2. Cause
 
-Not found. The tuning tables cover 3.0 GHz with room (band 5 at 3.00 GHz at the middle tap, bands 4 to 7 reach it) and the pump is matched to 2 % (pulse run). Each group of ss values (regulator, precharge, clamp, filter, pump, tuning tables, taps, timing) placed alone in the tt fit still locked, between 910 and 1902 ns, and each group of tt values placed in the ss fit still failed. The failure needs several ss groups together, and the slowest single groups are the precharge (pre_tau 26.5 ns against 18.0 ns) and the tuning tables (1898 and 1902 ns alone).
+Not found by placing the ss groups one at a time. A trace of the sequencer state, vctrl and the phase error against time (model testbench with a trace module, scratch build) found it: the loop closed overdamped, since the trim read R1 C1 long at ss and the gain target with R1 C1 = 140 ns already gave a damping of 1.2, so the phase error fell with a 110 to 130 ns tail and was still outside the window at the 500 ns acquisition limit; the recount then closed again from the same tap (loop-overdamped-tail.md, logic-filter-trim-counts.md, logic-pulse-window.md).
 
 ## 3. Fix
 
-None yet. The cold case at ss needs a run that prints the sequencer state and vctrl against time, which belongs with the control logic and its scenario testbench.
+C1 90 pF with R1 C1 aimed at 89 ns, the pump pulse aligned with its count window and run at code 4. The model bench at ss (fit written afresh) locks at every N: cold lock 1188 ns worst, 1122 ns at N = 12.
