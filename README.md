@@ -164,7 +164,7 @@ The loop bench is the model bench with one more argument (`benches/model.py --lo
 
 locked needs both. static_phase_error_ps comes from the settling run; power_mw, the twelve phases, the mode word and spur_dbc come from the run started in lock, and every figure is printed under a note naming its run. model_error_pct is 100 times the rms difference of the model's and the transistor run's phase error over every reference cycle after the close, over the rms of the transistor run's errors, with the model started at the same first phase error; a model with doubled pump currents reads 50.5 % against the model on the tt fit, so the figure sees a wrong loop gain.
 
-The loop bench's runs of 07:48 (`signoff sim signoff/guilloche.toml loop --corner C`, settling run and run started in lock on the schematic) from the logic's codes: tt (band 4, pump 4, R1 trim 2, tap 3) locked 205 ns after the close from -713 ps, static phase error 17.3 ps, count 12.000, 98 % of a 100 ps reference step recovered, 0.84 mW, twelve phases within 1.02 degrees, spur -42.4 dBc; ss (5, 7, 0, 3) locked in 197 ns, 24.8 ps, 0.76 mW, spur -58.2 dBc; ff (2, 2, 5, 3) locked in 161 ns, 27.8 ps, 1.07 mW, 63 % of the step recovered, spur -48.1 dBc. model_error_pct is 42.3 / 42.2 / 33.9 %, over the 20 % limit (signoff/pending model_agreement). CPU of the loop bench: about 1080 / 910 / 1060 s. These runs were made before the last commit's README and pending edits only; the whole of .ci/run has not been run on this commit.
+The loop bench's runs of 07:48 (`signoff sim signoff/guilloche.toml loop --corner C`, settling run and run started in lock on the schematic) from the logic's codes: tt (band 4, pump 4, R1 trim 2, tap 3) locked 205 ns after the close from -713 ps, static phase error 17.3 ps, count 12.000, 98 % of a 100 ps reference step recovered, 0.84 mW, twelve phases within 1.02 degrees, spur -42.4 dBc; ss (5, 7, 0, 3) locked in 197 ns, 24.8 ps, 0.76 mW, spur -58.2 dBc; ff (2, 2, 5, 3) locked in 161 ns, 27.8 ps, 1.07 mW, 63 % of the step recovered, spur -48.1 dBc. model_error_pct is 42.3 / 42.2 / 33.9 %, over the 20 % limit (signoff/pending model_agreement). The clean-clone run of .ci/run on commit 0747bfe gave the same figures to the last digit.
 
 ## 8. Running
 
@@ -179,20 +179,20 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, measured in the runs of section 2 on a machine shared with other runs, is given below.
+CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run on commit 0747bfe (8 cores, shared with other runs), is given below. The divider bench prints no CPU time; its share is what is left of the total.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| vco | 418 | 445 | 452 |
-| ldo | 160 to 188 | 176 | 222 |
-| supply | 365 to 384 | 368 | 511 |
-| pump | 131 to 150 | 131 | 144 |
-| divider | 143 | 152 | 143 |
-| model | 542 | 356 | 415 |
-| loop (characterisation, settling run, run in lock) | about 2030 (450, 1025, 539) | about 330 (stops at calibration) | about 1800 (runs 1336) |
-| logic (once, no corner) | 341 | | |
+| vco | 371 | 345 | 360 |
+| ldo | 143 | 140 | 182 |
+| supply | 333 | 309 | 402 |
+| pump | 122 | 116 | 125 |
+| divider | under 140 | under 140 | under 140 |
+| model (characterisation, model run) | 359 (334, 25) | 277 (251, 26) | 398 (372, 26) |
+| loop (characterisation, settling run and run in lock) | 1012 (150, 862) | 877 (133, 744) | 1001 (201, 800) |
+| logic (once, no corner) | 306 | | |
 
-A clean-clone run of .ci/run on 8 cores took 2430 s of wall time and 159 CPU minutes, of which about 30 were yosys-abc stalled in the logic bench under a long TMPDIR with TERM unset (the bench now gives yosys TMPDIR=/tmp), so a run takes about 130 CPU minutes, within the 160 allowed. The loop bench at ss stops at calibration today; once it runs through there it adds about 25 minutes, which would pass the budget (signoff/pending loop_cpu_time).
+That run of .ci/run took 1333 s of wall time and 126.7 CPU minutes (7572 s user, 28 s system, measured with /usr/bin/time around .ci/run in a fresh clone with an empty HOME), within the 160 allowed. On a 2-core machine the same work would take about 65 minutes of wall time (an estimate from the CPU time, not run). Its sign-off ended SIGNOFF OPEN with 42 of 50 spec items met and every failing item in signoff/pending.
 
 ## 9. Open items
 
