@@ -8,7 +8,7 @@ CORNER  ?= tt
 RECORD  := doc/records
 
 .PHONY: all setup test lock loop model logic vco pump divider ldo supply \
-        supply-full plots signoff clean
+        supply-full margins plots signoff clean
 
 all: test
 
@@ -45,6 +45,12 @@ logic: setup
 supply-full: setup
 	@mkdir -p $(RECORD)
 	$(PYTHON) benches/supply.py --full --corner $(CORNER) | tee $(RECORD)/supply-full-$(CORNER).txt
+
+# every bench at every corner with cwire at 0.15 fF and at 0.3 fF, written to
+# doc/margins.md (MARGIN_JOBS benches at once)
+MARGIN_JOBS ?= 2
+margins: setup
+	$(PYTHON) benches/margins.py --jobs $(MARGIN_JOBS)
 
 # ------------------------------------------------------------------------------
 #  Datasheet plots from the last sign-off run
