@@ -148,6 +148,38 @@ def subckt_lines(path):
     return body, ports
 
 
+DRAW = "agauss(0,vtsigma,1)"
+
+
+def mismatch_only(text, keep):
+    """Deck or netlist text with mismatch left on only the devices in keep.
+
+    keep holds "cell" or "cell:prefix" entries, cell being a subcircuit name
+    or "top" for the deck's own devices and prefix the start of a device
+    name (N for every transistor). Every other draw is multiplied by zero,
+    not removed, so each device keeps the offset it gets with all draws on.
+    """
+    rules = []
+    for entry in keep:
+        cell, _, prefix = entry.partition(":")
+        if not cell:
+            raise ValueError(f"no cell in mismatch group {entry!r}")
+        rules.append((cell.lower(), prefix.lower()))
+    lines, cell = [], "top"
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            cell = words[1].lower()
+        elif head.startswith(".ends"):
+            cell = "top"
+        elif DRAW in line and not head.startswith("*"):
+            if not any(cell == c and head.startswith(p) for c, p in rules):
+                line = line.replace(DRAW, DRAW + "*0")
+        lines.append(line)
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def tail(text, lines=20):
     return "\n".join(text.splitlines()[-lines:])
 

@@ -254,6 +254,58 @@ def spacing_error_deg(phases_in_order, step_deg=30.0):
     return float(np.max(np.abs(deviation)))
 
 
+def phase_rms_deg(phases_in_order, step_deg=30.0):
+    """Rms deviation of phases from an even grid of step_deg.
+
+    The grid's offset is the circular mean of the deviations, so a common
+    shift of every phase reads as zero.
+    """
+    values = _phase_list(phases_in_order, "phases_in_order")
+    if values.size < 2:
+        raise ValueError("at least two phases are needed")
+    step = _scalar(step_deg, "step_deg")
+    offset = np.radians(values - step * np.arange(values.size))
+    c, s = np.mean(np.cos(offset)), np.mean(np.sin(offset))
+    if math.hypot(c, s) < 1e-6:
+        raise ValueError("the phases spread over the whole circle")
+    deviation = _wrap180(np.degrees(offset) - math.degrees(math.atan2(s, c)))
+    return float(np.sqrt(np.mean(deviation ** 2)))
+
+
+def fundamental_deg(t, y, start, stop, hz):
+    """Phase lag (degrees, [0, 360)) of the fundamental of y at hz in [start, stop].
+
+    The window is cut to whole periods from its start, so at least one
+    period must fit. The lag is that of the fundamental's positive-going
+    zero crossing after t = 0, the same sense as phases_deg.
+    """
+    t = _vector(t, "t", 2)
+    y = _vector(y, "y", 2)
+    if t.size != y.size:
+        raise ValueError(f"t has {t.size} samples and y has {y.size}")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    hz = _scalar(hz, "hz")
+    start, stop = _scalar(start, "start"), _scalar(stop, "stop")
+    if hz <= 0:
+        raise ValueError("hz must be positive")
+    periods = math.floor((stop - start) * hz)
+    if periods < 1 or start < t[0] or stop > t[-1]:
+        raise ValueError("the window holds no whole period inside the waveform")
+    end = start + periods / hz
+    grid = np.linspace(start, end, 64 * periods + 1)
+    values = np.interp(grid, t, y)
+    angle = 2 * np.pi * hz * grid
+    weight = np.full(grid.size, 1.0)
+    weight[0] = weight[-1] = 0.5
+    c = np.sum(weight * values * np.cos(angle))
+    s = np.sum(weight * values * np.sin(angle))
+    if math.hypot(c, s) <= 1e-12 * np.sum(weight * np.abs(values)):
+        raise ValueError("y has no component at hz")
+    # y ~ A sin(angle - lag) = A (sin angle cos lag - cos angle sin lag)
+    return float(_wrap360(math.degrees(math.atan2(-c, s))))
+
+
 # ------------------------------------------------------------------------------
 #  Phase error and lock
 # ------------------------------------------------------------------------------

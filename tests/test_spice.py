@@ -165,3 +165,50 @@ def test_subckt_lines_without_subckt_raises(tmp_path):
     path.write_text("R1 a b 1k\n")
     with pytest.raises(spice.SimulationError):
         spice.subckt_lines(path)
+
+
+# ------------------------------------------------------------------------------
+#  Mismatch on chosen groups
+# ------------------------------------------------------------------------------
+
+DRAWN = """* deck
+Ntop a b c c pmos_lvt nfin=2 delvtrand={agauss(0,vtsigma,1)}
+.subckt cell a b vss
+* Nx a b vss vss nmos_lvt delvtrand={agauss(0,vtsigma,1)}
+Nra a b vss vss nmos_lvt delvtrand={agauss(0,vtsigma,1)}
+Nin a b vss vss nmos_lvt delvtrand={agauss(0,vtsigma,1)}
+R1 a b {1k*rscale}
+.ends cell
+.subckt other a vss
+Nra a a vss vss nmos_lvt delvtrand={agauss(0,vtsigma,1)}
+.ends other
+"""
+
+
+def drawn(text):
+    return [line.split()[0] for line in text.splitlines()
+            if "agauss(0,vtsigma,1)}" in line and not line.startswith("*")]
+
+
+def test_mismatch_only_keeps_cell_and_prefix():
+    text = spice.mismatch_only(DRAWN, ["cell:Nr", "top"])
+    assert drawn(text) == ["Ntop", "Nra"]
+    assert text.count("agauss(0,vtsigma,1)*0}") == 2
+    assert "* Nx a b vss vss nmos_lvt delvtrand={agauss(0,vtsigma,1)}" in text
+
+
+def test_mismatch_only_whole_cell_and_none():
+    assert drawn(spice.mismatch_only(DRAWN, ["cell"])) == ["Nra", "Nin"]
+    assert drawn(spice.mismatch_only(DRAWN, [])) == []
+    assert spice.mismatch_only(DRAWN, ["cell", "other", "top"]) == DRAWN
+
+
+def test_mismatch_only_keeps_every_draw():
+    # each device keeps its draw, so the order of the random numbers holds
+    text = spice.mismatch_only(DRAWN, ["other"])
+    assert text.count("agauss(0,vtsigma,1)") == DRAWN.count("agauss(0,vtsigma,1)")
+
+
+def test_mismatch_only_garbled_group():
+    with pytest.raises(ValueError):
+        spice.mismatch_only(DRAWN, [":Nr"])

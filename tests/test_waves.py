@@ -330,6 +330,62 @@ def test_spacing_garbled():
 
 
 # ------------------------------------------------------------------------------
+#  phase_rms_deg and fundamental_deg
+# ------------------------------------------------------------------------------
+
+def test_phase_rms_of_shifted_ideal_ring_is_zero():
+    phases = (np.arange(12) * 30.0 + 355.0) % 360
+    assert waves.phase_rms_deg(phases) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_phase_rms_of_two_errors():
+    phases = np.arange(12) * 30.0
+    phases[2] += 3.0
+    phases[7] -= 3.0     # mean offset stays zero
+    assert waves.phase_rms_deg(phases) == pytest.approx(math.sqrt(18.0 / 12))
+
+
+def test_phase_rms_garbled():
+    for bad in GARBLED + [[0.0]]:
+        with pytest.raises(ValueError):
+            waves.phase_rms_deg(bad)
+    with pytest.raises(ValueError):
+        waves.phase_rms_deg([0.0, 30.0], step_deg=None)
+
+
+def test_fundamental_ignores_harmonics_and_offset():
+    hz = 3e9
+    t = np.linspace(0, 4e-9, 8001)
+    for lag in (0.0, 45.0, 200.0):
+        angle = 2 * np.pi * hz * t - np.radians(lag)
+        y = 0.25 + 0.2 * np.sin(angle) + 0.05 * np.sin(3 * angle + 1.0)
+        assert waves.fundamental_deg(t, y, 0.5e-9, 3.9e-9, hz) == pytest.approx(lag, abs=1e-3)
+
+
+def test_fundamental_matches_crossing_of_a_sine():
+    hz = 2e9
+    t = np.linspace(0, 5e-9, 20001)
+    y = np.sin(2 * np.pi * hz * (t - 0.1e-9))
+    lag = waves.fundamental_deg(t, y, 0.0, 5e-9, hz)
+    assert lag == pytest.approx(360 * 0.1e-9 * hz, abs=1e-3)
+
+
+def test_fundamental_garbled():
+    t = np.linspace(0, 1e-9, 101)
+    y = np.sin(2 * np.pi * 3e9 * t)
+    with pytest.raises(ValueError):
+        waves.fundamental_deg(t, y, 0.0, 0.2e-9, 3e9)      # less than a period
+    with pytest.raises(ValueError):
+        waves.fundamental_deg(t, y, 0.0, 2e-9, 3e9)        # past the waveform
+    with pytest.raises(ValueError):
+        waves.fundamental_deg(t, np.zeros(101), 0.0, 1e-9, 3e9)
+    with pytest.raises(ValueError):
+        waves.fundamental_deg(t, y[:50], 0.0, 1e-9, 3e9)
+    with pytest.raises(ValueError):
+        waves.fundamental_deg(t, y, 0.0, 1e-9, -3e9)
+
+
+# ------------------------------------------------------------------------------
 #  phase_errors, static_phase_error, lock_time
 # ------------------------------------------------------------------------------
 

@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+# ==============================================================================
+#  mismatch.py  phase spacing of the twelve outputs under mismatch
+# ==============================================================================
+
+import argparse
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vco  # noqa: E402
+from measure import corner, spice, waves  # noqa: E402
+
+TARGET = 3.0e9         # Hz
+SEEDS = tuple(range(1, 11))
+SCAN_VREG = 0.50       # V, band scan
+TUNE = (0.44, 0.50, 0.56)  # V, staircase on the chosen band
+TUNE_FIRST = 1.2       # ns, start of the first tuning window
+START = 2.5            # ns after time zero, the mode has settled
+CYCLES = 8             # cycles at 3.0 GHz measured a seed
+TOLERANCE = 0.03       # zero-sigma frequency against the target
+
+# The regulator and its bias hold vreg at twice the tap, and their offset
+# (about 9 % rms of vreg) is taken out by the loop through vctrl in lock. The
+# run is made at 3.0 GHz, so their draws are multiplied by zero and every
+# device of the phase path keeps its own.
+REGULATOR = ("ldo", "bias")
+PHASE_PATH = ("vco_stage", "vco_ring", "phase_buf", "mode_flop", "node_load", "next_stage")
+
+OUTPUTS = sorted(vco.CHAIN, key=lambda node: vco.PHASE[node])
+
+
+# ------------------------------------------------------------------------------
+#  Decks
+# ------------------------------------------------------------------------------
+
+def masked(text, header, netlist, keep, tag):
+    """Deck text with mismatch on the groups in keep alone.
+
+    The cell netlist and vco_ring are copied into a folder of their own with
+    the other draws multiplied by zero, and the deck includes the copies.
+    """
+    folder = spice.run_folder(f"mm_cells_{tag}")
+    ring = spice.ROOT / "spice" / "vco_ring.sp"
+    cells = folder / "cells.spice"
+    parent = folder / "vco_ring.sp"
+    cells.write_text(spice.mismatch_only(Path(netlist).read_text(), keep))
+    parent.write_text(spice.mismatch_only(ring.read_text(), keep))
+    text = text.replace(f".include {netlist}", f".include {cells}")
+    text = text.replace(f".include {ring}", f".include {parent}")
+    return spice.mismatch_only(text, keep)
+
+
+def lag(header, netlist, vreg):
+    key = (vreg / 2, None)
+    if key not in vco.LAG:
+        vco.LAG[key] = vco.lag_start(header, netlist, vreg / 2)
+
+
+# ------------------------------------------------------------------------------
+#  Band and tap for 3.0 GHz
+# ------------------------------------------------------------------------------
+
+def scan(header, netlist, vdd):
+    """Frequency of every band code at SCAN_VREG, zero sigma, one run."""
+    lag(header, netlist, SCAN_VREG)
+    return vco.drift(header, netlist, None, vdd)["f"]
+
+
+def tune(header, netlist, code, vdd):
+    """vreg that gives TARGET on code, from a zero-sigma vreg staircase."""
+    lag(header, netlist, TUNE[0])
+    windows, starts = [], [0.0]
+    begin = TUNE_FIRST
+    for index, vreg in enumerate(TUNE):
+        if index:
+            starts.append(windows[-1][1])
+            begin = starts[-1] + vco.SETTLE
+        windows.append((begin, begin + vco.hold(code, vreg, vco.PERIODS)))
+    stop = windows[-1][1]
+    text = vco.deck(header, netlist, [(0, code)], list(zip(starts, TUNE)), stop)
+    r = vco.simulate(text, f"mm_tune_code{code}", stop)
+    # Fitted against the set vreg, not the measured one, so that the seed
+    # runs see the same load error of the regulator.
+    f = [vco.freq(r, begin, end, vdd) for begin, end in windows]
+    fit = np.polyfit(TUNE, np.log(f), 2)
+    roots = np.roots(fit - np.array([0, 0, math.log(TARGET)]))
+    roots = [x.real for x in roots if abs(x.imag) < 1e-9 and 0.38 <= x.real <= 0.62]
+    if not roots:
+        raise spice.SimulationError(f"code {code}: {f[0] / 1e9:.3f} to {f[-1] / 1e9:.3f} GHz "
+                                    f"does not reach {TARGET / 1e9} GHz inside vreg 0.38 to 0.62 V")
+    return min(roots, key=lambda x: abs(x - SCAN_VREG))
+
+
+# ------------------------------------------------------------------------------
+#  Seed runs
+# ------------------------------------------------------------------------------
+
+def edges_in(r, name, level, edge, start, stop):
+    times = waves.crossings(r["time"], r[f"v({name})"], level, edge)
+    return times[(times >= start * 1e-9) & (times <= stop * 1e-9)]
+
+
+def seed_run(header, netlist, code, vreg, seed, vdd, keep, tag):
+    """One run at code and vreg; every figure of the seed, zero sigma for None."""
+    stop = START + CYCLES / TARGET * 1e9
+    nodes = " ".join(f"v({node})" for node in vco.CHAIN)
+    text = vco.deck(header, netlist, [(0, code)], [(0, vreg)], stop, seed=seed,
+                    saves=f".save {nodes} i(vdda)")
+    text = masked(text, header, netlist, keep, tag)
+    r = vco.simulate(text, f"mm_{tag}_seed{seed}", stop)
+
+    out = {"f": vco.freq(r, START, stop, vdd), "word": vco.word(r, stop - 0.01, vdd),
+           "vreg": vco.mean(r, "v(vreg)", START, stop)}
+    half = out["vreg"] / 2
+
+    # buffered outputs, both edges
+    for edge in ("rise", "fall"):
+        found = {node: edges_in(r, vco.PHASE[node], vdd / 2, edge, START, stop) for node in OUTPUTS}
+        phase = waves.phases_deg(found, "a0")
+        ordered = [phase[node] for node in OUTPUTS]
+        out[f"{edge}_error"] = waves.spacing_error_deg(ordered)
+        out[f"{edge}_rms"] = waves.phase_rms_deg(ordered)
+        if edge == "rise":
+            out["distinct"] = waves.distinct_phases(ordered)
+
+    # Each rising edge is split into the ring node's own crossing at vreg/2
+    # and the buffer's delay after it, both against the crossing of a0, in
+    # the same run. Runs with mismatch on one group alone (--only) give the
+    # cause of each part, but cost a run each per seed, too much for CI.
+    found = {node: edges_in(r, node, half, "rise", START, stop) for node in OUTPUTS}
+    reference = found["a0"]
+    ring = waves.phases_deg(found, reference)
+    ring = [ring[node] for node in OUTPUTS]
+    buffered = {node: edges_in(r, vco.PHASE[node], vdd / 2, "rise", START, stop)
+                for node in OUTPUTS}
+    through = waves.phases_deg(buffered, reference)
+    delay = [through[node] - ring[k] for k, node in enumerate(OUTPUTS)]
+    grid = [30.0 * k + delay[k] for k in range(len(OUTPUTS))]
+    out["ring_error"] = waves.spacing_error_deg(ring)
+    out["ring_rms"] = waves.phase_rms_deg(ring)
+    out["ring_distinct"] = waves.distinct_phases(ring)
+    out["buffer_error"] = waves.spacing_error_deg(grid)
+    out["buffer_rms"] = waves.phase_rms_deg(grid)
+
+    # fundamental of each ring node, the phase a slicer at the node's own
+    # mean would see if the edges were symmetric
+    t = r["time"]
+    f = out["f"]
+    fundamental = [waves.fundamental_deg(t, r[f"v({node})"], START * 1e-9, t[-1], f)
+                   for node in OUTPUTS]
+    out["fundamental_rms"] = waves.phase_rms_deg(fundamental)
+    out["fundamental_error"] = waves.spacing_error_deg(fundamental)
+
+    out["ring_mw"] = -vco.mean(r, "i(vdda)", START, stop) * vdd * 1e3
+    out["buffer_mw"] = -vco.mean(r, "i(vdd)", START, stop) * vdd * 1e3
+    return out
+
+
+def check(run, name):
+    if run["word"] != vco.WORD:
+        raise spice.SimulationError(f"{name}: mode word {run['word']:04b}, not {vco.WORD:04b}")
+    if run["ring_distinct"] != 12:
+        raise spice.SimulationError(f"{name}: {run['ring_distinct']} distinct ring phases")
+    if abs(run["f"] / TARGET - 1) > 0.15:
+        raise spice.SimulationError(f"{name}: {run['f'] / 1e9:.3f} GHz, far from the target")
+
+
+# ------------------------------------------------------------------------------
+#  Main
+# ------------------------------------------------------------------------------
+
+def seed_list(text):
+    seeds = []
+    for part in text.split(","):
+        low, _, high = part.partition("-")
+        seeds += list(range(int(low), int(high or low) + 1))
+    return tuple(seeds)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Phase spacing of the twelve outputs under mismatch.")
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"), help="build the header here")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--seeds", type=seed_list, default=SEEDS, help="e.g. 1-10 or 1,4")
+    parser.add_argument("--only", default=None,
+                        help="mismatch on these groups alone, e.g. phase_buf:Nr,vco_stage:Nm")
+    parser.add_argument("--code", type=int, help="band code, skips the search with --vreg")
+    parser.add_argument("--vreg", type=float, help="vreg (twice the tap), skips the search")
+    args = parser.parse_args()
+
+    header, netlist, name = corner.inputs(args.corner)
+    vdd = vco.supply_voltage(header)
+    vco.speed = vco.SPEED.get(name, 1.0)
+    keep = tuple(args.only.split(",")) if args.only else PHASE_PATH
+    tag = "all" if args.only is None else "only_" + "_".join(
+        part.replace(":", "-") for part in keep)
+
+    figures = {}
+    if args.code is not None and args.vreg is not None:
+        code, vreg = args.code, args.vreg
+    else:
+        f = scan(header, netlist, vdd)
+        code = min(range(8), key=lambda k: abs(math.log(f[k] / TARGET)))
+        vreg = tune(header, netlist, code, vdd)
+    figures["band_code"] = code
+    figures["tap_v"] = vreg / 2
+    lag(header, netlist, vreg)
+
+    seeds = (None,) + tuple(args.seeds)
+    with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+        jobs = [pool.submit(seed_run, header, netlist, code, vreg, seed, vdd, keep, tag)
+                for seed in seeds]
+        runs = [job.result() for job in jobs]
+    zero, spread = runs[0], runs[1:]
+    for seed, run in zip(seeds, runs):
+        check(run, f"seed {seed}")
+    if abs(zero["f"] / TARGET - 1) > TOLERANCE:
+        raise spice.SimulationError(f"zero sigma runs at {zero['f'] / 1e9:.3f} GHz")
+
+    # ------------------------------------------------------------------------------
+    #  Figures
+    # ------------------------------------------------------------------------------
+    def worst(key):
+        return max(run[key] for run in spread)
+
+    def average(key):
+        return float(np.mean([run[key] for run in spread]))
+
+    def rms(key):
+        return float(np.sqrt(np.mean([run[key] ** 2 for run in spread])))
+
+    figures["f_ghz"] = zero["f"] / 1e9
+    figures["vreg_v"] = zero["vreg"]
+    figures["f_seed_min_ghz"] = min(run["f"] for run in spread) / 1e9
+    figures["f_seed_max_ghz"] = max(run["f"] for run in spread) / 1e9
+    figures["seeds"] = len(spread)
+    figures["phase_error_deg"] = worst("rise_error")
+    figures["phase_error_mean_deg"] = average("rise_error")
+    figures["phase_rms_deg"] = rms("rise_rms")
+    figures["falling_error_deg"] = worst("fall_error")
+    figures["falling_error_mean_deg"] = average("fall_error")
+    figures["falling_rms_deg"] = rms("fall_rms")
+    # worst and mean over seeds of each part's worst step, and the rms of
+    # each phase's deviation over the twelve phases and every seed
+    figures["ring_only_deg"] = worst("ring_error")
+    figures["ring_only_mean_deg"] = average("ring_error")
+    figures["ring_only_rms_deg"] = rms("ring_rms")
+    figures["buffers_only_deg"] = worst("buffer_error")
+    figures["buffers_only_mean_deg"] = average("buffer_error")
+    figures["buffers_only_rms_deg"] = rms("buffer_rms")
+    figures["ring_fundamental_rms_deg"] = rms("fundamental_rms")
+    figures["ring_fundamental_mean_deg"] = average("fundamental_error")
+    # systematic spacing of the buffered outputs, no mismatch (DR-13)
+    figures["zero_sigma_deg"] = zero["rise_error"]
+    figures["zero_sigma_falling_deg"] = zero["fall_error"]
+    figures["distinct_phases"] = min(run["distinct"] for run in runs)
+    figures["mode_ok"] = int(all(run["word"] == vco.WORD for run in runs))
+    figures["regulated_power_mw"] = zero["ring_mw"]
+    figures["buffer_power_mw"] = zero["buffer_mw"]
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+    # Merged outputs are judged after the figures are printed, so that the
+    # spacing that merged them is on record.
+    if figures["distinct_phases"] != 12:
+        raise spice.SimulationError(f"{figures['distinct_phases']} distinct buffered phases")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        sys.exit(1)
