@@ -118,7 +118,6 @@ def seed_run(header, netlist, code, vreg, seed, vdd, keep, tag):
 
     out = {"f": vco.freq(r, START, stop, vdd), "word": vco.word(r, stop - 0.01, vdd),
            "vreg": vco.mean(r, "v(vreg)", START, stop)}
-    half = out["vreg"] / 2
 
     # buffered outputs, both edges
     for edge in ("rise", "fall"):
@@ -130,11 +129,14 @@ def seed_run(header, netlist, code, vreg, seed, vdd, keep, tag):
         if edge == "rise":
             out["distinct"] = waves.distinct_phases(ordered)
 
-    # Each rising edge is split into the ring node's own crossing at vreg/2
-    # and the buffer's delay after it, both against the crossing of a0, in
-    # the same run. Runs with mismatch on one group alone (--only) give the
-    # cause of each part, but cost a run each per seed, too much for CI.
-    found = {node: edges_in(r, node, half, "rise", START, stop) for node in OUTPUTS}
+    # Each rising edge is split into the ring node's own crossing of its mean
+    # over whole cycles and the buffer's delay after it, both against the
+    # crossing of a0, in the same run. Runs with mismatch on one group alone
+    # (--only) give the cause of each part, but cost a run each per seed,
+    # too much for CI.
+    whole = START + math.floor((stop - START) * 1e-9 * out["f"]) / out["f"] * 1e9
+    level = {node: vco.mean(r, f"v({node})", START, whole) for node in OUTPUTS}
+    found = {node: edges_in(r, node, level[node], "rise", START, stop) for node in OUTPUTS}
     reference = found["a0"]
     ring = waves.phases_deg(found, reference)
     ring = [ring[node] for node in OUTPUTS]
@@ -185,6 +187,7 @@ def seed_list(text):
 
 
 def main():
+    global START
     parser = argparse.ArgumentParser(description="Phase spacing of the twelve outputs under mismatch.")
     parser.add_argument("--corner", choices=("tt", "ss", "ff"), help="build the header here")
     parser.add_argument("--jobs", type=int, default=1)
@@ -193,8 +196,9 @@ def main():
                         help="mismatch on these groups alone, e.g. phase_buf:Nr,vco_stage:Nm")
     parser.add_argument("--code", type=int, help="band code, skips the search with --vreg")
     parser.add_argument("--vreg", type=float, help="vreg (twice the tap), skips the search")
+    parser.add_argument("--start", type=float, default=START, help="ns, start of the measurement")
     args = parser.parse_args()
-
+    START = args.start
     header, netlist, name = corner.inputs(args.corner)
     vdd = vco.supply_voltage(header)
     vco.speed = vco.SPEED.get(name, 1.0)

@@ -4,26 +4,24 @@
 
 .subckt phase_buf in out vreg vdd vss
 
-* vreg inverter
-Nip  inb  in   vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Nin  inb  in   vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
+* input coupling
+* The ring node is coupled onto a vdd-domain inverter held at its own trip
+* point, so the node is sliced at its own mean and the inverter's threshold
+* offset is taken out by its bias instead of turning into delay.
+Cin   in   g    {10f*cscale}                                                     $ 10 times the gate, so g keeps 0.9 of the swing
+Rfb   g    gb   {100k*rscale}                                                    $ bias settles in about 1 ns, droops 30 mV a half period
 
-* level restorer
-* The pull-downs see only vreg on their gates, so they are made eight times
-* the cross-coupled pull-ups to win at vreg 0.40 V and vdd 0.735 V.
-Nrn  xb   in   vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Nrnb x    inb  vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Nrp  xb   x    vdd  vdd  pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
-Nrpb x    xb   vdd  vdd  pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}
+* slicer
+Nsp   gb   g    vdd  vdd  pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}  $ light gate on the node, drives the driver in 10 ps
+Nsn   gb   g    vss  vss  nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
 
 * output driver
-Nop  out  xb   vdd  vdd  pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Non  out  xb   vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nop   out  gb   vdd  vdd  pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}  $ next stage and 1 fF as before
+Non   out  gb   vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
 
 * wire load
-Cw_inb  inb  vss {cwire}
-Cw_x    x    vss {cwire}
-Cw_xb   xb   vss {cwire}
+Cw_g    g    vss {cwire}
+Cw_gb   gb   vss {cwire}
 Cw_out  out  vss {cwire}
 
 .ends phase_buf
