@@ -1,0 +1,41 @@
+# Phase buffer: self-biased slicer leaves a duty-cycle residue
+
+## 1. What failed
+
+The phase buffer was rebuilt as a 10 fF coupling capacitor onto a 2-fin inverter on vdd, held at its own trip point by 100 kOhm from its output, followed by the 4-fin output driver. The mismatch bench at tt (`benches/mismatch.py --corner tt`, 22 December 15:50 run, schematic, band 2, tap 0.2571 V, 3.020 GHz at zero sigma, seeds 1 to 10) gave the figures below against the 4 degree limit.
+
+| Figure | Worst | Mean | Rms of a phase |
+|---|---|---|---|
+| Rising edges, buffered (deg) | 9.45 | 6.90 | 2.30 |
+| Falling edges, buffered (deg) | 8.93 | 7.18 | 2.56 |
+| Ring node crossing at its own mean (deg) | 6.61 | 4.58 | 1.76 |
+| Buffer delay (deg) | 8.74 | 5.31 | 1.87 |
+| Fundamental of the ring nodes (deg, rms) | | | 1.14 |
+| Zero sigma (deg) | 1.66 | | |
+
+Runs with mismatch on one group alone (`--only`, band 2, vreg 0.514 V, tt, 15:25 to 15:45) split it as follows.
+
+| Group on | Seeds | Rising worst / mean (deg) | Rising rms (deg) |
+|---|---|---|---|
+| Whole buffer | 1 to 6 | 6.57 / 5.33 | 1.87 |
+| Slicer inverter (Ns*) | 1 to 4 | 6.66 / 5.06 | 1.84 |
+| Output driver (No*) | 1 to 4 | 2.14 / 1.93 | 0.73 |
+| Ring (vco_stage and vco_ring) | 1 to 6 | 4.49 / 3.50 | 1.33 |
+
+The zero-sigma figure of the driver-only run (1.66 degrees) is in its rms. Starting the measurement at 6 ns in place of 2.5 ns changed the buffer-only rms from 1.87 to 1.72 degrees (seeds 1 to 3), so the bias has settled by the window.
+
+## 2. Cause
+
+The slicer's bias holds its input at the mean of its own output. A threshold offset is cancelled only by moving that output's duty cycle, which moves the rising and falling edges by equal and opposite amounts. For a node of slope s at its mean crossing the residue is about dV / (s / w + vdd / pi) radians, dV being the slicer's trip offset (about 10.6 mV for two devices of 15 mV) and w the angular frequency. The ring node rises at only 4.7 mV/ps at its mean (it falls at 7.9 mV/ps), which gives about 1.3 degrees rms, close to the 1.84 measured. The restorer's 5.3 degrees are gone, so the ring and the buffer now carry similar shares.
+
+Two systematic terms make up the zero-sigma figure. Node a0 carries two buffers while the other nodes carry one and a dummy that copies the input of the old buffer, which is heavier than the new input, so a0 leads its neighbours by 0.9 degrees. The outputs that also drive a mode flop (ph02, ph03, ph09, ph10) are later by up to 1.7 degrees.
+
+## 3. Fix, and what was tried
+
+The slicer is kept: it cut the mean from 16.8 to 6.9 degrees and the worst from 22.0 to 9.5 degrees. Three ring changes were tried on the same bench at tt with this buffer, none of which is kept:
+
+1. Head fingers 1.6 times wider, for equal rising and falling slopes (seeds 1 to 4): 7.38 worst, 5.87 mean against 7.99 and 6.49, and the ring then reaches 3.0 GHz at band 0, so the bottom of the range would move up.
+2. 2 kOhm or 6 kOhm across each coupling capacitor, between its switches (ring mismatch alone, seeds 1 to 4): ring crossing rms 1.60 and 1.51 degrees against 1.59 without, because the switches set the path.
+3. 1.5 kOhm directly between chain neighbours, as a bound with no fallback isolation (phase-ring-averaging.md).
+
+What is left is the ring node's slope. The buffer's residue falls with a steeper node edge, and the ring's own spread comes from its core inverters slicing the same slow edges. Both need a ring with steeper edges or a buffer that slices the node against its 180 degree partner, which needs a second input on phase_buf and so a change above it. The core's dummy loads should copy the new buffer input, which is outside the phase buffer.
