@@ -28,9 +28,9 @@ TOLERANCE = 0.03       # zero-sigma frequency against the target
 
 # The regulator and its bias hold vreg at twice the tap, and their offset
 # (about 9 % rms of vreg) is taken out by the loop through vctrl in lock. The
-# run is made at 3.0 GHz, so their draws are multiplied by zero and every
-# device of the phase path keeps its own.
-REGULATOR = ("ldo", "bias")
+# run is made at 3.0 GHz, so their draws (ldo, bias and the deck's own pump
+# bias device) are multiplied by zero and every device of the phase path
+# keeps its own.
 PHASE_PATH = ("vco_stage", "vco_ring", "phase_buf", "mode_flop", "node_load", "next_stage")
 
 OUTPUTS = sorted(vco.CHAIN, key=lambda node: vco.PHASE[node])
@@ -40,11 +40,11 @@ OUTPUTS = sorted(vco.CHAIN, key=lambda node: vco.PHASE[node])
 #  Decks
 # ------------------------------------------------------------------------------
 
-def masked(text, header, netlist, keep, tag):
-    """Deck text with mismatch on the groups in keep alone.
+def masked(netlist, keep, tag):
+    """Copies of the cell netlist and vco_ring with mismatch on keep alone.
 
-    The cell netlist and vco_ring are copied into a folder of their own with
-    the other draws multiplied by zero, and the deck includes the copies.
+    The other draws are multiplied by zero in a folder of their own, and
+    include() points a deck at the copies.
     """
     folder = spice.run_folder(f"mm_cells_{tag}")
     ring = spice.ROOT / "spice" / "vco_ring.sp"
@@ -52,9 +52,12 @@ def masked(text, header, netlist, keep, tag):
     parent = folder / "vco_ring.sp"
     cells.write_text(spice.mismatch_only(Path(netlist).read_text(), keep))
     parent.write_text(spice.mismatch_only(ring.read_text(), keep))
-    text = text.replace(f".include {netlist}", f".include {cells}")
-    text = text.replace(f".include {ring}", f".include {parent}")
-    return spice.mismatch_only(text, keep)
+
+    def include(text):
+        text = text.replace(f".include {netlist}", f".include {cells}")
+        text = text.replace(f".include {ring}", f".include {parent}")
+        return spice.mismatch_only(text, keep)
+    return include
 
 
 def lag(header, netlist, vreg):
@@ -107,13 +110,13 @@ def edges_in(r, name, level, edge, start, stop):
     return times[(times >= start * 1e-9) & (times <= stop * 1e-9)]
 
 
-def seed_run(header, netlist, code, vreg, seed, vdd, keep, tag):
+def seed_run(header, netlist, code, vreg, seed, vdd, include, tag):
     """One run at code and vreg; every figure of the seed, zero sigma for None."""
     stop = START + CYCLES / TARGET * 1e9
     nodes = " ".join(f"v({node})" for node in vco.CHAIN)
     text = vco.deck(header, netlist, [(0, code)], [(0, vreg)], stop, seed=seed,
                     saves=f".save {nodes} i(vdda)")
-    text = masked(text, header, netlist, keep, tag)
+    text = include(text)
     r = vco.simulate(text, f"mm_{tag}_seed{seed}", stop)
 
     out = {"f": vco.freq(r, START, stop, vdd), "word": vco.word(r, stop - 0.01, vdd),
@@ -218,8 +221,9 @@ def main():
     lag(header, netlist, vreg)
 
     seeds = (None,) + tuple(args.seeds)
+    include = masked(netlist, keep, tag)
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        jobs = [pool.submit(seed_run, header, netlist, code, vreg, seed, vdd, keep, tag)
+        jobs = [pool.submit(seed_run, header, netlist, code, vreg, seed, vdd, include, tag)
                 for seed in seeds]
         runs = [job.result() for job in jobs]
     zero, spread = runs[0], runs[1:]

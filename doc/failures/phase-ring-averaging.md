@@ -2,7 +2,7 @@
 
 ## 1. What failed
 
-With the self-biased phase buffer in place the ring node's own spread carries about half of the phase error (1.76 degrees rms at the node's mean, tt, seeds 1 to 10). Ideal resistors between nodes 30 degrees apart were tried on the mismatch bench at tt with mismatch on the ring alone (`--only vco_stage,vco_ring`, seeds 1 to 4, 22 December 15:56 to 16:12, schematic).
+With the self-biased phase buffer in place the ring node's own spread carries about half of the phase error (1.76 degrees rms at the node's mean, tt, seeds 1 to 10). Ideal resistors between nodes 30 degrees apart were tried on the mismatch bench at tt with mismatch on the ring alone (`--only vco_stage,vco_ring`, seeds 1 to 4, 22 December 15:33 to 15:48, schematic).
 
 | Resistors | Band, vreg | Zero sigma (GHz) | Ring crossing rms (deg) | Rising worst / mean (deg) |
 |---|---|---|---|---|

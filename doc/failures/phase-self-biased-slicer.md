@@ -2,7 +2,7 @@
 
 ## 1. What failed
 
-The phase buffer was rebuilt as a 10 fF coupling capacitor onto a 2-fin inverter on vdd, held at its own trip point by 100 kOhm from its output, followed by the 4-fin output driver. The mismatch bench at tt (`benches/mismatch.py --corner tt`, 22 December 15:50 run, schematic, band 2, tap 0.2571 V, 3.020 GHz at zero sigma, seeds 1 to 10) gave the figures below against the 4 degree limit.
+The phase buffer was rebuilt as a 10 fF coupling capacitor onto a 2-fin inverter on vdd, held at its own trip point by 100 kOhm from its output, followed by the 4-fin output driver. The mismatch bench at tt (`benches/mismatch.py --corner tt`, 22 December 15:33 run, schematic, band 2, tap 0.2571 V, 3.020 GHz at zero sigma, seeds 1 to 10) gave the figures below against the 4 degree limit.
 
 | Figure | Worst | Mean | Rms of a phase |
 |---|---|---|---|
@@ -13,7 +13,7 @@ The phase buffer was rebuilt as a 10 fF coupling capacitor onto a 2-fin inverter
 | Fundamental of the ring nodes (deg, rms) | | | 1.14 |
 | Zero sigma (deg) | 1.66 | | |
 
-Runs with mismatch on one group alone (`--only`, band 2, vreg 0.514 V, tt, 15:25 to 15:45) split it as follows.
+Runs with mismatch on one group alone (`--only`, band 2, vreg 0.514 V, tt, 15:24 to 15:33) split it as follows.
 
 | Group on | Seeds | Rising worst / mean (deg) | Rising rms (deg) |
 |---|---|---|---|
@@ -32,7 +32,28 @@ Two systematic terms make up the zero-sigma figure. Node a0 carries two buffers 
 
 ## 3. Fix, and what was tried
 
-The slicer is kept: it cut the mean from 16.8 to 6.9 degrees and the worst from 22.0 to 9.5 degrees. Three ring changes were tried on the same bench at tt with this buffer, none of which is kept:
+The slicer is kept: it cut the mean from 16.8 to 6.9 degrees and the worst from 22.0 to 9.5 degrees. With 100 kOhm the VCO bench failed at tt (22 December 15:40 run), because the bias had not recovered from the step of the node's mean when the ring is released, so one mode bit changed within the runt window (1.2 to 2.0 ns) of seed 4. The resistor was cut as below (seeds 1 to 4 at tt, 15:47 to 15:55; runt figures from the VCO bench's runt runs at tt, ss and ff). 60 kOhm is kept.
+
+| Bias resistor | Rising worst / mean (deg) | Zero sigma (deg) | Highest runt, tt / ss / ff (V) |
+|---|---|---|---|
+| 100 kOhm | 7.99 / 6.49 | 1.66 | run failed at tt |
+| 60 kOhm | 8.35 / 6.67 | 1.84 | 0.012 / 0.011 / 0.013 |
+| 40 kOhm | 9.22 / 6.94 | 2.48 | 0.012 / 0.011 / 0.013 |
+| 25 kOhm | 9.56 / 7.41 | 3.04 | 0.012 / not run / not run |
+
+A smaller resistor loads the node more through the coupling capacitor, which moves a0 further from the nodes that carry the old dummy load.
+
+With 60 kOhm the mismatch bench gives the figures below over seeds 1 to 10 (`signoff sim signoff/guilloche.toml mismatch --corner C`, 22 December 16:04 runs, schematic). The VCO bench meets every row of the specification at tt, ss and ff with this buffer (16:00 runs).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, tap (V) | 2, 0.2532 | 3, 0.2574 | 1, 0.2513 |
+| Rising worst / mean (deg) | 11.12 / 7.11 | 11.39 / 7.77 | 11.69 / 6.83 |
+| Falling worst / mean (deg) | 9.59 / 7.28 | 10.10 / 7.25 | 11.11 / 7.34 |
+| Ring crossing worst / mean / rms (deg) | 6.77 / 4.82 / 1.88 | 6.18 / 3.84 / 1.51 | 8.59 / 5.84 / 2.22 |
+| Buffer delay worst / mean / rms (deg) | 8.36 / 5.54 / 1.91 | 9.65 / 7.10 / 2.34 | 8.28 / 5.32 / 2.03 |
+| Fundamental of the ring nodes, rms (deg) | 1.21 | 1.11 | 1.33 |
+| Zero sigma (deg) | 1.84 | 1.96 | 1.89 | Three ring changes were tried on the same bench at tt with this buffer, none of which is kept:
 
 1. Head fingers 1.6 times wider, for equal rising and falling slopes (seeds 1 to 4): 7.38 worst, 5.87 mean against 7.99 and 6.49, and the ring then reaches 3.0 GHz at band 0, so the bottom of the range would move up.
 2. 2 kOhm or 6 kOhm across each coupling capacitor, between its switches (ring mismatch alone, seeds 1 to 4): ring crossing rms 1.60 and 1.51 degrees against 1.59 without, because the switches set the path.
