@@ -17,7 +17,7 @@ The mismatch bench (`signoff sim signoff/guilloche.toml mismatch --corner tt`, 2
 
 The same seeds were run again with mismatch on one group of devices at a time (`benches/mismatch.py --only GROUP --seeds 1-8 --code 3 --vreg 0.504`, tt, 15:14 to 15:21). The regulator and its bias carry no mismatch in any run.
 
-| Group on | Rising worst / mean (deg) | Rising rms (deg) | Falling rms (deg) | Ring crossing rms (deg) | Fundamental rms (deg) |
+| Group on | Rising worst / mean (deg) | Rising rms (deg) | Falling rms (deg) | Ring crossing at vreg/2, rms (deg) | Fundamental rms (deg) |
 |---|---|---|---|---|---|
 | Restorer (Nr*) | 28.0 / 15.8 | 5.27 | 0.94 | 0.16 | 0.04 |
 | vreg inverter (Ni*) | 1.82 / 1.48 | 0.56 | 2.35 | 0.16 | 0.03 |
