@@ -47,10 +47,11 @@ supply-full: setup
 	$(PYTHON) benches/supply.py --full --corner $(CORNER) | tee $(RECORD)/supply-full-$(CORNER).txt
 
 # every bench at every corner with cwire at 0.15 fF and at 0.3 fF, written to
-# doc/margins.md (MARGIN_JOBS benches at once)
+# doc/margins.md (MARGIN_JOBS benches at once; MARGIN_ARGS="--nominal
+# build/signoff/guilloche" takes the single loads from the last sign-off run)
 MARGIN_JOBS ?= 2
 margins: setup
-	$(PYTHON) benches/margins.py --jobs $(MARGIN_JOBS)
+	$(PYTHON) benches/margins.py --jobs $(MARGIN_JOBS) $(MARGIN_ARGS)
 
 # ------------------------------------------------------------------------------
 #  Datasheet plots from the last sign-off run
