@@ -1,0 +1,710 @@
+#!/usr/bin/env python3
+# ==============================================================================
+#  jitter.py  random jitter estimate from charge kicks and noise
+# ==============================================================================
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import corner as corner_setup  # noqa: E402
+from measure import linear_loop, noise, spice, waves  # noqa: E402
+import model  # noqa: E402
+import pump as pump_bench  # noqa: E402
+
+TEMPLATE = Path(__file__).with_name("jitter_ring.sp")
+
+FREF = 250e6
+N = 12
+TARGET = N * FREF
+BAND_OFFSET = (100e3, 125e6)
+JOBS = 2
+
+MODES = {12: 0, 3: 1}
+NODES = {12: [f"{ring}{k}" for ring in "abcd" for k in range(3)], 3: ["a0", "a1", "a2"]}
+STAGES = {12: 12, 3: 3}
+
+# ring runs, ns
+PRESET = 0.5
+RELEASE = 0.52
+WAKE = 1.5             # first window after the preset release
+SETTLE = 0.25          # skipped after each band or vreg step
+PERIODS = 1.3          # measured in each window
+MIDDLE_VREG = 0.50     # middle tap, where the band is chosen
+S_GUESS = 4.0          # per volt, only to place the operating-point steps
+POINT_STEP = 0.015     # V either side of the estimated 3.0 GHz vreg
+# 200 steps a cycle at 3 GHz
+STEP = 1.6             # ps
+
+# charge kicks
+KICKS = 20
+KICK_SPACING = 2.5     # cycles between kicks, plus the change of phase
+KICK_SETTLE = 1.2      # cycles after a kick before its step is read
+# The run without kicks takes the ring's own start-up out of every shift, so
+# the kicks start a nanosecond after the preset falls.
+KICK_START = 1.5       # ns, first kick
+KICK_RISE = 4e-12
+KICK_FLAT = 8e-12
+KICK_CHARGE = 0.2e-15  # C
+KICK_LARGE = 2.0       # charge of the linearity kicks over KICK_CHARGE
+LINEARITY = 2          # kicks repeated at KICK_LARGE
+BIAS_POINTS = 32
+FLICKER_AT = 100e3     # Hz, where S(f) f of the flicker noise is read
+
+# loop
+TAU_TARGET = 89e-9     # R1 C1 that the filter trim holds
+GAIN_TARGET = 42e6     # per second, Icp R1 Kvco / N that the gain trim holds
+# The pump conducts for the PFD's reset overlap in every reference cycle. The
+# divider bench measures 44 to 58 ps over the corners, and this bench takes
+# the middle of the row's 40 to 60 ps.
+RESET_OVERLAP = 50e-12
+# The reference buffer, divider and PFD are not simulated here, and carry the
+# plan's allocation.
+REFERENCE_PS = 0.8
+
+
+# ------------------------------------------------------------------------------
+#  Ring deck
+# ------------------------------------------------------------------------------
+
+def pwl(points):
+    return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
+
+
+def steps(levels, edge=0.02):
+    """PWL points of (start ns, value) levels, each held until the next."""
+    points = [(0.0, levels[0][1])]
+    for (start, value), (_, before) in zip(levels[1:], levels):
+        points += [(start, before), (start + edge, value)]
+    return points
+
+
+def kick_source(name, node, start, charge):
+    """Trapezoid current pulse of charge into node from start (s)."""
+    amplitude = charge / (KICK_RISE + KICK_FLAT)
+    times = [start, start + KICK_RISE, start + KICK_RISE + KICK_FLAT,
+             start + 2 * KICK_RISE + KICK_FLAT]
+    text = " ".join(f"{t * 1e9:.6f}n {a:.6g}" for t, a in zip(times, (0, amplitude, amplitude, 0)))
+    return f"I{name} 0 {node} PWL(0 0 {text})"
+
+
+def ring_deck(header, netlist, vdd, mode, bands, vregs, regulator, stop, kicks=(), saves=""):
+    """Deck of the regulated ring with vreg held at the given levels.
+
+    bands and vregs are (start ns, value) levels. The regulator input
+    follows each vreg level along the regulator's own line, so the hold
+    carries only the regulator's residual error.
+    """
+    band_bits = [steps([(start, ((band >> bit) & 1) * vdd) for start, band in bands])
+                 for bit in range(3)]
+    vin = [(start, (v - regulator["offset"]) / regulator["gain"]) for start, v in vregs]
+    return TEMPLATE.read_text().format(
+        header=header, netlist=netlist, parents=spice.parents("vco_ring"),
+        vin=pwl(steps(vin)), vset=pwl(steps(vregs)), hold=f"0 1 {stop:.6g}n 1",
+        oz=f"{regulator['oz']:.6g}",
+        band0=pwl(band_bits[0]), band1=pwl(band_bits[1]), band2=pwl(band_bits[2]),
+        preset=PRESET, release=RELEASE, fallback=f"{MODES[mode] * vdd:.6g}",
+        kicks="\n".join(kicks), step=STEP, stop=f"{stop:.6g}", saves=saves)
+
+
+def run_ring(text, folder, name, stop):
+    return spice.run(text, Path(folder) / name, name, stop=stop * 1e-9)
+
+
+def node_edges(result, mode, vreg, edge="rise"):
+    t = result["time"]
+    return {node: waves.crossings(t, result[f"v({node})"], vreg / 2, edge) for node in NODES[mode]}
+
+
+def window_frequency(result, mode, vreg, start, end):
+    """Mean frequency over every whole period of every running node."""
+    periods = []
+    for edge in ("rise", "fall"):
+        for found in node_edges(result, mode, vreg, edge).values():
+            inside = found[(found >= start * 1e-9) & (found <= end * 1e-9)]
+            periods += list(np.diff(inside))
+    if len(periods) < 3:
+        raise spice.SimulationError(f"{len(periods)} periods in {start:.2f}-{end:.2f} ns")
+    return 1 / float(np.mean(periods))
+
+
+def guess_ns(band, vreg, periods):
+    # low guess of the ring frequency, only to size the windows
+    ghz = (1.29 + 8.1 * (vreg - 0.40)) * (1 + 0.085 * band) * 0.85
+    return periods / ghz
+
+
+# ------------------------------------------------------------------------------
+#  Regulator line
+# ------------------------------------------------------------------------------
+
+REGULATOR = """* regulator line under the ring's load
+.include {header}
+.include {netlist}
+.param vtsigma=0
+Vdd   vdd 0 {{vdd}}
+Vin   vin 0 0.25
+Ven   en  0 {{vdd}}
+Xbias en ibias_cp ibias_ldo vdd 0 bias
+Ncp   ibias_cp ibias_cp vdd vdd pmos_lvt nfin=11 l=40n delvtrand={{agauss(0,vtsigma,1)}}
+Xldo  vin vreg en vdd 0 ibias_ldo ldo
+Rload vreg 0 {load:.6g}
+.dc Vin 0.19 0.31 0.005
+.save v(vreg) v(xldo.oz)
+.end
+"""
+
+
+def regulator_line(header, netlist, folder, load):
+    """Gain and offset of vreg against vin over the taps, and the lag node."""
+    text = REGULATOR.format(header=header, netlist=netlist, load=load)
+    plot = spice.run(text, Path(folder) / "regulator", "regulator").plot("v(v-sweep)")
+    vin = np.asarray(plot["v(v-sweep)"])
+    vreg = np.asarray(plot["v(vreg)"])
+    inside = (vin >= 0.20 - 1e-9) & (vin <= 0.30 + 1e-9)
+    gain, offset = np.polyfit(vin[inside], vreg[inside], 1)
+    if not 1.5 < gain < 2.5:
+        raise spice.SimulationError(f"regulator gain {gain:.3f}")
+    return dict(gain=float(gain), offset=float(offset), vin=vin, vreg=vreg,
+                lag=np.asarray(plot["v(xldo.oz)"]))
+
+
+def with_lag(regulator, vreg):
+    """Copy of the regulator line with the lag node at the level for vreg."""
+    vin = (vreg - regulator["offset"]) / regulator["gain"]
+    return dict(regulator, oz=float(np.interp(vin, regulator["vin"], regulator["lag"])))
+
+
+# ------------------------------------------------------------------------------
+#  Band and operating point
+# ------------------------------------------------------------------------------
+
+def choose_band(header, netlist, folder, vdd, mode, regulator):
+    """Band whose frequency at the middle tap lies nearest 3.0 GHz in ln f.
+
+    The control logic's search keeps the band with the most room on both
+    sides of the target at the end taps, which is this band or, where the
+    target sits near a band's middle, its neighbour.
+    """
+    bands, windows, start = [], [], WAKE
+    for band in range(8):
+        bands.append((0.0 if band == 0 else start, band))
+        begin = start + (SETTLE if band else 0.0)
+        end = begin + guess_ns(band, MIDDLE_VREG, PERIODS)
+        windows.append((begin, end))
+        start = end
+    text = ring_deck(header, netlist, vdd, mode, bands, [(0.0, MIDDLE_VREG)],
+                     with_lag(regulator, MIDDLE_VREG), start)
+    result = run_ring(text, folder, f"bands_{mode}", start)
+    freq = [window_frequency(result, mode, MIDDLE_VREG, *w) for w in windows]
+    band = int(np.argmin([abs(math.log(f / TARGET)) for f in freq]))
+    return band, freq
+
+
+def operating_point(header, netlist, folder, vdd, mode, regulator, band, f_middle):
+    """vreg for 3.0 GHz at the band and the ring's gain S there."""
+    centre = MIDDLE_VREG + math.log(TARGET / f_middle) / S_GUESS
+    centre = min(max(centre, 0.40 + POINT_STEP), 0.60 - POINT_STEP)
+    levels = [centre - POINT_STEP, centre, centre + POINT_STEP]
+    vregs, windows, start = [], [], WAKE
+    for index, v in enumerate(levels):
+        vregs.append((0.0 if index == 0 else start, v))
+        begin = start + (SETTLE if index else 0.0)
+        end = begin + guess_ns(band, v, 2 * PERIODS)
+        windows.append((begin, end))
+        start = end
+    text = ring_deck(header, netlist, vdd, mode, [(0.0, band)], vregs,
+                     with_lag(regulator, centre), start)
+    result = run_ring(text, folder, f"point_{mode}", start)
+    freq = [window_frequency(result, mode, v, *w) for v, w in zip(levels, windows)]
+    fit = np.polyfit(levels, np.log(freq), 2)
+    roots = np.roots(fit - np.array([0, 0, math.log(TARGET)]))
+    roots = [float(r.real) for r in roots if abs(r.imag) < 1e-12
+             and levels[0] - 2 * POINT_STEP <= r.real <= levels[-1] + 2 * POINT_STEP]
+    if len(roots) != 1:
+        raise spice.SimulationError(f"{mode}-phase band {band}: 3.0 GHz not within "
+                                    f"{levels[0]:.3f}-{levels[-1]:.3f} V ({freq})")
+    vreg = roots[0]
+    if not 0.40 <= vreg <= 0.60:
+        raise spice.SimulationError(f"{mode}-phase band {band}: 3.0 GHz at vreg {vreg:.3f} V")
+    slope = float(np.polyval(np.polyder(fit), vreg))
+    current = -float(np.mean(result["i(vdd)"][result["time"] > WAKE * 1e-9]))
+    return dict(band=band, vreg=vreg, s=slope, freq=freq, levels=levels, idd=current)
+
+
+# ------------------------------------------------------------------------------
+#  Kicked stage
+# ------------------------------------------------------------------------------
+
+def subckt_body(netlist, name):
+    """Ports and element lines of one subcircuit of the cell netlist."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\s*\.ends", text,
+                      re.M | re.I | re.S)
+    if not found:
+        raise spice.SimulationError(f"{netlist} lacks {name}")
+    ports = [word for word in found.group(1).split() if "=" not in word]
+    body = [line.split("$")[0].strip() for line in found.group(2).splitlines()]
+    return ports, [line for line in body if line and not line.startswith("*")]
+
+
+def kicked_stage(netlist):
+    """The stage that drives a1 in the ring: cell, port map and devices."""
+    ring = re.sub(r"\n\+", " ", (ROOT / "spice" / "vco_ring.sp").read_text())
+    found = re.search(r"^\s*Xa0\s+([^\n]*)$", ring, re.M | re.I)
+    if not found:
+        raise spice.SimulationError("vco_ring.sp has no stage Xa0")
+    words = found.group(1).split()
+    ports, body = subckt_body(netlist, words[-1])
+    nodes = dict(zip(ports, words[:-1]))
+    if nodes.get("out") != "a1" or nodes.get("in") != "a0":
+        raise spice.SimulationError(f"stage Xa0 does not run a0 to a1: {nodes}")
+    devices = [line.split()[0].lower() for line in body if line[0] in "nN"]
+    return dict(cell=words[-1], ports=ports, nodes=nodes, devices=devices)
+
+
+def kick_plan(period):
+    """Kick start times (ns), charges and intended phases.
+
+    The phases are visited in a scrambled order, so that the sum of the
+    steps does not follow a smooth curve that the drift fit could take up.
+    """
+    order = [(9 * k) % KICKS for k in range(KICKS)]
+    phases = [k / KICKS for k in order]
+    phases += [phases[j * KICKS // LINEARITY] for j in range(LINEARITY)]
+    charges = [KICK_CHARGE] * KICKS + [KICK_CHARGE * KICK_LARGE] * LINEARITY
+    plan = []
+    for k, (phase, charge) in enumerate(zip(phases, charges)):
+        plan.append((KICK_START + (k * KICK_SPACING + phase) * period, charge))
+    return plan
+
+
+def kick_run(header, netlist, folder, vdd, mode, regulator, point, stage, kicked):
+    """The kicked transient, or with kicked False the same run without kicks."""
+    period = 1e9 / TARGET
+    plan = kick_plan(period)
+    stop = plan[-1][0] + (KICK_SPACING + 2) * period
+    kicks = [kick_source(f"k{index}", "a1", start * 1e-9, charge)
+             for index, (start, charge) in enumerate(plan)] if kicked else []
+    probes = [f"v(xring.{stage['nodes'][p]})" for p in stage["ports"]
+              if stage["nodes"][p] not in ("a0", "a1", "vreg", "vss")]
+    text = ring_deck(header, netlist, vdd, mode, [(0.0, point["band"])],
+                     [(0.0, point["vreg"])], with_lag(regulator, point["vreg"]), stop, kicks,
+                     ".save " + " ".join(sorted(set(probes))))
+    name = f"kicks_{mode}" if kicked else f"reference_{mode}"
+    return run_ring(text, folder, name, stop), plan
+
+
+def isf(kicked, reference, plan, mode, vreg):
+    """Timing shift per charge (s/C) and phase of every kick, and the noise floor.
+
+    The shift of every rising and falling edge of every running node
+    against the run without kicks is averaged from KICK_SETTLE cycles after
+    a kick up to the next one, and a kick's step is the change of that mean.
+    """
+    period = 1 / TARGET
+    kicks = np.array([start * 1e-9 + KICK_RISE + KICK_FLAT / 2 for start, _ in plan])
+    charges = np.array([charge for _, charge in plan])
+    times, shifts = [], []
+    for edge in ("rise", "fall"):
+        moved = node_edges(kicked, mode, vreg, edge)
+        still = node_edges(reference, mode, vreg, edge)
+        for node in NODES[mode]:
+            if moved[node].size != still[node].size:
+                raise spice.SimulationError(f"kicks add or remove an edge of {node}")
+            times.append(still[node])
+            shifts.append(moved[node] - still[node])
+    times = np.concatenate(times)
+    shifts = np.concatenate(shifts)
+    ends = np.append(kicks[1:], kicks[-1] + KICK_SPACING * period)
+    levels, floor = [], []
+    before = shifts[(times > kicks[0] - 2 * period) & (times < kicks[0])]
+    if before.size < 4 or np.max(np.abs(before)) > 1e-14:
+        raise spice.SimulationError("edges move before the first kick")
+    for at, end in zip(kicks, ends):
+        inside = shifts[(times > at + KICK_SETTLE * period) & (times < end)]
+        if inside.size < 4:
+            raise spice.SimulationError(f"{inside.size} edges after the kick at {at * 1e9:.3f} ns")
+        levels.append(float(np.mean(inside)))
+        floor.append(float(np.std(inside)))
+    steps = np.diff(np.concatenate([[0.0], levels]))
+    rises = waves.crossings(reference["time"], reference["v(a1)"], vreg / 2, "rise")
+    phases = []
+    for at in kicks:
+        last = rises[rises <= at]
+        if last.size == 0:
+            raise spice.SimulationError("kick before the first a1 edge")
+        phases.append(((at - last[-1]) / period) % 1.0)
+    return np.array(phases), steps / charges, float(np.median(floor))
+
+
+def linearity(phases, sensitivity):
+    """Largest change of a large kick's sensitivity against the small kicks at its phase."""
+    small = slice(0, KICKS)
+    order = np.argsort(phases[small])
+    x = phases[small][order]
+    y = sensitivity[small][order]
+    worst = 0.0
+    for phase, value in zip(phases[KICKS:], sensitivity[KICKS:]):
+        expected = np.interp(phase, np.concatenate([x - 1, x, x + 1]), np.tile(y, 3))
+        worst = max(worst, abs(value - expected))
+    return 100 * worst / float(np.sqrt(np.mean(y ** 2)))
+
+
+# ------------------------------------------------------------------------------
+#  Ring device noise at the cycle's bias points
+# ------------------------------------------------------------------------------
+
+def bias_points(reference, stage, count):
+    """Node voltages of the kicked stage at count phases of one cycle."""
+    period = 1 / TARGET
+    t = reference["time"]
+    vreg = float(np.mean(reference["v(vreg)"][t > 1e-9]))
+    rises = waves.crossings(t, reference["v(a1)"], vreg / 2, "rise")
+    rises = rises[rises > KICK_START * 1e-9 - 3 * period]
+    if rises.size < 2:
+        raise spice.SimulationError("no whole cycle of a1 before the kicks")
+    start, end = rises[0], rises[1]
+    at = start + (end - start) * np.arange(count) / count
+    points = []
+    for moment in at:
+        point = {}
+        for port, node in stage["nodes"].items():
+            if node == "vss":
+                point[port] = 0.0
+            elif node in ("a0", "a1", "vreg"):
+                point[port] = float(np.interp(moment, t, reference[f"v({node})"]))
+            else:
+                point[port] = float(np.interp(moment, t, reference[f"v(xring.{node})"]))
+        points.append(point)
+    return points
+
+
+def stage_noise(header, netlist, folder, stage, points):
+    """Channel noise of every stage device into its output at each bias point.
+
+    The output of every copy is held at its level through a metering
+    source, so each device's noise reaches it as a short-circuit current.
+    Returns, for each bias point, device to (white A^2/Hz at the ring
+    frequency, flicker A^2 as S(f) f).
+    """
+    lines = ["* kicked stage at its bias points", f".include {header}", f".include {netlist}",
+             ".param vtsigma=0"]
+    for k, point in enumerate(points):
+        nets = []
+        for port in stage["ports"]:
+            if port == "out":
+                nets.append(f"o{k}")
+                lines += [f"Vo{k} so{k} 0 {point[port]:.6g}", f"Vm{k} so{k} o{k} 0"]
+            elif port == "vss":
+                nets.append("0")
+            else:
+                nets.append(f"{port}_{k}")
+                ac = " ac 1" if (port, k) == ("in", 0) else ""
+                lines.append(f"V{port}_{k} {port}_{k} 0 {point[port]:.6g}{ac}")
+        lines.append(f"X{k} {' '.join(nets)} {stage['cell']}")
+    total = " + ".join(f"i(Vm{k})" for k in range(len(points)))
+    lines += [f"Bsum sum 0 V={{{total}}}",
+              f".noise v(sum) Vin_0 dec 10 {FLICKER_AT:g} {TARGET:g} 1", ".end", ""]
+    plot = spice.run("\n".join(lines), Path(folder) / "stage_noise", "stage_noise").plot(
+        "onoise_spectrum")
+    freq = np.real(np.asarray(plot["frequency"]))
+    out = []
+    for k in range(len(points)):
+        devices = {}
+        for device in stage["devices"]:
+            key = f"onoise_n.x{k}.{device}"
+            if key not in plot or f"{key}_1overf" not in plot:
+                raise spice.SimulationError(f"no noise of {key}")
+            whole = np.abs(np.asarray(plot[key])) ** 2
+            flicker = np.abs(np.asarray(plot[f"{key}_1overf"])) ** 2
+            white = float(np.interp(TARGET, freq, whole - flicker))
+            devices[device] = (max(white, 0.0), float(flicker[0] * freq[0]))
+        out.append(devices)
+    return out
+
+
+# ------------------------------------------------------------------------------
+#  Loop blocks
+# ------------------------------------------------------------------------------
+
+def bits(code, names):
+    return {name: (code >> k) & 1 for k, name in enumerate(names)}
+
+
+def pump_codes(header, netlist, folder):
+    """Iup and Idn of every pump code from the pump bench's pulse run at 0.25 V."""
+    out = {}
+    for code in range(8):
+        name = f"pump_code{code}"
+        (up, dn), _ = pump_bench.pulse_run(Path(header).read_text(), Path(netlist).read_text(),
+                                           Path(folder) / name, name, code, 0.25)
+        if up <= 0 or dn <= 0:
+            raise spice.SimulationError(f"pump code {code} drives the wrong way")
+        out[code] = (up + dn) / 2
+    return out
+
+
+LOCK_NOISE = """* vreg noise in lock, loop open
+.include {header}
+.include {netlist}
+.param vtsigma=0
+.option rshunt=1e10
+Vdd    vdd   0   {{vdd}} ac 0
+Vc     vc    0   {vctrl:.6g}
+Lhold  vc    vctrl 1e3
+{levels}
+xbias  ben   icp   ldo_bias vdd 0 bias
+xpump  up upb dn dnb b0 b1 b2 en vctrl icp vdd 0 charge_pump
+xfilt  vctrl c1 t0 t1 t2 vdd 0 loop_filter
+xvset  vsel0 vsel1 vsel2 pre vin vctrl c1 vdd 0 vset
+xldo   vin vreg ben vdd 0 ldo_bias ldo
+Rload  vreg  0   {load:.6g}
+.noise v(vreg) Vdd dec 10 {start:g} {stop:g} 1
+.end
+"""
+
+PUMP_NOISE = """* pump current noise with UP and DN on
+.include {header}
+.include {netlist}
+.param vtsigma=0
+.option rshunt=1e10
+Vdd    vdd   0   {{vdd}}
+Vc     vc    0   {vctrl:.6g} ac 0
+Vm     vc    vctrl 0
+Hsense sense 0   Vm 1
+{levels}
+xbias  ben   icp   ldo_bias vdd 0 bias
+Nldo   ldo_bias ldo_bias vdd vdd pmos_lvt nfin=4 l=40n delvtrand={{agauss(0,vtsigma,1)}}
+xpump  up upb dn dnb b0 b1 b2 en vctrl icp vdd 0 charge_pump
+.noise v(sense) Vc dec 10 {start:g} {stop:g} 1
+.end
+"""
+
+
+def logic_levels(values):
+    lines = []
+    for name, value in values.items():
+        lines += [f"V{name} s{name} 0 {{{value}*vdd}}", f"R{name} s{name} {name} 1k"]
+    return "\n".join(lines)
+
+
+def group_noise(plot, groups):
+    """Spectral density squared of each group of instances."""
+    out = {}
+    for key, values in plot.items():
+        words = key.split(".")
+        if not key.startswith("onoise_") or len(words) < 3 or "_" in words[-1]:
+            continue
+        for name, owners in groups.items():
+            if words[1] in owners:
+                out[name] = out.get(name, 0.0) + np.abs(np.asarray(values)) ** 2
+    missing = [name for name in groups if name not in out]
+    if missing:
+        raise spice.SimulationError(f"no noise from {', '.join(missing)}")
+    return out
+
+
+def vreg_noise(header, netlist, folder, vctrl, load, pump, trim):
+    """Noise density squared on vreg in lock by group, loop open."""
+    levels = dict(up=0, upb=1, dn=0, dnb=1, en=1, ben=1, vsel0=0, vsel1=0, vsel2=0, pre=0)
+    levels.update(bits(pump, ("b0", "b1", "b2")))
+    levels.update(bits(trim, ("t0", "t1", "t2")))
+    text = LOCK_NOISE.format(header=header, netlist=netlist, vctrl=vctrl, load=load,
+                             levels=logic_levels(levels), start=BAND_OFFSET[0] / 2,
+                             stop=BAND_OFFSET[1] * 2)
+    plot = spice.run(text, Path(folder) / "vreg_noise", "vreg_noise").plot("onoise_spectrum")
+    groups = {"filter": ("xfilt",), "input": ("xvset",), "regulator": ("xldo",),
+              "pump_idle": ("xpump", "xbias")}
+    freq = np.real(np.asarray(plot["frequency"]))
+    return freq, group_noise(plot, groups), np.abs(np.asarray(plot["onoise_spectrum"])) ** 2
+
+
+def pump_noise(header, netlist, folder, vctrl, pump):
+    """Output current noise density squared of the pump with both legs on."""
+    levels = dict(up=1, upb=0, dn=1, dnb=0, en=1, ben=1)
+    levels.update(bits(pump, ("b0", "b1", "b2")))
+    text = PUMP_NOISE.format(header=header, netlist=netlist, vctrl=vctrl,
+                             levels=logic_levels(levels), start=BAND_OFFSET[0] / 2,
+                             stop=BAND_OFFSET[1] * 2)
+    plot = spice.run(text, Path(folder) / "pump_noise", "pump_noise").plot("onoise_spectrum")
+    freq = np.real(np.asarray(plot["frequency"]))
+    return freq, np.abs(np.asarray(plot["onoise_spectrum"])) ** 2
+
+
+# ------------------------------------------------------------------------------
+#  Budget
+# ------------------------------------------------------------------------------
+
+RING_LOAD = 600        # ohm on vreg, the ring and buffers at 3 GHz
+CODES = range(8)
+
+
+def periodic(phases, values, at):
+    order = np.argsort(phases)
+    x, y = phases[order], values[order]
+    return np.interp(at, np.concatenate([x - 1, x, x + 1]), np.tile(y, 3))
+
+
+def ring_terms(stage, phases, sensitivity, noise_by_point):
+    """Effective white and flicker terms of one stage, summed over its devices."""
+    at = np.arange(len(noise_by_point)) / len(noise_by_point)
+    h = periodic(phases[:KICKS], sensitivity[:KICKS], at)
+    white, flicker = 0.0, 0.0
+    for device in stage["devices"]:
+        w, f = noise.cyclostationary(h, [p[device][0] for p in noise_by_point],
+                                     [p[device][1] for p in noise_by_point])
+        white += w
+        flicker += f
+    return white, flicker
+
+
+def choose_codes(filters, pumps, kvco):
+    """Filter trim and pump code as the control logic's trims set them.
+
+    The filter trim holds R1 C1 nearest TAU_TARGET, and the gain trim picks
+    the pump code whose Icp R1 Kvco / N lies nearest GAIN_TARGET in ratio.
+    """
+    trim = min(CODES, key=lambda t: abs(math.log(filters[f"r1_t{t}"] * filters[f"c1_t{t}"]
+                                                   / TAU_TARGET)))
+    r1 = filters[f"r1_t{trim}"]
+    pump = min(CODES, key=lambda c: abs(math.log(pumps[c] * r1 * kvco / N / GAIN_TARGET)))
+    return trim, pump
+
+
+def mode_chain(header, netlist, folder, vdd, mode, regulator):
+    band, freq = choose_band(header, netlist, folder, vdd, mode, regulator)
+    return operating_point(header, netlist, folder, vdd, mode, regulator, band, freq[band])
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Random jitter estimate at 3.0 GHz.")
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"),
+                        help="build the header here instead of taking signoff's")
+    args = parser.parse_args()
+
+    header, netlist, name = corner_setup.inputs(args.corner)
+    vdd = model.header_value(header, "vdd")
+    folder = spice.run_folder(f"jitter_{name}")
+    stage = kicked_stage(netlist)
+    regulator = regulator_line(header, netlist, folder, RING_LOAD)
+
+    # operating points, loop blocks, then the kicks and the runs without them
+    with ThreadPoolExecutor(JOBS) as pool:
+        chains = {mode: pool.submit(mode_chain, header, netlist, folder, vdd, mode, regulator)
+                  for mode in MODES}
+        filters = pool.submit(model.run_filter, header, netlist, folder, vdd)
+        pumps = pool.submit(pump_codes, header, netlist, folder)
+        points = {mode: job.result() for mode, job in chains.items()}
+        runs = {(mode, kicked): pool.submit(kick_run, header, netlist, folder, vdd, mode,
+                                            regulator, points[mode], stage, kicked)
+                for mode in MODES for kicked in (True, False)}
+        filters, pumps = filters.result(), pumps.result()
+        runs = {key: job.result() for key, job in runs.items()}
+
+    offsets = noise.grid(*BAND_OFFSET)
+    curves = {"offset_hz": offsets.tolist()}
+    figures, notes = {}, []
+    for mode in MODES:
+        point = points[mode]
+        (kicked, plan), (reference, _) = runs[(mode, True)], runs[(mode, False)]
+        phases, sensitivity, floor = isf(kicked, reference, plan, mode, point["vreg"])
+        noise_by_point = stage_noise(header, netlist, Path(folder) / f"stage_{mode}", stage,
+                                     bias_points(reference, stage, BIAS_POINTS))
+        white, flicker = ring_terms(stage, phases, sensitivity, noise_by_point)
+
+        kvreg = TARGET * point["s"]
+        kvco = kvreg * regulator["gain"]
+        trim, code = choose_codes(filters, pumps, kvco)
+        loop = dict(icp=pumps[code], r1=filters[f"r1_t{trim}"], c1=filters[f"c1_t{trim}"],
+                    c2=filters[f"c2_t{trim}"], kvco_hz_per_v=kvco, n=N, fref=FREF)
+        closed = linear_loop.closed_loop(**loop)
+        at_vco, at_input = noise.shaping(offsets, loop)
+        vctrl = (point["vreg"] - regulator["offset"]) / regulator["gain"]
+
+        freq, groups, _ = vreg_noise(header, netlist, Path(folder) / f"lock_{mode}", vctrl,
+                                     RING_LOAD, code, trim)
+        pump_freq, pump_density = pump_noise(header, netlist, Path(folder) / f"pump_{mode}",
+                                             vctrl, code)
+        sources = {"ring": noise.ring_phase_noise(offsets, TARGET, white, flicker,
+                                                  STAGES[mode]) * at_vco}
+        for group, density in groups.items():
+            sources[f"vreg_{group}"] = noise.vco_input_phase_noise(
+                offsets, kvreg, noise.resample(freq, density, offsets)) * at_vco
+        sources["pump"] = noise.pump_phase_noise(
+            offsets, pumps[code], noise.resample(pump_freq, pump_density, offsets),
+            RESET_OVERLAP * FREF) * at_input
+        shares = {key: noise.jitter_s(offsets, value, TARGET) * 1e12
+                  for key, value in sources.items()}
+        vreg_ps = noise.quadrature(*[v for k, v in shares.items() if k.startswith("vreg_")])
+        total = noise.quadrature(shares["ring"], vreg_ps, shares["pump"], REFERENCE_PS)
+
+        stem = f"rj_{mode}"
+        figures[f"{stem}_ps"] = total
+        figures[f"{stem}_ring_ps"] = shares["ring"]
+        figures[f"{stem}_vreg_ps"] = vreg_ps
+        for group in groups:
+            figures[f"{stem}_vreg_{group}_ps"] = shares[f"vreg_{group}"]
+        figures[f"{stem}_pump_ps"] = shares["pump"]
+        figures[f"{stem}_ref_ps"] = REFERENCE_PS
+        figures[f"band_{mode}"] = point["band"]
+        figures[f"vreg_{mode}_v"] = point["vreg"]
+        figures[f"s_{mode}_per_v"] = point["s"]
+        figures[f"kvco_{mode}_ghz_per_v"] = kvco / 1e9
+        figures[f"pump_code_{mode}"] = code
+        figures[f"r1_trim_{mode}"] = trim
+        figures[f"icp_{mode}_ua"] = pumps[code] * 1e6
+        figures[f"bw_{mode}_mhz"] = closed["bw_hz"] / 1e6
+        figures[f"peaking_{mode}_db"] = closed["peaking_db"]
+        figures[f"isf_rms_{mode}_ps_per_fc"] = float(np.sqrt(np.mean(sensitivity[:KICKS] ** 2))) * 1e-3
+        figures[f"isf_floor_{mode}_fs"] = floor * 1e15
+        figures[f"isf_linearity_{mode}_pct"] = linearity(phases, sensitivity)
+        free = noise.ring_phase_noise(np.array([1e6]), TARGET, white, flicker, STAGES[mode])
+        figures[f"ring_free_{mode}_dbc_1mhz"] = 10 * math.log10(float(free[0]) / 2)
+        figures[f"vreg_noise_{mode}_nv_1mhz"] = math.sqrt(float(noise.resample(
+            freq, sum(groups.values()), [1e6])[0])) * 1e9
+        curves[str(mode)] = {key: (10 * np.log10(np.maximum(value, 1e-300) / 2)).tolist()
+                             for key, value in sources.items()}
+        curves[str(mode)]["isf"] = dict(phase=phases.tolist(),
+                                        ps_per_fc=(sensitivity * 1e-3).tolist())
+
+    (Path(folder) / "phase_noise.json").write_text(json.dumps(dict(corner=name, curves=curves)))
+    print("note: random jitter is an estimate from simulated sensitivities (charge kicks on "
+          "the regulated ring) and device noise (.noise at the cycle's bias points and in "
+          "lock), shaped by the linear loop at this corner's codes")
+    print(f"note: the reference path (buffer, divider, PFD) carries the plan's allocation of "
+          f"{REFERENCE_PS} ps and is not simulated")
+    print(f"note: curves in {Path(folder) / 'phase_noise.json'}")
+    for key, value in figures.items():
+        show(key, value)
+    show("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        sys.exit(1)
