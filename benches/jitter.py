@@ -6,10 +6,10 @@
 import argparse
 import json
 import math
-import os
 import re
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -141,8 +141,9 @@ def window_frequency(result, mode, vreg, start, end):
 
 
 def guess_ns(band, vreg, periods):
-    # low guess of the ring frequency, only to size the windows
-    ghz = (1.29 + 8.1 * (vreg - 0.40)) * (1 + 0.085 * band) * 0.85
+    # low guess of the ring frequency, only to size the windows; ss runs at
+    # 0.8 of it at band 0
+    ghz = (1.29 + 8.1 * (vreg - 0.40)) * (1 + 0.085 * band) * 0.7
     return periods / ghz
 
 
@@ -194,9 +195,9 @@ def with_lag(regulator, vreg):
 def choose_band(header, netlist, folder, vdd, mode, regulator):
     """Band whose frequency at the middle tap lies nearest 3.0 GHz in ln f.
 
-    The control logic's search keeps the band with the most room on both
-    sides of the target at the end taps, which is this band or, where the
-    target sits near a band's middle, its neighbour.
+    The control logic's span check keeps the band with the most room on
+    both sides of the target at the end taps, which is this band or its
+    neighbour. One run at the middle tap costs a third of the end-tap runs.
     """
     bands, windows, start = [], [], WAKE
     for band in range(8):
@@ -240,8 +241,7 @@ def operating_point(header, netlist, folder, vdd, mode, regulator, band, f_middl
     if not 0.40 <= vreg <= 0.60:
         raise spice.SimulationError(f"{mode}-phase band {band}: 3.0 GHz at vreg {vreg:.3f} V")
     slope = float(np.polyval(np.polyder(fit), vreg))
-    current = -float(np.mean(result["i(vdd)"][result["time"] > WAKE * 1e-9]))
-    return dict(band=band, vreg=vreg, s=slope, freq=freq, levels=levels, idd=current)
+    return dict(band=band, vreg=vreg, s=slope, freq=freq, levels=levels)
 
 
 # ------------------------------------------------------------------------------
@@ -276,18 +276,19 @@ def kicked_stage(netlist):
 
 
 def kick_plan(period):
-    """Kick start times (ns), charges and intended phases.
+    """Kick start times (ns) and charges.
 
-    The phases are visited in a scrambled order, so that the sum of the
-    steps does not follow a smooth curve that the drift fit could take up.
+    The phase falls by 1 / KICKS from kick to kick. Each linearity kick lands
+    a whole number of cycles after one of the small kicks, so the two are
+    compared at one phase.
     """
-    order = [(9 * k) % KICKS for k in range(KICKS)]
-    phases = [k / KICKS for k in order]
-    phases += [phases[j * KICKS // LINEARITY] for j in range(LINEARITY)]
-    charges = [KICK_CHARGE] * KICKS + [KICK_CHARGE * KICK_LARGE] * LINEARITY
-    plan = []
-    for k, (phase, charge) in enumerate(zip(phases, charges)):
-        plan.append((KICK_START + (k * KICK_SPACING + phase) * period, charge))
+    starts = [(k * KICK_SPACING + ((9 * k) % KICKS) / KICKS) for k in range(KICKS)]
+    plan = [(KICK_START + start * period, KICK_CHARGE) for start in starts]
+    for j in range(LINEARITY):
+        source = starts[j * KICKS // LINEARITY]
+        after = (KICKS + j) * KICK_SPACING
+        plan.append((KICK_START + (source + math.ceil(after - source)) * period,
+                     KICK_CHARGE * KICK_LARGE))
     return plan
 
 
@@ -317,18 +318,20 @@ def isf(kicked, reference, plan, mode, vreg):
     period = 1 / TARGET
     kicks = np.array([start * 1e-9 + KICK_RISE + KICK_FLAT / 2 for start, _ in plan])
     charges = np.array([charge for _, charge in plan])
+    ends = np.append(kicks[1:], kicks[-1] + KICK_SPACING * period)
     times, shifts = [], []
     for edge in ("rise", "fall"):
         moved = node_edges(kicked, mode, vreg, edge)
         still = node_edges(reference, mode, vreg, edge)
         for node in NODES[mode]:
-            if moved[node].size != still[node].size:
+            # an edge near the stop time can fall either side of it
+            a, b = moved[node][moved[node] < ends[-1]], still[node][still[node] < ends[-1]]
+            if a.size != b.size:
                 raise spice.SimulationError(f"kicks add or remove an edge of {node}")
-            times.append(still[node])
-            shifts.append(moved[node] - still[node])
+            times.append(b)
+            shifts.append(a - b)
     times = np.concatenate(times)
     shifts = np.concatenate(shifts)
-    ends = np.append(kicks[1:], kicks[-1] + KICK_SPACING * period)
     levels, floor = [], []
     before = shifts[(times > kicks[0] - 2 * period) & (times < kicks[0])]
     if before.size < 4 or np.max(np.abs(before)) > 1e-14:
@@ -350,17 +353,11 @@ def isf(kicked, reference, plan, mode, vreg):
     return np.array(phases), steps / charges, float(np.median(floor))
 
 
-def linearity(phases, sensitivity):
-    """Largest change of a large kick's sensitivity against the small kicks at its phase."""
-    small = slice(0, KICKS)
-    order = np.argsort(phases[small])
-    x = phases[small][order]
-    y = sensitivity[small][order]
-    worst = 0.0
-    for phase, value in zip(phases[KICKS:], sensitivity[KICKS:]):
-        expected = np.interp(phase, np.concatenate([x - 1, x, x + 1]), np.tile(y, 3))
-        worst = max(worst, abs(value - expected))
-    return 100 * worst / float(np.sqrt(np.mean(y ** 2)))
+def linearity(sensitivity):
+    """Largest change of sensitivity between a large kick and its small twin, in % of rms."""
+    twins = [sensitivity[j * KICKS // LINEARITY] for j in range(LINEARITY)]
+    worst = max(abs(large - small) for large, small in zip(sensitivity[KICKS:], twins))
+    return 100 * worst / float(np.sqrt(np.mean(sensitivity[:KICKS] ** 2)))
 
 
 # ------------------------------------------------------------------------------
@@ -368,15 +365,14 @@ def linearity(phases, sensitivity):
 # ------------------------------------------------------------------------------
 
 def bias_points(reference, stage, count):
-    """Node voltages of the kicked stage at count phases of one cycle."""
+    """Node voltages of the kicked stage at count phases of a late cycle."""
     period = 1 / TARGET
     t = reference["time"]
     vreg = float(np.mean(reference["v(vreg)"][t > 1e-9]))
     rises = waves.crossings(t, reference["v(a1)"], vreg / 2, "rise")
-    rises = rises[rises > KICK_START * 1e-9 - 3 * period]
-    if rises.size < 2:
-        raise spice.SimulationError("no whole cycle of a1 before the kicks")
-    start, end = rises[0], rises[1]
+    if rises.size < 3 or rises[-2] - rises[-3] > 1.5 * period:
+        raise spice.SimulationError("no whole cycle of a1 at the end of the run")
+    start, end = rises[-3], rises[-2]
     at = start + (end - start) * np.arange(count) / count
     points = []
     for moment in at:
@@ -548,7 +544,7 @@ def pump_noise(header, netlist, folder, vctrl, pump):
 #  Budget
 # ------------------------------------------------------------------------------
 
-RING_LOAD = 600        # ohm on vreg, the ring and buffers at 3 GHz
+RING_LOAD = 600        # ohm on vreg, about the ring and buffers at 3 GHz
 CODES = range(8)
 
 
@@ -680,7 +676,7 @@ def main():
         figures[f"peaking_{mode}_db"] = closed["peaking_db"]
         figures[f"isf_rms_{mode}_ps_per_fc"] = float(np.sqrt(np.mean(sensitivity[:KICKS] ** 2))) * 1e-3
         figures[f"isf_floor_{mode}_fs"] = floor * 1e15
-        figures[f"isf_linearity_{mode}_pct"] = linearity(phases, sensitivity)
+        figures[f"isf_linearity_{mode}_pct"] = linearity(sensitivity)
         free = noise.ring_phase_noise(np.array([1e6]), TARGET, white, flicker, STAGES[mode])
         figures[f"ring_free_{mode}_dbc_1mhz"] = 10 * math.log10(float(free[0]) / 2)
         figures[f"vreg_noise_{mode}_nv_1mhz"] = math.sqrt(float(noise.resample(
@@ -690,7 +686,8 @@ def main():
         curves[str(mode)]["isf"] = dict(phase=phases.tolist(),
                                         ps_per_fc=(sensitivity * 1e-3).tolist())
 
-    (Path(folder) / "phase_noise.json").write_text(json.dumps(dict(corner=name, curves=curves)))
+    (Path(folder) / "phase_noise.json").write_text(json.dumps(dict(
+        corner=name, made=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), curves=curves)))
     print("note: random jitter is an estimate from simulated sensitivities (charge kicks on "
           "the regulated ring) and device noise (.noise at the cycle's bias points and in "
           "lock), shaped by the linear loop at this corner's codes")

@@ -42,7 +42,7 @@ def main():
     axis.set_xlabel("offset from 3.0 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"12-phase mode at {data['corner']}, estimate from kicks and .noise "
-                   f"(jitter bench)", fontsize=8)
+                   f"(jitter bench, {data.get('made', 'undated')})", fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
     fig.tight_layout()
