@@ -57,7 +57,12 @@ KICK_SETTLE = 1.2      # cycles after a kick before its step is read
 KICK_START = 1.5       # ns, first kick
 KICK_RISE = 4e-12
 KICK_FLAT = 8e-12
-KICK_CHARGE = 0.2e-15  # C
+# Ring A alone is three to four times as sensitive as the coupled ring, so it
+# gets half the charge. Halving it moved rj_3_ring_ps by under 1 % at every
+# corner. What is left of a large kick's difference from its twin (up to 17 %
+# of the rms at ff) comes from the twin landing up to 0.01 cycle away on the
+# steepest part of the sensitivity.
+KICK_CHARGE = {12: 0.2e-15, 3: 0.1e-15}  # C
 KICK_LARGE = 2.0       # charge of the linearity kicks over KICK_CHARGE
 LINEARITY = 2          # kicks repeated at KICK_LARGE
 BIAS_POINTS = 32
@@ -275,7 +280,7 @@ def kicked_stage(netlist):
     return dict(cell=words[-1], ports=ports, nodes=nodes, devices=devices)
 
 
-def kick_plan(period):
+def kick_plan(period, mode):
     """Kick start times (ns) and charges.
 
     The phase falls by 1 / KICKS from kick to kick. Each linearity kick lands
@@ -283,19 +288,19 @@ def kick_plan(period):
     compared at one phase.
     """
     starts = [(k * KICK_SPACING + ((9 * k) % KICKS) / KICKS) for k in range(KICKS)]
-    plan = [(KICK_START + start * period, KICK_CHARGE) for start in starts]
+    plan = [(KICK_START + start * period, KICK_CHARGE[mode]) for start in starts]
     for j in range(LINEARITY):
         source = starts[j * KICKS // LINEARITY]
         after = (KICKS + j) * KICK_SPACING
         plan.append((KICK_START + (source + math.ceil(after - source)) * period,
-                     KICK_CHARGE * KICK_LARGE))
+                     KICK_CHARGE[mode] * KICK_LARGE))
     return plan
 
 
 def kick_run(header, netlist, folder, vdd, mode, regulator, point, stage, kicked):
     """The kicked transient, or with kicked False the same run without kicks."""
     period = 1e9 / TARGET
-    plan = kick_plan(period)
+    plan = kick_plan(period, mode)
     stop = plan[-1][0] + (KICK_SPACING + 2) * period
     kicks = [kick_source(f"k{index}", "a1", start * 1e-9, charge)
              for index, (start, charge) in enumerate(plan)] if kicked else []
@@ -393,6 +398,12 @@ def stage_noise(header, netlist, folder, stage, points):
 
     The output of every copy is held at its level through a metering
     source, so each device's noise reaches it as a short-circuit current.
+    The starved head and foot nodes are not kicked by the bench. Kicks into
+    them at tt moved the phase by about 0.8 of an output kick while their
+    core device conducts and by almost nothing while it is off, and the
+    short-circuit current passes a head or foot device's noise whole while
+    its core device conducts and none while it is off, so their share here
+    errs high.
     Returns, for each bias point, device to (white A^2/Hz at the ring
     frequency, flicker A^2 as S(f) f).
     """
