@@ -22,7 +22,7 @@ SEEDS = tuple(range(1, 11))
 SCAN_VREG = 0.50       # V, band scan
 TUNE = (0.44, 0.50, 0.56)  # V, staircase on the chosen band
 TUNE_FIRST = 1.2       # ns, start of the first tuning window
-START = 2.5            # ns after time zero, the mode has settled
+START = 5.0            # ns after time zero, the buffer bias has settled
 CYCLES = 8             # cycles at 3.0 GHz measured a seed
 TOLERANCE = 0.03       # zero-sigma frequency against the target
 

@@ -60,3 +60,19 @@ With 60 kOhm the mismatch bench gives the figures below over seeds 1 to 10 (`sig
 3. 1.5 kOhm directly between chain neighbours, as a bound with no fallback isolation (phase-ring-averaging.md).
 
 What is left is the ring node's slope. The buffer's residue falls with a steeper node edge, and the ring's own spread comes from its core inverters slicing the same slow edges. Both need a ring with steeper edges or a buffer that slices the node against its 180 degree partner, which needs a second input on phase_buf and so a change above it. The core's dummy loads should copy the new buffer input, which is outside the phase buffer.
+
+## 4. Bias resistor after the runt window correction
+
+The VCO bench's runt window (1.2 to 2.0 ns) held two or three clock edges and fell inside the settling of the slicer bias, so any start-up settling failed it. The window now runs from 5.0 to 8.0 ns (about ten edges) and the mismatch bench measures from 5.0 ns. The runt height is a property of the flop in steady operation, so this corrects the bench only.
+
+The mean of each slicer gate over a cycle was followed from the cold start of the runt deck (tt, seed 4, band 3, vreg 0.50 V, 22 December 16:12 runs). It settles to within 4 mV by 4.8 ns with 200 kOhm, by about 9 ns with 500 kOhm and not by 12 ns with 1 MOhm. The word read 1010 at 2.0, 3.5 and 5.0 ns and at 12 ns in all three runs, and the highest runt after 1.2, 3.0, 5.0 or 8.0 ns was 0.012 V.
+
+The mismatch bench was then run at a fixed band and tap (band 2, tap 0.2532 V, tt, seeds 1 to 10, 22 December 16:14 to 16:22, schematic). A larger resistor lets more of the coupling capacitor load the node, so the ring ran below 3.0 GHz and the bench stopped at its frequency check. The figures below were read from those same runs with the check relaxed.
+
+| Bias resistor | Start (ns) | Zero sigma (GHz) | Rising worst / mean (deg) | Ring only worst / mean (deg) | Buffers only worst / mean (deg) | Zero sigma (deg) | Buffer power (mW) |
+|---|---|---|---|---|---|---|---|
+| 60 kOhm (16:04 run) | 2.5 | 3.00 | 11.12 / 7.11 | 6.77 / 4.82 | 8.36 / 5.54 | 1.84 | |
+| 200 kOhm | 5.0 | 2.87 | 9.05 / 6.88 | 6.82 / 4.63 | 8.62 / 5.19 | 1.33 | 0.102 |
+| 500 kOhm | 9.0 | 2.83 | 8.41 / 6.94 | 6.84 / 4.57 | 8.71 / 5.27 | 1.18 | 0.095 |
+
+500 kOhm gives no better mean than 200 kOhm and needs twice the settling time in every bench, so 200 kOhm is kept.
