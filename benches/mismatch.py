@@ -31,7 +31,7 @@ TOLERANCE = 0.03       # zero-sigma frequency against the target
 # run is made at 3.0 GHz, so their draws (ldo, bias and the deck's own pump
 # bias device) are multiplied by zero and every device of the phase path
 # keeps its own.
-PHASE_PATH = ("vco_stage", "vco_ring", "phase_buf", "mode_flop", "node_load", "next_stage")
+PHASE_PATH = ("vco_stage", "vco_ring", "phase_buf", "mode_flop", "gate_load", "next_stage")
 
 OUTPUTS = sorted(vco.CHAIN, key=lambda node: vco.PHASE[node])
 

@@ -52,27 +52,58 @@ Xp10 c0 ph10 vreg vdd 0 phase_buf
 Xp11 b0 ph11 vreg vdd 0 phase_buf
 
 * ------------------------------------------------------------------------------
-*  Internal clock and matching node loads, as in guilloche_core
+*  Internal clock and dummy buffers, as in guilloche_core
 * ------------------------------------------------------------------------------
 Xpclk a0 clk vreg vdd 0 phase_buf
-Xna1 a1 vreg 0 node_load
-Xna2 a2 vreg 0 node_load
-Xnb0 b0 vreg 0 node_load
-Xnb1 b1 vreg 0 node_load
-Xnb2 b2 vreg 0 node_load
-Xnc0 c0 vreg 0 node_load
-Xnc1 c1 vreg 0 node_load
-Xnc2 c2 vreg 0 node_load
-Xnd0 d0 vreg 0 node_load
-Xnd1 d1 vreg 0 node_load
-Xnd2 d2 vreg 0 node_load
+Xda1 a1 duma1 vreg vdd 0 phase_buf
+Xda2 a2 duma2 vreg vdd 0 phase_buf
+Xdb0 b0 dumb0 vreg vdd 0 phase_buf
+Xdb1 b1 dumb1 vreg vdd 0 phase_buf
+Xdb2 b2 dumb2 vreg vdd 0 phase_buf
+Xdc0 c0 dumc0 vreg vdd 0 phase_buf
+Xdc1 c1 dumc1 vreg vdd 0 phase_buf
+Xdc2 c2 dumc2 vreg vdd 0 phase_buf
+Xdd0 d0 dumd0 vreg vdd 0 phase_buf
+Xdd1 d1 dumd1 vreg vdd 0 phase_buf
+Xdd2 d2 dumd2 vreg vdd 0 phase_buf
+Xga1 duma1 vdd 0 gate_load
+Xga2 duma2 vdd 0 gate_load
+Xgb0 dumb0 vdd 0 gate_load
+Xgb1 dumb1 vdd 0 gate_load
+Xgb2 dumb2 vdd 0 gate_load
+Xgc0 dumc0 vdd 0 gate_load
+Xgc1 dumc1 vdd 0 gate_load
+Xgc2 dumc2 vdd 0 gate_load
+Xgd0 dumd0 vdd 0 gate_load
+Xgd1 dumd1 vdd 0 gate_load
+Xgd2 dumd2 vdd 0 gate_load
 
-.subckt node_load in vreg vss
-Np out in vreg vreg pmos_lvt nfin=4 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nn out in vss  vss  nmos_lvt nfin=4 l=20n delvtrand={{agauss(0,vtsigma,1)}}
-Nx vss in vss  vss  nmos_lvt nfin=8 l=20n delvtrand={{agauss(0,vtsigma,1)}}
+* flop input on each output that drives no mode flop
+.subckt gate_load in vdd vss
+Np out in vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
+Nn out in vss vss nmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}
 Cw out vss {{cwire}}
-.ends node_load
+.ends gate_load
+
+Xf00 ph00 vdd 0 gate_load
+Xf01 ph01 vdd 0 gate_load
+Xf04 ph04 vdd 0 gate_load
+Xf05 ph05 vdd 0 gate_load
+Xf06 ph06 vdd 0 gate_load
+Xf07 ph07 vdd 0 gate_load
+Xf08 ph08 vdd 0 gate_load
+Xf11 ph11 vdd 0 gate_load
+Cw_duma1 duma1 0 {{cwire}}
+Cw_duma2 duma2 0 {{cwire}}
+Cw_dumb0 dumb0 0 {{cwire}}
+Cw_dumb1 dumb1 0 {{cwire}}
+Cw_dumb2 dumb2 0 {{cwire}}
+Cw_dumc0 dumc0 0 {{cwire}}
+Cw_dumc1 dumc1 0 {{cwire}}
+Cw_dumc2 dumc2 0 {{cwire}}
+Cw_dumd0 dumd0 0 {{cwire}}
+Cw_dumd1 dumd1 0 {{cwire}}
+Cw_dumd2 dumd2 0 {{cwire}}
 
 * ------------------------------------------------------------------------------
 *  Mode flops, word d0 b2 c0 c2

@@ -49,57 +49,101 @@ xbuf10  c0 ph10 vreg vdd vss                                   phase_buf
 xbuf11  b0 ph11 vreg vdd vss                                   phase_buf
 
 * ------------------------------------------------------------------------------
-*  Internal clock from a0, with matching gate loads on the other nodes
+*  Internal clock from a0, with a matching buffer on every other node
 * ------------------------------------------------------------------------------
 * The divider and the mode flops take a thirteenth buffer so that ph00 carries
-* only its own output load. Each other ring node gets one buffer input's worth
-* of gate (the input inverter and the restorer pull-down), so the ring stays
-* symmetric.
+* only its own output load. Every other ring node drives a dummy buffer of its
+* own, so that each node sees exactly the load of a0.
 xbufclk a0 clk vreg vdd vss                                    phase_buf
-Ndpa1 dma1 a1 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndna1 dma1 a1 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxa1 vss  a1 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpa2 dma2 a2 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndna2 dma2 a2 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxa2 vss  a2 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpb0 dmb0 b0 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnb0 dmb0 b0 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxb0 vss  b0 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpb1 dmb1 b1 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnb1 dmb1 b1 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxb1 vss  b1 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpb2 dmb2 b2 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnb2 dmb2 b2 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxb2 vss  b2 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpc0 dmc0 c0 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnc0 dmc0 c0 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxc0 vss  c0 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpc1 dmc1 c1 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnc1 dmc1 c1 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxc1 vss  c1 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpc2 dmc2 c2 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnc2 dmc2 c2 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxc2 vss  c2 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpd0 dmd0 d0 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnd0 dmd0 d0 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxd0 vss  d0 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpd1 dmd1 d1 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnd1 dmd1 d1 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxd1 vss  d1 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndpd2 dmd2 d2 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndnd2 dmd2 d2 vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
-Ndxd2 vss  d2 vss  vss  nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vtsigma,1)}
-Cw_dma1 dma1 vss {cwire}
-Cw_dma2 dma2 vss {cwire}
-Cw_dmb0 dmb0 vss {cwire}
-Cw_dmb1 dmb1 vss {cwire}
-Cw_dmb2 dmb2 vss {cwire}
-Cw_dmc0 dmc0 vss {cwire}
-Cw_dmc1 dmc1 vss {cwire}
-Cw_dmc2 dmc2 vss {cwire}
-Cw_dmd0 dmd0 vss {cwire}
-Cw_dmd1 dmd1 vss {cwire}
-Cw_dmd2 dmd2 vss {cwire}
+xduma1  a1 duma1 vreg vdd vss                                  phase_buf
+xduma2  a2 duma2 vreg vdd vss                                  phase_buf
+xdumb0  b0 dumb0 vreg vdd vss                                  phase_buf
+xdumb1  b1 dumb1 vreg vdd vss                                  phase_buf
+xdumb2  b2 dumb2 vreg vdd vss                                  phase_buf
+xdumc0  c0 dumc0 vreg vdd vss                                  phase_buf
+xdumc1  c1 dumc1 vreg vdd vss                                  phase_buf
+xdumc2  c2 dumc2 vreg vdd vss                                  phase_buf
+xdumd0  d0 dumd0 vreg vdd vss                                  phase_buf
+xdumd1  d1 dumd1 vreg vdd vss                                  phase_buf
+xdumd2  d2 dumd2 vreg vdd vss                                  phase_buf
+
+* dummy buffer loads, one flop input each
+Nlpa1 lqa1 duma1 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlna1 lqa1 duma1 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpa2 lqa2 duma2 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlna2 lqa2 duma2 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpb0 lqb0 dumb0 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnb0 lqb0 dumb0 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpb1 lqb1 dumb1 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnb1 lqb1 dumb1 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpb2 lqb2 dumb2 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnb2 lqb2 dumb2 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpc0 lqc0 dumc0 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnc0 lqc0 dumc0 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpc1 lqc1 dumc1 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnc1 lqc1 dumc1 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpc2 lqc2 dumc2 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnc2 lqc2 dumc2 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpd0 lqd0 dumd0 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnd0 lqd0 dumd0 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpd1 lqd1 dumd1 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnd1 lqd1 dumd1 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlpd2 lqd2 dumd2 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nlnd2 lqd2 dumd2 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+
+* ------------------------------------------------------------------------------
+*  Flop input load on the outputs that drive no mode flop
+* ------------------------------------------------------------------------------
+* ph02, ph03, ph09 and ph10 drive a mode flop input (2 + 2 fins), so every
+* other output carries the same gate to keep the twelve edges equally late.
+Nfp00 fq00 ph00 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfn00 fq00 ph00 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp01 fq01 ph01 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfn01 fq01 ph01 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp04 fq04 ph04 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfn04 fq04 ph04 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp05 fq05 ph05 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfn05 fq05 ph05 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp06 fq06 ph06 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfn06 fq06 ph06 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp07 fq07 ph07 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfn07 fq07 ph07 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp08 fq08 ph08 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfn08 fq08 ph08 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp11 fq11 ph11 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfn11 fq11 ph11 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+
+* wire load
+Cw_duma1 duma1 vss {cwire}
+Cw_duma2 duma2 vss {cwire}
+Cw_dumb0 dumb0 vss {cwire}
+Cw_dumb1 dumb1 vss {cwire}
+Cw_dumb2 dumb2 vss {cwire}
+Cw_dumc0 dumc0 vss {cwire}
+Cw_dumc1 dumc1 vss {cwire}
+Cw_dumc2 dumc2 vss {cwire}
+Cw_dumd0 dumd0 vss {cwire}
+Cw_dumd1 dumd1 vss {cwire}
+Cw_dumd2 dumd2 vss {cwire}
+Cw_lqa1  lqa1  vss {cwire}
+Cw_lqa2  lqa2  vss {cwire}
+Cw_lqb0  lqb0  vss {cwire}
+Cw_lqb1  lqb1  vss {cwire}
+Cw_lqb2  lqb2  vss {cwire}
+Cw_lqc0  lqc0  vss {cwire}
+Cw_lqc1  lqc1  vss {cwire}
+Cw_lqc2  lqc2  vss {cwire}
+Cw_lqd0  lqd0  vss {cwire}
+Cw_lqd1  lqd1  vss {cwire}
+Cw_lqd2  lqd2  vss {cwire}
+Cw_fq00  fq00  vss {cwire}
+Cw_fq01  fq01  vss {cwire}
+Cw_fq04  fq04  vss {cwire}
+Cw_fq05  fq05  vss {cwire}
+Cw_fq06  fq06  vss {cwire}
+Cw_fq07  fq07  vss {cwire}
+Cw_fq08  fq08  vss {cwire}
+Cw_fq11  fq11  vss {cwire}
 
 * ------------------------------------------------------------------------------
 *  Mode word (d0 b2 c0 c2), sampled by a0, 1010 in this mode
