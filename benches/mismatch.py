@@ -26,12 +26,11 @@ START = 5.0            # ns after time zero, the buffer bias has settled
 CYCLES = 8             # cycles at 3.0 GHz measured a seed
 TOLERANCE = 0.03       # zero-sigma frequency against the target
 
-# The regulator and its bias hold vreg at twice the tap, and their offset
-# (about 9 % rms of vreg) is taken out by the loop through vctrl in lock. The
-# run is made at 3.0 GHz, so their draws (ldo, bias and the deck's own pump
-# bias device) are multiplied by zero and every device of the phase path
-# keeps its own.
-PHASE_PATH = ("vco_stage", "vco_ring", "phase_buf", "mode_flop", "gate_load", "next_stage")
+# Every transistor keeps its draw. The regulator's offset (about 9 % rms of
+# vreg) is taken out by the loop in lock, so each seed gets its own tap, the
+# one at which its regulator gives the zero-sigma vreg (seed_tap below).
+SWEEP = 0.08           # V of tap either side of the zero-sigma tap
+SWEEP_STEP = 0.0005    # V
 
 OUTPUTS = sorted(vco.CHAIN, key=lambda node: vco.PHASE[node])
 
@@ -58,6 +57,49 @@ def masked(netlist, keep, tag):
         text = text.replace(f".include {ring}", f".include {parent}")
         return spice.mismatch_only(text, keep)
     return include
+
+
+LDO_SWEEP = """* regulator tap sweep
+{seed}
+.include {header}
+.include {netlist}
+.param vtsigma={vtsigma}
+Vdda vdda 0 {{vdd}}
+Vin  vin  0 {vin}
+Ven  en   0 {{vdd}}
+Xbias en ibias_cp ibias_ldo vdda 0 bias
+Xldo  vin vreg en vdda 0 ibias_ldo ldo
+Ncp ibias_cp ibias_cp vdda vdda pmos_lvt nfin=11 l=40n delvtrand={{agauss(0,vtsigma,1)}}
+Rload vreg 0 {{1k*rscale}}
+.dc Vin {low} {high} {step}
+.end
+"""
+
+
+def ldo_sweep(header, netlist, seed, vin, include, tag):
+    """vreg and the lag-lead node over taps around vin, one seed or zero sigma.
+
+    The bias, regulator and pump bias device are instantiated first and in
+    the order of the transient deck, so a seed draws the same offsets here.
+    """
+    text = LDO_SWEEP.format(seed=f".option seed={seed}" if seed is not None else "",
+                            header=header, netlist=netlist,
+                            vtsigma="{mismatch_sigma_v}" if seed is not None else "0",
+                            vin=vin, low=vin - SWEEP, high=vin + SWEEP, step=SWEEP_STEP)
+    r = spice.run(include(text), spice.run_folder(f"mm_{tag}_tap{seed}"))
+    plot = r.plot("v(vreg)")
+    return (np.real(plot["v(vin)"]), np.real(plot["v(vreg)"]), np.real(plot["v(xldo.oz)"]))
+
+
+def seed_tap(header, netlist, seed, vin, target, include, tag):
+    """Tap and lag-lead start at which the seed's regulator gives target."""
+    taps, vreg, node = ldo_sweep(header, netlist, seed, vin, include, tag)
+    if not vreg.min() <= target <= vreg.max():
+        raise spice.SimulationError(f"seed {seed}: vreg {vreg.min():.3f} to {vreg.max():.3f} V "
+                                    f"misses {target:.4f} V over the tap sweep")
+    order = np.argsort(vreg)
+    tap = float(np.interp(target, vreg[order], taps[order]))
+    return tap, float(np.interp(tap, taps, node))
 
 
 def lag(header, netlist, vreg):
@@ -110,9 +152,18 @@ def edges_in(r, name, level, edge, start, stop):
     return times[(times >= start * 1e-9) & (times <= stop * 1e-9)]
 
 
-def seed_run(header, netlist, code, vreg, seed, vdd, include, tag):
-    """One run at code and vreg; every figure of the seed, zero sigma for None."""
+def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
+    """One run at code and vreg; every figure of the seed, zero sigma for None.
+
+    A seed runs at its own tap, found from its regulator's sweep against the
+    zero-sigma vreg target.
+    """
     stop = START + CYCLES / TARGET * 1e9
+    tap = vreg / 2
+    if seed is not None:
+        tap, node = seed_tap(header, netlist, seed, vreg / 2, target, include, tag)
+        vco.LAG[(tap, None)] = node
+        vreg = 2 * tap
     nodes = " ".join(f"v({node})" for node in vco.CHAIN)
     text = vco.deck(header, netlist, [(0, code)], [(0, vreg)], stop, seed=seed,
                     saves=f".save {nodes} i(vdda)")
@@ -120,7 +171,9 @@ def seed_run(header, netlist, code, vreg, seed, vdd, include, tag):
     r = vco.simulate(text, f"mm_{tag}_seed{seed}", stop)
 
     out = {"f": vco.freq(r, START, stop, vdd), "word": vco.word(r, stop - 0.01, vdd),
-           "vreg": vco.mean(r, "v(vreg)", START, stop)}
+           "vreg": vco.mean(r, "v(vreg)", START, stop), "tap": tap,
+           "vreg_early": vco.mean(r, "v(vreg)", START, (START + stop) / 2),
+           "vreg_late": vco.mean(r, "v(vreg)", (START + stop) / 2, stop)}
 
     # buffered outputs, both edges
     for edge in ("rise", "fall"):
@@ -205,8 +258,8 @@ def main():
     header, netlist, name = corner.inputs(args.corner)
     vdd = vco.supply_voltage(header)
     vco.speed = vco.SPEED.get(name, 1.0)
-    keep = tuple(args.only.split(",")) if args.only else PHASE_PATH
-    tag = "all" if args.only is None else "only_" + "_".join(
+    keep = tuple(args.only.split(",")) if args.only else None
+    tag = "all" if keep is None else "only_" + "_".join(
         part.replace(":", "-") for part in keep)
 
     figures = {}
@@ -221,9 +274,11 @@ def main():
     lag(header, netlist, vreg)
 
     seeds = (None,) + tuple(args.seeds)
-    include = masked(netlist, keep, tag)
+    include = (lambda text: text) if keep is None else masked(netlist, keep, tag)
+    taps, levels, _ = ldo_sweep(header, netlist, None, vreg / 2, include, tag)
+    target = float(np.interp(vreg / 2, taps, levels))
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        jobs = [pool.submit(seed_run, header, netlist, code, vreg, seed, vdd, include, tag)
+        jobs = [pool.submit(seed_run, header, netlist, code, vreg, seed, vdd, include, tag, target)
                 for seed in seeds]
         runs = [job.result() for job in jobs]
     zero, spread = runs[0], runs[1:]
@@ -248,6 +303,11 @@ def main():
     figures["vreg_v"] = zero["vreg"]
     figures["f_seed_min_ghz"] = min(run["f"] for run in spread) / 1e9
     figures["f_seed_max_ghz"] = max(run["f"] for run in spread) / 1e9
+    figures["tap_seed_min_v"] = min(run["tap"] for run in spread)
+    figures["tap_seed_max_v"] = max(run["tap"] for run in spread)
+    # A lag-lead start that missed the seed's own would show as a creep of
+    # vreg between the two halves of the window.
+    figures["vreg_creep_mv"] = max(abs(run["vreg_late"] - run["vreg_early"]) for run in runs) * 1e3
     figures["seeds"] = len(spread)
     figures["phase_error_deg"] = worst("rise_error")
     figures["phase_error_mean_deg"] = average("rise_error")
