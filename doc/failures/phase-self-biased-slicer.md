@@ -76,3 +76,39 @@ The mismatch bench was then run at a fixed band and tap (band 2, tap 0.2532 V, t
 | 500 kOhm | 9.0 | 2.83 | 8.41 / 6.94 | 6.84 / 4.57 | 8.71 / 5.27 | 1.18 | 0.095 |
 
 500 kOhm gives no better mean than 200 kOhm and needs twice the settling time in every bench, so 200 kOhm is kept.
+
+## 5. Figures with equal loads and every draw
+
+With the 200 kOhm resistor, the equal node and output loads (phase-systematic-loads.md) and the regulator and bias draws back on with a tap for each seed (phase-mismatch-regulator.md), the mismatch bench gives the figures below over seeds 1 to 10 (`signoff sim signoff/guilloche.toml mismatch --corner C`, 22 December 16:35 to 16:51 runs, schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, zero-sigma tap (V) | 2, 0.2550 | 4, 0.2461 | 1, 0.2520 |
+| Seed taps (V) | 0.213 to 0.298 | 0.204 to 0.289 | 0.211 to 0.296 |
+| Seed frequencies (GHz) | 2.81 to 3.04 | 2.88 to 3.04 | 2.81 to 3.06 |
+| Rising worst / mean (deg) | 8.61 / 6.99 | 11.36 / 7.43 | 10.25 / 6.84 |
+| Falling worst / mean (deg) | 8.61 / 6.86 | 10.40 / 7.30 | 8.91 / 7.51 |
+| Ring only worst / mean / rms (deg) | 7.20 / 4.63 / 1.76 | 5.48 / 3.82 / 1.49 | 7.80 / 5.76 / 2.13 |
+| Buffers only worst / mean / rms (deg) | 8.78 / 5.17 / 1.85 | 9.47 / 6.56 / 2.36 | 7.81 / 4.37 / 1.57 |
+| Fundamental of the ring nodes, rms (deg) | 1.13 | 1.13 | 1.23 |
+| Zero sigma, rising (deg) | 0.51 | 1.19 | 0.22 |
+| Buffer power on vdd, zero sigma (mW) | 0.155 | 0.151 | 0.178 |
+| CPU (s) | 357 | 346 | 424 |
+
+The zero-sigma part is down from about 1.9 degrees to 0.2 to 1.2 degrees, and the worst seed improved by 0.03 to 2.5 degrees, but the mean still sits near 7 degrees against the 4 degree limit. What is left is random: the slicer's duty-cycle residue and the ring's own spread, both set by the node's slow rising edge (section 2). The bench's CPU rose above the 240 s it took with the 60 kOhm resistor, because each seed now runs 2.5 ns longer while the buffer bias settles.
+
+The VCO bench meets every row of the specification at tt, ss and ff with these changes (`signoff sim signoff/guilloche.toml vco --corner C`, 22 December 16:32 to 16:52 runs, schematic), as below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lowest / highest frequency, 12-phase (GHz) | 1.537 / 5.424 | 1.650 / 4.600 | 1.537 / 6.175 |
+| Least band overlap, 12-phase / fallback (%) | 83.0 / 86.1 | 49.5 / 47.4 | 107.6 / 121.1 |
+| Lowest / highest frequency, fallback (GHz) | 1.643 / 5.456 | 1.582 / 4.339 | 1.715 / 6.633 |
+| Distinct phases, mode word, capacitor step | 12, 1010, 330 | 12, 1010, 330 | 12, 1010, 330 |
+| Highest runt of a mode bit, 5.0 to 8.0 ns (V) | 0.012 | 0.011 | 0.013 |
+| Largest band drift, -40 to 125 C (%) | 3.01 | 3.50 | 0.97 |
+| Ring A alone against the coupled ring (%) | 6.9 | 5.7 | 14.0 |
+| Spacing error at zero sigma, 2.0 to 3.5 ns (deg) | 9.40 | 13.67 | 6.19 |
+| CPU (s) | 474 | 433 | 515 |
+
+The zero-sigma spacing of the VCO bench is read from 2.0 to 3.5 ns after the cold start, while the slicer bias is still settling, so it no longer gives the steady spacing (0.22 to 1.19 degrees in the mismatch bench). The lighter dummy buffers raised the lowest frequencies by about 0.2 GHz, still under 2.0 GHz.
