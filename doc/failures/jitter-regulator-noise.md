@@ -19,3 +19,50 @@ The bench reads every device's contribution to vreg in lock with the loop open, 
 
 ## Fix
 Not fixed here, since the change belongs to the regulator. Thermal noise of a weak-inversion stage falls as the square root of its current, so reaching the plan's share needs several times the first-stage current, a first stage whose load devices add less noise, or a filter between the amplifier and vreg that the supply rejection and settling rows still allow.
+
+## Attempt 1: first stage ten times wider at 200 uA
+The first stage was scaled by ten. The tail (Nmtail) went to 80 fins and 200 uA, the pair and the mirror to 640 fins each at unchanged lengths, Cz to 12 pF and Rz to 1 kOhm. Every current density, and so every node voltage, stays as before, while every transconductance and capacitance of the stage grows ten times and its output resistance falls ten times. The low-frequency gain, the lag-lead zero and every pole of the loop therefore stay where they were, and the channel noise of the stage falls by the square root of ten.
+
+The noise at vreg at 1 MHz is listed below. It comes from .noise of the regulator alone (schematic, runs of 2026-12-22 at 16:31 UTC), loaded at 1 mA by a resistor at vreg 0.5 V at tt and 0.4 V at ss, with vin through 1 kOhm as in the ldo bench.
+
+| Noise at vreg, 1 MHz (nV per root hertz) | Before, tt | Attempt 1, tt | Before, ss | Attempt 1, ss |
+|---|---|---|---|---|
+| Total | 26.2 | 12.6 | 38.7 | 16.6 |
+| Each pair device (Nmin1, Nmin2) | 12.3 | 3.9 | 18.7 | 5.9 |
+| Each mirror device (Nmld1, Nmld2) | 12.0 | 3.8 | 18.1 | 5.7 |
+| First stage, four devices | 24.3 | 7.7 | 36.6 | 11.6 |
+| Feedback divider (Rtop, Rbot) | 5.7 | 5.7 | 7.2 | 7.2 |
+
+Referred to vctrl through the gain of 2, the first stage now gives 3.9 nV per root hertz at tt. The divider's 2.9 nV per root hertz at vctrl is now almost as large.
+
+The regulator rows hold at every corner, and every figure of the ldo bench stays within a few percent of the earlier stage except the quiescent current. The table below compares the two. The new stage was run as `signoff sim signoff/guilloche.toml ldo --corner C` (schematic, 2026-12-22 at 16:31 UTC tt, 16:33 ss, 16:34 ff). The earlier stage was run through signoff at tt (16:30 UTC) and at ss and ff by `python3 benches/ldo.py --corner C --ldo` with the earlier regulator (16:50 and 16:51 UTC).
+
+| ldo bench figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| ldo_error_pct | 0.210 | 0.207 | 0.721 | 0.714 | 0.117 | 0.116 |
+| map_error_pct | 0.173 | 0.173 | 0.718 | 0.709 | 0.098 | 0.098 |
+| phase_margin_min_deg | 68.8 | 70.3 | 77.2 | 77.8 | 54.1 | 56.0 |
+| psrr_db_1mhz | 52.5 | 52.5 | 43.5 | 43.5 | 58.1 | 58.1 |
+| psrr_db_10mhz | 53.3 | 52.4 | 45.3 | 45.3 | 60.5 | 59.7 |
+| psrr_db_worst_to_10mhz_heavy_taps | 21.3 | 21.4 | 7.5 | 7.5 | 37.1 | 37.1 |
+| settle_1pct_ns | 1.08 | 1.10 | 6.48 | 6.50 | 0.64 | 0.68 |
+| settle_0p2pct_ns | 11.8 | 11.8 | 39.2 | 39.2 | 4.22 | 4.30 |
+| step_overshoot_pct | 0.00 | 0.00 | 0.00 | 0.00 | 1.04 | 1.15 |
+| load_step_droop_mv | 12.2 | 12.1 | 21.0 | 21.0 | 9.4 | 9.4 |
+| turn_on_ns | 44.8 | 44.9 | 66.4 | 66.6 | 27.7 | 27.8 |
+| ldo_quiescent_ua | 310 | 480 | 258 | 396 | 386 | 607 |
+| ldo_power_mw | 0.558 | 0.677 | 0.493 | 0.585 | 0.680 | 0.842 |
+| cpu_s | 132 | 140 | 116 | 135 | 148 | 159 |
+
+The supply bench at tt (`signoff sim signoff/guilloche.toml supply --corner tt`, schematic, run of 2026-12-22 at 16:36 UTC, 273 CPU-s) gives pushing_pct_per_pct 0.087 against the limit of 0.2.
+
+The jitter bench at tt (`signoff sim signoff/guilloche.toml jitter --corner tt`, 16:40 UTC) stopped with "edges move before the first kick". The check reads edges from two periods before the first kick up to the kick's centre (1.508 ns). With the new stage the ring settles a few femtoseconds differently, and a falling edge of b0 lands at 1.504 ns, inside the kick's rise (1.500 to 1.504 ns), where it moves 43 fs with the kick. Every edge before 1.500 ns matches the run without kicks exactly. The bench was therefore run by hand with that window ending where the first kick starts and nothing else changed (schematic, tt at 16:46 UTC, 396 CPU-s). The random jitter figures below are estimates from simulated sensitivities and device noise.
+
+| Figure, tt | Before | Attempt 1 |
+|---|---|---|
+| rj_12_ps | 9.18 | 4.72 |
+| of which vreg noise, all groups | 8.97 | 4.18 |
+| of which the regulator | 8.52 | 3.20 |
+| rj_3_ps | 9.59 | 5.27 |
+| of which the regulator | 8.72 | 3.30 |
+| vreg noise in lock at 1 MHz (nV per root hertz) | 26.4 | 12.8 |
