@@ -28,17 +28,17 @@ Nmtgu  tailg en    vdd   vdd pmos_lvt nfin=1   l=20n  delvtrand={agauss(0,vtsigm
 * times ten and Rz over ten, so each node keeps its voltage and every pole
 * and zero of the loop stays where it was.
 Nmtail tail  tailg vdd   vdd pmos_lvt nfin=80  l=40n  delvtrand={agauss(0,vtsigma,1)}  $ 200 uA
-Nmin1  mir   vin   tail  vdd pmos_lvt nfin=640 l=80n  delvtrand={agauss(0,vtsigma,1)}  $ weak inversion at 100 uA
-Nmin2  o1    fb    tail  vdd pmos_lvt nfin=640 l=80n  delvtrand={agauss(0,vtsigma,1)}
-Nmld1  mir   mir   vss   vss nmos_lvt nfin=640 l=160n delvtrand={agauss(0,vtsigma,1)}  $ long for gain
-Nmld2  o1    mir   vss   vss nmos_lvt nfin=640 l=160n delvtrand={agauss(0,vtsigma,1)}
+Nmin1  mir   vin   tail  vdd pmos_lvt nfin=640 l=80n  delvtrand={agauss(0,vtsigma,1)}  $ weak inversion, 0.16 uA a fin
+Nmin2  o1    fb    tail  vdd pmos_lvt nfin=640 l=80n  delvtrand={agauss(0,vtsigma,1)}  $ matches Nmin1
+Nmld1  mir   mir   vss   vss nmos_lvt nfin=640 l=160n delvtrand={agauss(0,vtsigma,1)}  $ long for gain, 0.22 V at ss
+Nmld2  o1    mir   vss   vss nmos_lvt nfin=640 l=160n delvtrand={agauss(0,vtsigma,1)}  $ matches Nmld1
 
 * lag-lead
 * The stage gives its full gain (20 to 40) at low frequency for accuracy and
 * gm x Rz (2 to 3) above 13 MHz, so the output capacitor sets a single pole up
 * to the crossover (8 to 600 MHz over corner, tap and ring load).
-Rz     o1    oz    {1k*rscale}
-Cz     oz    vss   {12p*cscale}
+Rz     o1    oz    {1k*rscale}                                  $ gm x Rz 2 to 3
+Cz     oz    vss   {12p*cscale}                                 $ zero at 13 MHz
 
 * ------------------------------------------------------------------------------
 *  Gate driver

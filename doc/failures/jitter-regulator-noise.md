@@ -56,13 +56,17 @@ The regulator rows hold at every corner, and every figure of the ldo bench stays
 
 The supply bench at tt (`signoff sim signoff/guilloche.toml supply --corner tt`, schematic, run of 2026-12-22 at 16:36 UTC, 273 CPU-s) gives pushing_pct_per_pct 0.087 against the limit of 0.2.
 
-The jitter bench at tt (`signoff sim signoff/guilloche.toml jitter --corner tt`, 16:40 UTC) stopped with "edges move before the first kick". The check reads edges from two periods before the first kick up to the kick's centre (1.508 ns). With the new stage the ring settles a few femtoseconds differently, and a falling edge of b0 lands at 1.504 ns, inside the kick's rise (1.500 to 1.504 ns), where it moves 43 fs with the kick. Every edge before 1.500 ns matches the run without kicks exactly. The bench was therefore run by hand with that window ending where the first kick starts and nothing else changed (schematic, tt at 16:46 UTC, 396 CPU-s). The random jitter figures below are estimates from simulated sensitivities and device noise.
+The jitter bench at tt (`signoff sim signoff/guilloche.toml jitter --corner tt`, 16:40 UTC) stopped with "edges move before the first kick". The check reads edges from two periods before the first kick up to the kick's centre (1.508 ns). With the new stage the ring settles a few femtoseconds differently, and a falling edge of b0 lands at 1.504 ns, inside the kick's rise (1.500 to 1.504 ns), where it moves 43 fs with the kick. Every edge before 1.500 ns matches the run without kicks exactly. The bench was therefore run by hand with that window ending where the first kick starts and nothing else changed (schematic, 2026-12-22 at 16:46 UTC tt, 16:53 ss and 16:57 UTC ff, 396, 363 and 387 CPU-s). The random jitter figures below are estimates from simulated sensitivities and device noise. The earlier figures are those of the first table.
 
-| Figure, tt | Before | Attempt 1 |
-|---|---|---|
-| rj_12_ps | 9.18 | 4.72 |
-| of which vreg noise, all groups | 8.97 | 4.18 |
-| of which the regulator | 8.52 | 3.20 |
-| rj_3_ps | 9.59 | 5.27 |
-| of which the regulator | 8.72 | 3.30 |
-| vreg noise in lock at 1 MHz (nV per root hertz) | 26.4 | 12.8 |
+| Figure (ps) | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| rj_12_ps | 9.18 | 4.72 | 10.73 | 4.95 | 8.11 | 4.22 |
+| vreg noise, all groups | 8.97 | 4.18 | 10.44 | 4.17 | 7.93 | 3.83 |
+| of which the regulator | 8.52 | 3.20 | 10.10 | 3.45 | 7.27 | 2.61 |
+| rj_3_ps | 9.59 | 5.27 | 11.34 | 5.63 | 8.40 | 4.71 |
+| of which the regulator | 8.72 | 3.30 | 10.46 | 3.60 | 7.30 | 2.60 |
+
+vreg now carries 12.8 nV per root hertz at 1 MHz in lock at tt (16.5 at ss, 10.6 at ff).
+
+## What is left
+Both jitter rows are met at every corner in the runs above, but rj_12_ps at ss has only 0.05 ps of margin. Within the regulator the feedback divider (2.9 nV per root hertz at vctrl) is now nearly as large as the first stage (3.9), and the loop filter gives 1.9 to 2.4 ps. The jitter bench's check before the first kick still has to end at the kick's start before a sign-off run can give these figures.
