@@ -72,6 +72,9 @@ LOCK_RECOVERY = 0.2      # least part of the offset won back by the last cycle
 
 RING_CELLS = ("vco_ring", "phase_buf", "mode_flop", "divider")
 
+# ring A's outputs in fallback (a0, a2, a1), 120 degrees apart
+FALLBACK_PHASES = ("ph00", "ph04", "ph08")
+
 
 class BenchError(spice.SimulationError):
     pass
@@ -131,6 +134,8 @@ def code_params(codes):
         for k, bit in enumerate(bits(value)):
             params[f"{name}{k}"] = bit
     params["prehigh"] = 1 if codes["vsel"] else 0
+    if codes.get("fallback"):
+        params["fallmode"] = 1
     return params
 
 
@@ -151,7 +156,13 @@ def assemble(header, netlist, params, body, extra=""):
     lines = ["* guilloche closed loop", f".include {header}", f".include {netlist}",
              spice.parents("vco_ring", "divider", "guilloche_core"), extra]
     lines += [f".param {name}={value:.9g}" for name, value in params.items()]
-    lines.append((ROOT / "benches" / "loop_sources.sp").read_text())
+    sources = (ROOT / "benches" / "loop_sources.sp").read_text()
+    if params.get("fallmode"):
+        sources, found = re.subn(r"^(Vfall\s+fallback_s\s+0\s+)0\s*$", r"\1{fallmode*vdd}",
+                                 sources, flags=re.M)
+        if found != 1:
+            raise BenchError("loop_sources.sp has no Vfall line to raise")
+    lines.append(sources)
     lines.append(body)
     return "\n".join(lines)
 
@@ -333,12 +344,12 @@ def run_full(header, netlist, codes, fit, cycles):
     tref, cpu_probe = first_reference(builder, name, corner_setup.vdd())
     text, params = builder(tref, tref + (cycles + 0.5) / FREF)
     result, cpu, folder = run_deck(text, name, params["tstop"])
-    figures, response, first = full_figures(result)
+    figures, response, first = full_figures(result, codes.get("fallback", 0))
     figures["run_cpu_s"] = cpu + cpu_probe
     return figures, response, first, folder
 
 
-def full_figures(result):
+def full_figures(result, fallback=0):
     vdd = corner_setup.vdd()
     t = result["time"]
     ref = edges(result, "v(ref)", vdd)
@@ -369,7 +380,10 @@ def full_figures(result):
         figures["lock_time_ns"] = (waves.lock_time(times, errors, WINDOW, CYCLES) - T_CLOSE) * 1e9
     except ValueError:
         pass
-    figures.update(phase_figures(result, start, stop, vdd))
+    if fallback:
+        figures.update(fallback_phase_figures(result, start, stop, vdd))
+    else:
+        figures.update(phase_figures(result, start, stop, vdd))
     response = compare.cycle_errors(ref, fb, first, FREF)
     return figures, response, first
 
@@ -551,8 +565,30 @@ def phase_figures(result, start, stop, vdd):
             "mode_word_locked": int(f"{int(word):b}")}
 
 
+def fallback_phase_figures(result, start, stop, vdd):
+    """Ring A's three phases over a window in lock, and the outputs left still."""
+    phases = {}
+    for name in FALLBACK_PHASES:
+        found = edges(result, f"v({name})", vdd)
+        phases[name] = found[(found >= start) & (found <= stop)]
+    lag = waves.phases_deg(phases, FALLBACK_PHASES[0])
+    order = [lag[name] for name in FALLBACK_PHASES]
+    moving = 0
+    for k in range(12):
+        if f"ph{k:02d}" not in FALLBACK_PHASES:
+            found = edges(result, f"v(ph{k:02d})", vdd)
+            moving += int(np.any((found >= start) & (found <= stop)))
+    figures = {"distinct_phases_locked": waves.distinct_phases(order),
+               "spacing_error_locked_deg": waves.spacing_error_deg(order, 120.0),
+               "outputs_moving_outside_ring_a": moving}
+    for name in FALLBACK_PHASES[1:]:
+        figures[f"lag_{name}_deg"] = float(lag[name])
+    return figures
+
+
 def tag(codes):
-    return "".join(f"_{k}{codes[k]}" for k in ("band", "icp", "ctrim", "vsel"))
+    text = "".join(f"_{k}{codes[k]}" for k in ("band", "icp", "ctrim", "vsel"))
+    return text + ("_fallback" if codes.get("fallback") else "")
 
 
 # ------------------------------------------------------------------------------
@@ -588,6 +624,26 @@ def lock_cycles(response):
     keys = sorted(response)
     outside = [k for k in keys if abs(response[k]) > WINDOW]
     return (outside[-1] + 1) if outside else 0
+
+
+def fallback_fit(fit_path, folder):
+    """A copy of the fit whose 12-phase tables are the fallback ones.
+
+    The model's step case runs the ring in its 12-phase mode, and the
+    divider counts a0 in both modes, so this copy gives the model's loop
+    around ring A alone.
+    """
+    values = read_fit(fit_path)
+    lines = []
+    for line in Path(fit_path).read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        found = len(words) == 2 and re.fullmatch(r"vco12(?:cold|hot)?_(b\d+_f\d+)", words[0])
+        if found:
+            line = f"{words[0]} {values['vco3_' + found.group(1)]:.9g}"
+        lines.append(line)
+    path = Path(folder) / "fit_fallback.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def scaled_pump_fit(fit_path, factor, folder):
@@ -633,7 +689,8 @@ MODEL_RUN = "model's step case against the {}"
 FULL_FIGURES = ("locked", "static_phase_error_ps", "static_phase_error_signed_ps",
                 "initial_error_ps", "lock_time_ns", "frequency_ghz", "power_mw", "vtap_mv",
                 "vctrl_close_mv", "vctrl_final_mv", "vreg_final_mv", "distinct_phases_locked",
-                "spacing_error_locked_deg", "mode_word_locked", "spur_dbc", "run_cpu_s")
+                "spacing_error_locked_deg", "lag_ph04_deg", "lag_ph08_deg",
+                "outputs_moving_outside_ring_a", "mode_word_locked", "spur_dbc", "run_cpu_s")
 SETTLE_FIGURES = ("settle_locked", "static_phase_error_ps", "static_phase_error_signed_ps",
                   "initial_error_ps", "lock_time_ns", "vtap_mv", "vctrl_close_mv",
                   "vctrl_lock_mv", "vint_lock_mv", "vreg_lock_mv", "settle_run_cpu_s")
@@ -649,14 +706,22 @@ def main_after_model(header, netlist, fit, codes, full=False, pump_scale=None):
     fit is the fit file of the corner, codes the calibration's choice.
     pump_scale, where given, repeats the comparison with every pump current
     of the fit scaled by it, to show that the figure sees a wrong loop gain.
+    Codes with fallback set run ring A alone, in the full run only.
     """
     fit_values = read_fit(fit) if fit else None
     codes = dict(codes)
     codes["vsel"] = tap_code(codes, fit_values)
-    codes = {k: int(codes[k]) for k in ("band", "icp", "ctrim", "vsel")}
+    codes = {k: int(codes[k]) for k in ("band", "icp", "ctrim", "vsel")} | {
+        "fallback": int(codes.get("fallback", 0))}
     print(f"note: codes band {codes['band']}, icp {codes['icp']}, ctrim {codes['ctrim']}, "
-          f"tap {codes['vsel']}")
+          f"tap {codes['vsel']}" + (", fallback" if codes["fallback"] else ""))
     vtap = tap_voltage(codes["vsel"], fit_values)
+    if codes["fallback"] and not (full or not fit):
+        raise BenchError("the fallback loop runs as the full run only")
+    if codes["fallback"] and fit:
+        fit = fallback_fit(fit, Path(fit).parent)
+        print(f"note: the model's step case runs on {fit}, the fit with its 12-phase "
+              f"tables replaced by the fallback ones")
 
     # run length from the model's own step
     cycles = SETTLE_CYCLES
@@ -731,7 +796,11 @@ def main():
                         help="the bench's preset codes in place of calibration")
     parser.add_argument("--pump-scale", type=float,
                         help="compare again with the fit's pump currents scaled by this")
+    parser.add_argument("--fallback", action="store_true",
+                        help="ring A alone from the logic's fallback codes (with --full)")
     args = parser.parse_args()
+    if args.fallback and (args.preset or not args.full):
+        parser.error("--fallback needs --full and the model bench's codes")
 
     header, netlist, name = corner_setup.inputs(args.corner)
     fit, codes = None, None
@@ -742,10 +811,16 @@ def main():
         except (ImportError, AttributeError):
             characterise = None
         if characterise is not None:
-            folder = spice.run_folder("loop_fit")
-            fit = characterise(header, netlist, folder, temperatures=False, fallback=False)
-            codes = calibrate(fit, n=N)
-            print("note: codes from the model bench's calibration")
+            folder = spice.run_folder("loop_fit_fallback" if args.fallback else "loop_fit")
+            # The fallback codes come from the logic around the measured
+            # fallback tables, so that run measures ring A alone too.
+            fit = characterise(header, netlist, folder, temperatures=False,
+                               fallback=args.fallback)
+            codes = calibrate(fit, n=N, fallback=args.fallback)
+            case = "fallback cold lock" if args.fallback else "cold lock"
+            print(f"note: codes from the model bench's calibration ({case} case, N = {N})")
+    if args.fallback and codes is None:
+        raise BenchError("--fallback needs the model bench's codes")
     if codes is None:
         codes = PRESET[name]
         reason = "--preset" if args.preset else "no model bench"

@@ -933,13 +933,16 @@ def need(figures, *names):
     return [figures[name] for name in names]
 
 
-def calibrate(fit, n=12):
-    """Codes the logic chose in the cold case at N = n."""
-    figures = run_case(fit, "cold", n=n)
-    band, icp, ctrim, tap, vctrl = need(figures, "band", "icp", "ctrim", "tap_closed",
-                                        "vctrl_lock_mv")
+def calibrate(fit, n=12, fallback=False):
+    """Codes the logic chose in the cold case at N = n, or in the fallback case."""
+    case, name = ("cold_fallback", "cold_lock_fallback_ns") if fallback else ("cold", "cold_lock_ns")
+    figures = run_case(fit, case, n=n)
+    band, icp, ctrim, tap, vctrl, mode = need(figures, "band", "icp", "ctrim", "tap_closed",
+                                              "vctrl_lock_mv", "fallback")
+    if int(mode) != int(fallback):
+        raise ScenarioError(f"{case}: the logic locked with fallback = {int(mode)}")
     return dict(band=int(band), icp=int(icp), ctrim=int(ctrim), tap=int(tap),
-                vctrl=vctrl * 1e-3, cold_lock_ns=figures.get("cold_lock_ns"))
+                vctrl=vctrl * 1e-3, fallback=int(mode), cold_lock_ns=figures.get(name))
 
 
 # ------------------------------------------------------------------------------
