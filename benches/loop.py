@@ -53,6 +53,10 @@ T_STEP = 1e-12
 T_MAX = 2e-12
 SETTLE_CYCLES = 65       # full run after close when no model sets the count
 MIN_CYCLES, MAX_CYCLES = 30, 250
+# The fallback run has its own count. From the model's count (39 cycles at tt)
+# the transistor loop overshot to +143 ps and was still 73 ps out at the end,
+# where the model held within 30 ps from cycle 14.
+FALLBACK_CYCLES = 80
 
 # settling run with the fitted ring
 SETTLE_T_MAX = 2e-12
@@ -733,6 +737,9 @@ def main_after_model(header, netlist, fit, codes, full=False, pump_scale=None):
         cycles = max(MIN_CYCLES, min(MAX_CYCLES, int(math.ceil(1.5 * settled)) + CYCLES + 2))
         print(f"note: {cycles} reference cycles after close, from the model's lock at cycle "
               f"{settled}")
+    if codes["fallback"]:
+        cycles = FALLBACK_CYCLES
+        print(f"note: {cycles} reference cycles after close, the fallback run's own count")
 
     if full or not fit:
         figures, compared, first, folder = run_full(header, netlist, codes, fit_values, cycles)
