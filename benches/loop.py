@@ -53,9 +53,9 @@ T_STEP = 1e-12
 T_MAX = 2e-12
 SETTLE_CYCLES = 65       # full run after close when no model sets the count
 MIN_CYCLES, MAX_CYCLES = 30, 250
-# The fallback run has its own count. From the model's count (39 cycles at tt)
-# the transistor loop overshot to +143 ps and was still 73 ps out at the end,
-# where the model held within 30 ps from cycle 14.
+# The fallback run has its own count. With the model's count (39 cycles at tt,
+# earlier fallback load) the transistor loop overshot to +143 ps and was still
+# 73 ps out at the end, where the model held within 40 ps from cycle 14.
 FALLBACK_CYCLES = 80
 
 # settling run with the fitted ring

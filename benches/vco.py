@@ -300,7 +300,10 @@ def twelve(header, netlist, code, vdd):
 
 FALL_FIRST = 2.3       # ns, end of the first fallback window
 FALL_FROM = 1.0        # ns, its start
-FALL_PERIODS = 1.6     # periods of ring A at each later point
+# Periods of ring A at each later point. With 1.6 the window of code 2 at
+# 0.60 V held one whole period at ss once the fallback load slowed ring A
+# there by 4 %.
+FALL_PERIODS = 2.0
 FALL_PHASES = ("ph00", "ph04", "ph08")
 
 

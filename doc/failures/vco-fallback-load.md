@@ -19,3 +19,5 @@ Every branch is switch, capacitor and switch, and both plates are pulled to vss 
 | ff | +3.1 % | +12.6 % | code 0, 0.60 V |
 
 The limit is still missed at ff in the low bands. The spread over corners and codes (19 %) is wider than any single capacitor can centre, so the remaining fix is a load that also depends on the band, for example a second switched segment for codes 0 to 3.
+
+The spread over corners was traced to the capacitor following cscale while the coupling load seen through the switches does not, and the load was rebuilt from MOS capacitors (vco-fallback-corner.md).
