@@ -45,16 +45,25 @@ PERIODS = 1.3          # measured in each window
 MIDDLE_VREG = 0.50     # middle tap, where the band is chosen
 S_GUESS = 4.0          # per volt, only to place the operating-point steps
 POINT_STEP = 0.015     # V either side of the estimated 3.0 GHz vreg
-# 200 steps a cycle at 3 GHz
+# 200 steps a cycle at 3 GHz for the kicks, 100 for frequency alone
 STEP = 1.6             # ps
+FREQUENCY_STEP = 3.2   # ps
+# The band and operating-point runs hold vreg through 1 S. The regulator's
+# current settles for tens of nanoseconds, and through 1 S it moved vreg by
+# 50 uV and the ring A period by 60 fs over 20 ns at tt, which the kick run
+# must not see, so that run holds vreg through 100 S.
+HOLD = 1               # S
+KICK_HOLD = 100        # S
 
 # charge kicks
 KICKS = 20
-KICK_SPACING = 2.5     # cycles between kicks, plus the change of phase
+# Both modes settle into a steady period about 3 ns after the preset, and
+# the period is fitted over the next 1.5 ns before the first kick.
+KICK_SPACING = 2.4     # cycles between kicks, plus the change of phase
 KICK_SETTLE = 1.2      # cycles after a kick before its step is read
-# The run without kicks takes the ring's own start-up out of every shift, so
-# the kicks start a nanosecond after the preset falls.
-KICK_START = 1.5       # ns, first kick
+KICK_FEED = 0.1        # cycles before a kick whose edges it already moves
+FREE_START = 3.0       # ns, first edge of the free-running fit
+KICK_START = {12: 4.5, 3: 4.446}   # ns, first kick
 KICK_RISE = 4e-12
 KICK_FLAT = 8e-12
 # Ring A alone is three to four times as sensitive as the coupled ring, so it
@@ -105,7 +114,8 @@ def kick_source(name, node, start, charge):
     return f"I{name} 0 {node} PWL(0 0 {text})"
 
 
-def ring_deck(header, netlist, vdd, mode, bands, vregs, regulator, stop, kicks=(), saves=""):
+def ring_deck(header, netlist, vdd, mode, bands, vregs, regulator, stop, kicks=(), saves="",
+              step=FREQUENCY_STEP, hold=HOLD):
     """Deck of the regulated ring with vreg held at the given levels.
 
     bands and vregs are (start ns, value) levels. The regulator input
@@ -117,11 +127,11 @@ def ring_deck(header, netlist, vdd, mode, bands, vregs, regulator, stop, kicks=(
     vin = [(start, (v - regulator["offset"]) / regulator["gain"]) for start, v in vregs]
     return TEMPLATE.read_text().format(
         header=header, netlist=netlist, parents=spice.parents("vco_ring"),
-        vin=pwl(steps(vin)), vset=pwl(steps(vregs)), hold=f"0 1 {stop:.6g}n 1",
+        vin=pwl(steps(vin)), vset=pwl(steps(vregs)), hold=f"0 {hold} {stop:.6g}n {hold}",
         oz=f"{regulator['oz']:.6g}",
         band0=pwl(band_bits[0]), band1=pwl(band_bits[1]), band2=pwl(band_bits[2]),
         preset=PRESET, release=RELEASE, fallback=f"{MODES[mode] * vdd:.6g}",
-        kicks="\n".join(kicks), step=STEP, stop=f"{stop:.6g}", saves=saves)
+        kicks="\n".join(kicks), step=step, stop=f"{stop:.6g}", saves=saves)
 
 
 def run_ring(text, folder, name, stop):
@@ -281,81 +291,103 @@ def kicked_stage(netlist):
 
 
 def kick_plan(period, mode):
-    """Kick start times (ns) and charges.
+    """Kick start times (ns) and charges, the linearity kicks last.
 
-    The phase falls by 1 / KICKS from kick to kick. Each linearity kick lands
-    a whole number of cycles after one of the small kicks, so the two are
-    compared at one phase.
+    The phase falls by 1 / KICKS from kick to kick. Each linearity kick
+    follows one of the small kicks by a whole number of cycles, so the two
+    are compared at one phase, and the kicks after it move on by as much.
     """
-    starts = [(k * KICK_SPACING + ((9 * k) % KICKS) / KICKS) for k in range(KICKS)]
-    plan = [(KICK_START + start * period, KICK_CHARGE[mode]) for start in starts]
-    for j in range(LINEARITY):
-        source = starts[j * KICKS // LINEARITY]
-        after = (KICKS + j) * KICK_SPACING
-        plan.append((KICK_START + (source + math.ceil(after - source)) * period,
-                     KICK_CHARGE[mode] * KICK_LARGE))
-    return plan
+    gap = math.ceil(KICK_SPACING)
+    plan, large = [], []
+    for k in range(KICKS):
+        start = k * KICK_SPACING + ((9 * k) % KICKS) / KICKS + len(large) * gap
+        plan.append((KICK_START[mode] + start * period, KICK_CHARGE[mode]))
+        if len(large) < LINEARITY and k == len(large) * KICKS // LINEARITY:
+            large.append((KICK_START[mode] + (start + gap) * period,
+                          KICK_CHARGE[mode] * KICK_LARGE))
+    return plan + large
 
 
-def kick_run(header, netlist, folder, vdd, mode, regulator, point, stage, kicked):
-    """The kicked transient, or with kicked False the same run without kicks."""
+def kick_run(header, netlist, folder, vdd, mode, regulator, point, stage):
     period = 1e9 / TARGET
     plan = kick_plan(period, mode)
-    stop = plan[-1][0] + (KICK_SPACING + 2) * period
+    last = max(start for start, _ in plan)
+    stop = math.ceil((last + (KICK_SETTLE + 2) * period) * 1e3) / 1e3
     kicks = [kick_source(f"k{index}", "a1", start * 1e-9, charge)
-             for index, (start, charge) in enumerate(plan)] if kicked else []
+             for index, (start, charge) in enumerate(plan)]
     probes = [f"v(xring.{stage['nodes'][p]})" for p in stage["ports"]
               if stage["nodes"][p] not in ("a0", "a1", "vreg", "vss")]
     text = ring_deck(header, netlist, vdd, mode, [(0.0, point["band"])],
                      [(0.0, point["vreg"])], with_lag(regulator, point["vreg"]), stop, kicks,
-                     ".save " + " ".join(sorted(set(probes))))
-    name = f"kicks_{mode}" if kicked else f"reference_{mode}"
-    return run_ring(text, folder, name, stop), plan
+                     ".save " + " ".join(sorted(set(probes))), STEP, KICK_HOLD)
+    return run_ring(text, folder, f"kicks_{mode}", stop), plan
 
 
-def isf(kicked, reference, plan, mode, vreg):
-    """Timing shift per charge (s/C) and phase of every kick, and the noise floor.
+def isf(result, plan, mode, vreg):
+    """Timing step per charge (s/C) and phase of every kick, and the fit floor.
 
-    The shift of every rising and falling edge of every running node
-    against the run without kicks is averaged from KICK_SETTLE cycles after
-    a kick up to the next one, and a kick's step is the change of that mean.
+    The free-running period is fitted to the edges from FREE_START to the
+    first kick. Every later rising and falling edge of every running node is
+    then fitted by least squares with that period, an offset for each node
+    and edge, and a step at each kick. Edges from KICK_FEED cycles before a
+    kick to KICK_SETTLE cycles after it are left out. The floor is the median
+    rms residual between kicks.
     """
     period = 1 / TARGET
     kicks = np.array([start * 1e-9 + KICK_RISE + KICK_FLAT / 2 for start, _ in plan])
     charges = np.array([charge for _, charge in plan])
-    ends = np.append(kicks[1:], kicks[-1] + KICK_SPACING * period)
-    times, shifts = [], []
+    first = FREE_START * 1e-9
+    series, count, times, rows = [], [], [], []
     for edge in ("rise", "fall"):
-        moved = node_edges(kicked, mode, vreg, edge)
-        still = node_edges(reference, mode, vreg, edge)
-        for node in NODES[mode]:
-            # an edge near the stop time can fall either side of it
-            a, b = moved[node][moved[node] < ends[-1]], still[node][still[node] < ends[-1]]
-            if a.size != b.size:
-                raise spice.SimulationError(f"kicks add or remove an edge of {node}")
-            times.append(b)
-            shifts.append(a - b)
+        for node, found in node_edges(result, mode, vreg, edge).items():
+            found = found[found >= first]
+            gaps = np.diff(found) / period
+            if found.size < 2 or np.any((gaps < 0.5) | (gaps > 1.5)):
+                raise spice.SimulationError(f"{node} misses or adds an {edge} edge")
+            since = found[:, None] - kicks[None, :]
+            quiet = ~np.any((since > -KICK_FEED * period)
+                            & (since < KICK_SETTLE * period), axis=1)
+            series.append(np.full(quiet.sum(), len(count)))
+            count.append(np.arange(found.size)[quiet])
+            times.append(found[quiet])
+            rows.append((since[quiet] > 0).astype(float))
+    series = np.concatenate(series)
     times = np.concatenate(times)
-    shifts = np.concatenate(shifts)
-    levels, floor = [], []
-    before = shifts[(times > kicks[0] - 2 * period) & (times < kicks[0])]
-    if before.size < 4 or np.max(np.abs(before)) > 1e-14:
-        raise spice.SimulationError("edges move before the first kick")
-    for at, end in zip(kicks, ends):
-        inside = shifts[(times > at + KICK_SETTLE * period) & (times < end)]
-        if inside.size < 4:
-            raise spice.SimulationError(f"{inside.size} edges after the kick at {at * 1e9:.3f} ns")
-        levels.append(float(np.mean(inside)))
-        floor.append(float(np.std(inside)))
-    steps = np.diff(np.concatenate([[0.0], levels]))
-    rises = waves.crossings(reference["time"], reference["v(a1)"], vreg / 2, "rise")
+    after = np.concatenate(rows)
+    # ps about the first edge of each series at the nominal period
+    cycles = np.concatenate(count).astype(float)
+    starts = np.array([times[series == k][0] - cycles[series == k][0] * period
+                       for k in range(len(count))])
+    offsets = np.eye(len(count))[series]
+
+    # free-running period, ps about the nominal one
+    free = times < kicks.min()
+    target = (times - starts[series] - cycles * period) * 1e12
+    fit, _, rank, _ = np.linalg.lstsq(np.hstack([offsets, cycles[:, None]])[free], target[free],
+                                      rcond=None)
+    if rank < len(count) + 1:
+        raise spice.SimulationError("too few edges before the first kick")
+    target -= cycles * fit[-1]
+    matrix = np.hstack([offsets, after])
+    windows = np.searchsorted(np.sort(kicks), times)
+    held = np.bincount(windows, minlength=kicks.size + 1)
+    if np.any(held < 3):
+        raise spice.SimulationError(f"{int(held.min())} edges between two kicks")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise spice.SimulationError("kick steps cannot be told apart")
+    residual = matrix @ solution - target
+    floor = [np.sqrt(np.mean(residual[windows == k] ** 2)) for k in range(kicks.size + 1)]
+    steps = solution[-kicks.size:] * 1e-12
+
+    rises = waves.crossings(result["time"], result["v(a1)"], vreg / 2, "rise")
     phases = []
     for at in kicks:
-        last = rises[rises <= at]
+        last = rises[rises <= at - KICK_RISE - KICK_FLAT / 2]
         if last.size == 0:
             raise spice.SimulationError("kick before the first a1 edge")
         phases.append(((at - last[-1]) / period) % 1.0)
-    return np.array(phases), steps / charges, float(np.median(floor))
+    return np.array(phases), steps / charges, float(np.median(floor)) * 1e-12
 
 
 def linearity(sensitivity):
@@ -369,12 +401,12 @@ def linearity(sensitivity):
 #  Ring device noise at the cycle's bias points
 # ------------------------------------------------------------------------------
 
-def bias_points(reference, stage, count):
-    """Node voltages of the kicked stage at count phases of a late cycle."""
+def bias_points(result, stage, count):
+    """Node voltages of the kicked stage at count phases of the last whole cycle."""
     period = 1 / TARGET
-    t = reference["time"]
-    vreg = float(np.mean(reference["v(vreg)"][t > 1e-9]))
-    rises = waves.crossings(t, reference["v(a1)"], vreg / 2, "rise")
+    t = result["time"]
+    vreg = float(np.mean(result["v(vreg)"][t > 1e-9]))
+    rises = waves.crossings(t, result["v(a1)"], vreg / 2, "rise")
     if rises.size < 3 or rises[-2] - rises[-3] > 1.5 * period:
         raise spice.SimulationError("no whole cycle of a1 at the end of the run")
     start, end = rises[-3], rises[-2]
@@ -386,9 +418,9 @@ def bias_points(reference, stage, count):
             if node == "vss":
                 point[port] = 0.0
             elif node in ("a0", "a1", "vreg"):
-                point[port] = float(np.interp(moment, t, reference[f"v({node})"]))
+                point[port] = float(np.interp(moment, t, result[f"v({node})"]))
             else:
-                point[port] = float(np.interp(moment, t, reference[f"v(xring.{node})"]))
+                point[port] = float(np.interp(moment, t, result[f"v(xring.{node})"]))
         points.append(point)
     return points
 
@@ -618,16 +650,16 @@ def main():
     stage = kicked_stage(netlist)
     regulator = regulator_line(header, netlist, folder, RING_LOAD)
 
-    # operating points, loop blocks, then the kicks and the runs without them
+    # operating points and loop blocks, then the kicks
     with ThreadPoolExecutor(JOBS) as pool:
         chains = {mode: pool.submit(mode_chain, header, netlist, folder, vdd, mode, regulator)
                   for mode in MODES}
         filters = pool.submit(model.run_filter, header, netlist, folder, vdd)
         pumps = pool.submit(pump_codes, header, netlist, folder)
         points = {mode: job.result() for mode, job in chains.items()}
-        runs = {(mode, kicked): pool.submit(kick_run, header, netlist, folder, vdd, mode,
-                                            regulator, points[mode], stage, kicked)
-                for mode in MODES for kicked in (True, False)}
+        runs = {mode: pool.submit(kick_run, header, netlist, folder, vdd, mode, regulator,
+                                  points[mode], stage)
+                for mode in MODES}
         filters, pumps = filters.result(), pumps.result()
         runs = {key: job.result() for key, job in runs.items()}
 
@@ -636,10 +668,10 @@ def main():
     figures, notes = {}, []
     for mode in MODES:
         point = points[mode]
-        (kicked, plan), (reference, _) = runs[(mode, True)], runs[(mode, False)]
-        phases, sensitivity, floor = isf(kicked, reference, plan, mode, point["vreg"])
+        kicked, plan = runs[mode]
+        phases, sensitivity, floor = isf(kicked, plan, mode, point["vreg"])
         noise_by_point = stage_noise(header, netlist, Path(folder) / f"stage_{mode}", stage,
-                                     bias_points(reference, stage, BIAS_POINTS))
+                                     bias_points(kicked, stage, BIAS_POINTS))
         white, flicker = ring_terms(stage, phases, sensitivity, noise_by_point)
 
         kvreg = TARGET * point["s"]

@@ -23,10 +23,10 @@ Xldo  vin vreg ldo_en vdd 0 ibias_ldo ldo
 Ncp   ibias_cp ibias_cp vdd vdd pmos_lvt nfin=11 l=40n delvtrand={{agauss(0,vtsigma,1)}}
 
 * vreg hold
-* vreg is held through 1 S at the regulator's own level for the operating
-* point, which keeps the ring's frequency steady from its first cycles. The
-* regulator's 40 pF already holds vreg stiffly at the ring frequency, so the
-* hold changes little of what a kick sees.
+* vreg is held at the regulator's own level for the operating point, which
+* keeps the ring's frequency steady from its first cycles. The regulator's
+* 40 pF already holds vreg stiffly at the ring frequency, so the hold changes
+* little of what a kick sees.
 Vhold hold   0 PWL({hold})
 Bhold vreg   0 I={{v(hold)*(v(vreg)-v(vset))}}
 Vset  vset   0 PWL({vset})
