@@ -57,20 +57,22 @@ KICK_HOLD = 100        # S
 
 # charge kicks
 KICKS = 20
-# Both modes settle into a steady period about 3 ns after the preset, and
-# the period is fitted over the next 1.5 ns before the first kick.
+# The coupled ring settles into a steady period about 5 ns after the preset
+# at ss (3 ns at tt), ring A alone by 3 ns. The period is fitted over the
+# next 1.5 ns before the first kick.
 KICK_SPACING = 2.4     # cycles between kicks, plus the change of phase
 KICK_SETTLE = 1.2      # cycles after a kick before its step is read
 KICK_FEED = 0.1        # cycles before a kick whose edges it already moves
-FREE_START = 3.0       # ns, first edge of the free-running fit
-KICK_START = {12: 4.5, 3: 4.446}   # ns, first kick
+FREE_START = {12: 5.0, 3: 3.0}     # ns, first edge of the free-running fit
+KICK_START = {12: 6.5, 3: 4.446}   # ns, first kick
 KICK_RISE = 4e-12
 KICK_FLAT = 8e-12
 # Ring A alone is three to four times as sensitive as the coupled ring, so it
 # gets half the charge. Halving it moved rj_3_ring_ps by under 1 % at every
-# corner. What is left of a large kick's difference from its twin (up to 17 %
-# of the rms at ff) comes from the twin landing up to 0.01 cycle away on the
-# steepest part of the sensitivity.
+# corner. A large kick follows its small twin by three cycles, and what is
+# left of their difference comes from the twin landing up to 0.006 cycle
+# away on the steepest part of the sensitivity, since the kick run's period
+# differs from the nominal one by up to 0.2 %.
 KICK_CHARGE = {12: 0.2e-15, 3: 0.1e-15}  # C
 KICK_LARGE = 2.0       # charge of the linearity kicks over KICK_CHARGE
 LINEARITY = 2          # kicks repeated at KICK_LARGE
@@ -336,7 +338,7 @@ def isf(result, plan, mode, vreg):
     period = 1 / TARGET
     kicks = np.array([start * 1e-9 + KICK_RISE + KICK_FLAT / 2 for start, _ in plan])
     charges = np.array([charge for _, charge in plan])
-    first = FREE_START * 1e-9
+    first = FREE_START[mode] * 1e-9
     series, count, times, rows = [], [], [], []
     for edge in ("rise", "fall"):
         for node, found in node_edges(result, mode, vreg, edge).items():
