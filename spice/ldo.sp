@@ -18,27 +18,27 @@ Nmtgu  tailg en    vdd   vdd pmos_lvt nfin=1   l=20n  delvtrand={agauss(0,vtsigm
 * ------------------------------------------------------------------------------
 *  First stage
 * ------------------------------------------------------------------------------
-* 200 uA tail. Every device runs in weak inversion, so the NMOS mirror sits
+* 400 uA tail. Every device runs in weak inversion, so the NMOS mirror sits
 * near 0.22 V and the first-stage output at 0.20 to 0.27 V at ss, which keeps
 * the input pair in saturation down to vin 0.2 V. fb drives the output side,
 * because the gate driver inverts.
 * The stage's channel noise sets vreg's noise (the pair and the mirror give
 * equal shares in weak inversion) and falls as the root of the tail current.
-* The stage is therefore ten times a 20 uA stage, with every width and Cz
-* times ten and Rz over ten, so each node keeps its voltage and every pole
+* The stage is therefore twenty times a 20 uA stage, with every width and
+* Cz times twenty and Rz over twenty, so each node keeps its voltage and every pole
 * and zero of the loop stays where it was.
-Nmtail tail  tailg vdd   vdd pmos_lvt nfin=80  l=40n  delvtrand={agauss(0,vtsigma,1)}  $ 200 uA
-Nmin1  mir   vin   tail  vdd pmos_lvt nfin=640 l=80n  delvtrand={agauss(0,vtsigma,1)}  $ weak inversion, 0.16 uA a fin
-Nmin2  o1    fb    tail  vdd pmos_lvt nfin=640 l=80n  delvtrand={agauss(0,vtsigma,1)}  $ matches Nmin1
-Nmld1  mir   mir   vss   vss nmos_lvt nfin=640 l=160n delvtrand={agauss(0,vtsigma,1)}  $ long for gain, 0.22 V at ss
-Nmld2  o1    mir   vss   vss nmos_lvt nfin=640 l=160n delvtrand={agauss(0,vtsigma,1)}  $ matches Nmld1
+Nmtail tail  tailg vdd   vdd pmos_lvt nfin=160 l=40n  delvtrand={agauss(0,vtsigma,1)}  $ 400 uA
+Nmin1  mir   vin   tail  vdd pmos_lvt nfin=1280 l=80n  delvtrand={agauss(0,vtsigma,1)}  $ weak inversion, 0.16 uA a fin
+Nmin2  o1    fb    tail  vdd pmos_lvt nfin=1280 l=80n  delvtrand={agauss(0,vtsigma,1)}  $ matches Nmin1
+Nmld1  mir   mir   vss   vss nmos_lvt nfin=1280 l=160n delvtrand={agauss(0,vtsigma,1)}  $ long for gain, 0.22 V at ss
+Nmld2  o1    mir   vss   vss nmos_lvt nfin=1280 l=160n delvtrand={agauss(0,vtsigma,1)}  $ matches Nmld1
 
 * lag-lead
 * The stage gives its full gain (20 to 40) at low frequency for accuracy and
 * gm x Rz (2 to 3) above 13 MHz, so the output capacitor sets a single pole up
 * to the crossover (8 to 600 MHz over corner, tap and ring load).
-Rz     o1    oz    {1k*rscale}                                  $ gm x Rz 2 to 3
-Cz     oz    vss   {12p*cscale}                                 $ zero at 13 MHz
+Rz     o1    oz    {500*rscale}                                $ gm x Rz 2 to 3
+Cz     oz    vss   {24p*cscale}                                 $ zero at 13 MHz
 
 * ------------------------------------------------------------------------------
 *  Gate driver

@@ -68,5 +68,8 @@ The jitter bench at tt (`signoff sim signoff/guilloche.toml jitter --corner tt`,
 
 vreg now carries 12.8 nV per root hertz at 1 MHz in lock at tt (16.5 at ss, 10.6 at ff).
 
+## Second attempt: twenty times
+With the reworked phase buffers, PFD and the jitter bench that reads each kick from the one kicked run (commit 746d75a, `signoff sim signoff/guilloche.toml jitter --corner C`, 17:15 to 17:22 UTC) the tenfold stage gave rj_12_ps 4.83 at tt, 5.36 at ss and 4.02 at ff, so ss missed again. The ring's share at ss had grown from 2.19 to 2.30 ps and the regulator's was 3.88 ps. The first stage was then doubled once more in the same way (400 uA tail, 1280-fin pair and mirror, Rz 500 Ohm, Cz 24 pF). The ldo bench (17:19 to 17:24 UTC) gives the same accuracy, margins, rejection and settling as before within a few per cent (ldo_accuracy 0.197 / 0.702 / 0.110 %, least phase margin 69.4 / 77.9 / 53.8 degrees, tt / ss / ff) at 0.835 / 0.720 / 1.037 mW, and the jitter bench at ss (17:19 UTC) gives rj_12_ps 4.87 ps (regulator 3.18, ring 2.30, filter 2.17) and rj_3_ps 5.90 ps, estimates from simulated sensitivities and device noise.
+
 ## What is left
-Both jitter rows are met at every corner in the runs above, but rj_12_ps at ss has only 0.05 ps of margin. Within the regulator the feedback divider (2.9 nV per root hertz at vctrl) is now nearly as large as the first stage (3.9), and the loop filter gives 1.9 to 2.4 ps. The jitter bench's check before the first kick still has to end at the kick's start before a sign-off run can give these figures.
+rj_12_ps at ss holds with about 0.13 ps to spare. Within the regulator the feedback divider (2.9 nV per root hertz at vctrl) is now as large as the first stage, and the loop filter and the ring give about 2.2 and 2.3 ps at ss. More margin needs a quieter divider (lower resistance at a higher bleed) or a lower-noise filter resistor.
