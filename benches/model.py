@@ -238,6 +238,7 @@ def ring_deck(header, netlist, fallback, bands, taps, vdd, extra=0.0, supply=Non
                 and port not in unused:
             lines += load_inverter(port)
     saves = ["v(vin)", "v(vreg)"] + [f"v({p})" for p in PHASES] \
+        + [f"v(xcore.{node})" for node in RING_NODES] \
         + [f"v(mode{k})" for k in range(4) if f"mode{k}" not in unused]
     # The regulator and bias start from their own operating point, because from
     # zero they take about 10 ns to come up. The operating point of the whole
@@ -258,19 +259,22 @@ def load_inverter(node, fins=2):
             f"Cw_{out} {out} 0 {{cwire}}"]
 
 
-# phases in order of lag: every output in the 12-phase mode; ring A (a0, a2
-# and a1 sit 120 degrees apart) in fallback, its rising and falling edges as two
-# trains because the buffered duty cycle is uneven at low vreg
-TRAIN_12 = [[(p, edge) for p in PHASES] for edge in ("rise", "fall")]
-TRAIN_3 = [[(p, edge) for p in ("ph00", "ph04", "ph08")] for edge in ("rise", "fall")]
+# Ring nodes in order of lag, read at half of vreg: every node in the 12-phase
+# mode, ring A (a0, a2 and a1 sit 120 degrees apart) in fallback, rising and
+# falling edges as two trains. The buffered phases are not used, because the
+# self-biased buffers take a few nanoseconds to re-centre after each band step
+# and the windows are half a nanosecond long.
+LAG_ORDER = ["a0", "d2", "c2", "b2", "a2", "d1", "c1", "b1", "a1", "d0", "c0", "b0"]
+TRAIN_12 = [[(node, edge) for node in LAG_ORDER] for edge in ("rise", "fall")]
+TRAIN_3 = [[(node, edge) for node in ("a0", "a2", "a1")] for edge in ("rise", "fall")]
 
 
-def ring_frequency(t, result, trains, start, end, vdd):
+def ring_frequency(t, result, trains, start, end, level):
     edges = []
     for train in trains:
         edges.append([])
         for name, edge in train:
-            found = waves.crossings(t, result[f"v({name})"], vdd / 2, edge)
+            found = waves.crossings(t, result[f"v(xcore.{name})"], level, edge)
             edges[-1].append(found[(found >= start) & (found <= end)])
     try:
         return fitting.trains_frequency(edges)
@@ -303,7 +307,7 @@ def run_ring(header, netlist, folder, fallback, bands, taps, vdd, tag, extra=0.0
                      vin=float(np.mean(result["v(vin)"][inside])),
                      vreg=float(np.mean(vreg[inside])),
                      f=ring_frequency(t, result, TRAIN_3 if fallback else TRAIN_12,
-                                      begin, end, vdd))
+                                      begin, end, float(np.mean(vreg[inside])) / 2))
         if not fallback:
             bit_waves = [result[f"v(mode{k})"] for k in range(4)]
             point["word"] = int(waves.mode_word(t, bit_waves, [end - 20e-12], vdd)[0])
