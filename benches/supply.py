@@ -36,6 +36,7 @@ GAIN = 4.0             # d(ln f)/d(vreg) near 0.5 V, per volt, to place vin
 SETTLE = 0.3
 BIN = 1.0              # frequency averaged over this
 STEP = 3               # ps, print step
+FINER_STEP = 2         # ps, after a time step too small
 PHASES = [f"ph{k:02d}" for k in range(12)]
 
 # case: (kind, frequency, run after START in ns); the steps case goes up by
@@ -70,7 +71,7 @@ def supply_source(vdd, kind=None, value=None, ramp_ns=0.1):
     return f"{text}\nRsrc src vdd {SOURCE_OHMS}\nCsup vdd 0 {{{SUPPLY_DECAP}*cscale}}\n"
 
 
-def regulated_deck(header, netlist, ldo, vdd, band, vin_levels, states, stop, supply, name):
+def regulated_deck(header, netlist, ldo, vdd, band, vin_levels, states, stop, supply, name, step=STEP):
     starts = [s for s, _ in vin_levels]
     hold = [f"0 1 {HOLD}n 1 {HOLD + 0.1}n 0"]
     for start in starts[1:]:
@@ -84,7 +85,7 @@ def regulated_deck(header, netlist, ldo, vdd, band, vin_levels, states, stop, su
             continue
         lines.append(f"Vset{k} set{k} 0 {pwl([(s, state[key]) for s, state in zip(starts, states)])}")
         lines.append(f"Bhold{k} {node} 0 I={{v(hold)*(v({node})-v(set{k}))}}")
-    lines += [".options method=trap", f".tran {STEP}p {stop}n uic",
+    lines += [".options method=trap", f".tran {step}p {stop}n uic",
               ".save v(vreg) v(vdd) i(vmeter) " + " ".join(f"v({p})" for p in PHASES), ".end", ""]
     return "\n".join(lines)
 
@@ -226,18 +227,31 @@ def main():
     lengths = {name: (FULL[name] if args.full and name in FULL else case[2]) for name, case in CASES.items()}
     longest = START + max(lengths.values())
 
-    def run(name):
+    def run(name, step):
         if name == "reference":
             supply, stop = supply_source(vdd), longest
         else:
             kind, value, _ = CASES[name]
             supply, stop = supply_source(vdd, kind, value), START + lengths[name]
-        deck = regulated_deck(header, netlist, args.ldo, vdd, band, [(0, vin)], [state], stop, supply, name)
+        deck = regulated_deck(header, netlist, args.ldo, vdd, band, [(0, vin)], [state], stop, supply, name,
+                              step)
         return spice.run(deck, spice.run_folder(f"supply/{stamp}/{name}"), name, stop=stop * 1e-9)
 
+    # A run that stops with a time step too small (seen at ff) repeats every case
+    # at a finer step, since the reference and the perturbed runs must share one.
     names = ["reference"] + list(CASES)
-    with ThreadPoolExecutor(jobs) as pool:
-        results = dict(zip(names, pool.map(run, names)))
+    for step in (STEP, FINER_STEP):
+        try:
+            with ThreadPoolExecutor(jobs) as pool:
+                results = dict(zip(names, pool.map(lambda name: run(name, step), names)))
+            break
+        except spice.SimulationError:
+            logs = [spice.run_folder(f"supply/{stamp}/{name}") / f"{name}.log" for name in names]
+            stalled = any(log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+                          for log in logs)
+            if step == FINER_STEP or not stalled:
+                raise
+            print(f"note: a run stopped with a time step too small at {STEP} ps; every case ran again at {FINER_STEP} ps")
 
     reference = periods(results["reference"], vdd)
     t_ref = results["reference"]["time"]

@@ -12,7 +12,8 @@ benches listed. The table gives each finding with its failing case, severity,
 fix as built, the covering test or run, and whether that test exists in this
 tree today. DR-15 to DR-19 came from a second reading of the plan, and DR-20 to
 DR-28 from a review of the first closed loop as built, with runs of the ring
-under mismatch.
+under mismatch. DR-29 to DR-32 came from the mismatch, jitter and doubled-load
+runs.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -99,9 +100,9 @@ under mismatch.
    * - DR-13
      - Isolation switches only in the branches that touch ring A load the b and d nodes alone, a systematic offset between the rings.
      - minor
-     - The same switch sits in every coupling branch (vco_ring).
-     - mismatch bench at zero sigma, printing the systematic spacing error.
-     - vco bench prints the zero-sigma spacing; mismatch bench no
+     - The same switch sits in every coupling branch (vco_ring). Every ring node also carries a phase buffer (a dummy where no output is taken) and every phase output the same gate load, which took the zero-sigma spacing from 1.84 to 0.51 degrees at tt (DR-32).
+     - mismatch bench zero_sigma_deg: 0.44 / 1.21 / 0.16 degrees (tt / ss / ff, CI run of 17:39 UTC).
+     - yes
    * - DR-14
      - The two 12-phase modes load the nodes differently and only one may be stable from preset, but the 150 degree mode was assumed without a bench.
      - serious
@@ -111,9 +112,9 @@ under mismatch.
    * - DR-15
      - Buffer threshold mismatch alone breaks the 4 degree spacing whatever the sizes, because the ring node's slope at mid-supply is limited to about 3 vreg / T.
      - serious
-     - Confirmed by the review of the first loop and folded into DR-25. The phase buffer must slice each ring node at its own mean (an AC-coupled, self-biased first stage) before the ring itself is tuned.
-     - mismatch bench with the ring-only and buffers-only breakdown (not built; phase_spacing_mismatch in signoff/pending).
-     - no
+     - Confirmed and folded into DR-25. The phase buffer now slices each ring node at its own mean: 10 fF onto a vdd inverter held at its own trip point by 200 kOhm, then the driver. Its share fell from 14.9 to 4.5 degrees (mean of the seeds' worst at tt); what remains is the duty-cycle residue of the slicer on the node's slow rising edge.
+     - mismatch bench buffers_only_deg: 7.2 / 9.9 / 5.0 worst, 4.5 / 5.6 / 3.8 mean (CI run of 17:39 UTC).
+     - yes (row still unmet, listed)
    * - DR-16
      - A band kept with 3 % to spare loses lock when the chip warms from -40 to 125 C, because vctrl reaches its clamp while the next band would have held.
      - serious
@@ -166,14 +167,14 @@ under mismatch.
      - In lock the regulator input reached vctrl through three 2-fin switches in series, whose thermal noise (9 to 12 nV per root hertz) alone costs 4 to 5 ps of jitter.
      - serious
      - With vsel 0 one wide transmission gate connects vctrl to the regulator input and the taps reach the filter only through the precharge. The noise at the input by .noise is 4.25 (tt), 4.71 (ss) and 3.96 (ff) nV per root hertz at 1 MHz (old path at ss 21.4).
-     - pump bench vin_noise_nv_1mhz (project row ldo_input_noise); jitter bench by source (not built).
-     - yes (.noise); jitter bench no
+     - pump bench vin_noise_nv_1mhz (project row ldo_input_noise); jitter bench rj_12_vreg_input_ps 0.95 / 1.03 / 0.73 ps (CI run of 17:39 UTC, estimate).
+     - yes
    * - DR-25
      - Phase spacing under mismatch: 16.6 degrees mean and 23.1 worst against 4, three quarters from the level restorers of the phase buffers.
      - serious
-     - Not yet fixed. The phase buffers and the ring's spread are the next work on the phase path.
-     - mismatch bench (not built; phase_spacing_mismatch in signoff/pending).
-     - no
+     - The level restorer is gone (DR-15), the nodes and outputs are loaded alike (DR-32), and the mismatch bench keeps the regulator's draws and sets each seed's tap for 3.0 GHz. Ideal resistors across the coupling capacitors changed nothing, node to node they sped the ring out of its band and lost the mode in one seed, and wider head fingers moved 3.0 GHz to band 0; none is kept (doc/failures/phase-*.md). The worst step is now 8.0 / 9.9 / 6.9 degrees against 4, from the slicer's residue and the ring nodes' own spread, both set by the node's slow rising edge.
+     - mismatch bench phase_error_deg over seeds 1 to 10 with ring_only_deg and buffers_only_deg (CI run of 17:39 UTC).
+     - yes (row unmet, listed as phase_spacing_mismatch)
    * - DR-26
      - The taps scaled with vdd, so the lowest was 0.190 V at ss, below the pump's window; the vctrl clamp was in no netlist; make lock failed on a fresh clone.
      - minor
@@ -191,4 +192,28 @@ under mismatch.
      - minor
      - Every bench keeps the capacitor step and the word as the mode proof, and the logic never releases the ring without a preset.
      - vco bench mode_step_deg and mode_ok at every corner; logic sequence.
+     - yes
+   * - DR-29
+     - The jitter bench gave 9.2 / 10.7 / 8.1 ps in the 12-phase mode against 5, because the regulator's 20 uA first stage put 25 nV per root hertz on vreg at 1 MHz (tt); its pair and mirror in weak inversion gave equal shares.
+     - serious
+     - The first stage is twenty times the 20 uA stage (400 uA tail, 1280-fin pair and mirror, Rz and Cz scaled), so every node keeps its voltage and every pole its place. vreg now carries 11.6 nV per root hertz at tt, and the regulator rows hold within a few per cent of their old figures.
+     - jitter bench rj_12_ps 4.45 / 4.87 / 3.79 ps and rj_3_ps 4.93 / 5.90 / 4.32 ps (CI run of 17:39 UTC, estimates); ldo bench.
+     - yes (0.13 ps to spare at ss, listed)
+   * - DR-30
+     - With every wire load doubled (cwire 0.3 fF) the PFD's up and dn overlap reached 68.3 ps at ss against 60, because its reset loop ran through one- and two-fin nodes where the wire was a large share of the load.
+     - minor
+     - Every PFD device has three times its fins and the reset gate's long-channel capacitor grew from 7 to 25 fins, so the overlap is set mostly by device capacitance: 46.7 / 53.1 / 43.8 ps, and 56.7 ps at ss with doubled wire.
+     - divider bench pfd_reset_ps; make margins (doc/margins.md).
+     - yes
+   * - DR-31
+     - In fallback ring A ran 15.5 % faster than the coupled ring at ff against the plan's 10 %, because its fixed fallback capacitor followed cscale while the coupling load it replaces is set by the switches.
+     - minor
+     - Each ring A node gets NMOS and PMOS capacitors whose plates are switched to the rails in fallback and float otherwise (rings B to D carry the same devices held off). With the tenfold regulator stage the vco bench gave 4.8 / 8.0 / 8.9 %; with the twentyfold stage ff reads 10.2 %.
+     - vco bench fallback_error_pct 5.3 / 9.1 / 10.2 % (CI run of 17:39 UTC).
+     - yes (ff just over, listed as fallback_frequency)
+   * - DR-32
+     - At zero sigma node a0, which carried two buffers, led by 0.9 degrees and the four outputs that also drive a mode flop lagged by up to 1.7 degrees, because the dummy node loads copied the old buffer input and the other outputs had no flop load.
+     - minor
+     - A dummy phase buffer sits on every node but a0 and every phase output carries the same gate load, in the core and in the vco bench deck.
+     - mismatch bench zero_sigma_deg 0.44 / 1.21 / 0.16 degrees.
      - yes

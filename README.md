@@ -20,25 +20,27 @@ The oscillator is one capacitively coupled ring: four rings of three current-sta
 
 ## 2. Results
 
-The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. They come from runs of each bench by itself (`python3 benches/NAME.py --corner C`) on the netlists of this tree; the sign-off run of CI reruns every one of them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
+The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. Unless a row says otherwise they come from the clean-clone run of .ci/run at 17:39 UTC on 22 December 2026 (commit 06debac, whose circuits are those of this tree); every CI run reruns them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
 
 The oscillator and its regulator are measured on the schematic as below.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest / highest frequency, 12-phase (GHz) | 1.330 / 5.171 | 1.390 / 4.375 | 1.377 / 5.898 | at most 2.0 / at least 3.25 | vco, through the regulator |
-| Least band overlap, 12-phase (%) | 93.3 | 58.8 | 115.8 | at least 20 | vco |
-| Lowest / highest frequency, fallback (GHz) | 1.432 / 5.249 | 1.364 / 4.161 | 1.526 / 6.391 | at most 2.0 / at least 3.25 | vco |
-| Least band overlap, fallback (%) | 96.8 | 54.5 | 133.9 | at least 20 | vco |
+| Lowest / highest frequency, 12-phase (GHz) | 1.529 / 5.383 | 1.643 / 4.567 | 1.524 / 6.130 | at most 2.0 / at least 3.25 | vco, through the regulator |
+| Least band overlap, 12-phase (%) | 82.5 | 48.7 | 107.9 | at least 20 | vco |
+| Lowest / highest frequency, fallback (GHz) | 1.610 / 5.162 | 1.551 / 4.153 | 1.678 / 6.196 | at most 2.0 / at least 3.25 | vco |
+| Least band overlap, fallback (%) | 83.8 | 45.9 | 113.3 | at least 20 | vco |
 | Distinct phases, mode word, capacitor step | 12, 1010, 330 | 12, 1010, 330 | 12, 1010, 330 | 12, 1010 | vco |
-| Spacing error at zero sigma (degrees) | 3.37 | 5.50 | 1.46 | (part of the 4 degree mismatch row) | vco |
-| Gain S at vreg 0.40 / 0.50 / 0.60 V, code 3 (per volt) | 6.69 / 4.01 / 2.37 | 4.62 / 3.11 / 2.02 | 8.15 / 4.38 / 2.36 | (loop sizing) | vco |
+| Spacing error at zero sigma, buffers settled (degrees) | 0.44 | 1.21 | 0.16 | (part of the 4 degree mismatch row) | mismatch |
+| Phase spacing under mismatch, worst / mean of seeds 1 to 10 (degrees) | 8.02 / 5.24 | 9.86 / 6.44 | 6.85 / 5.10 | at most 4 | mismatch |
+| Of which ring nodes at their own mean / buffer delay, mean of the seeds' worst (degrees) | 4.55 / 4.54 | 3.77 / 5.59 | 5.69 / 3.76 | | mismatch |
+| Gain S at vreg 0.40 / 0.50 / 0.60 V, code 3 (per volt) | 5.91 / 3.83 / 2.31 | 3.75 / 2.89 / 1.96 | 7.63 / 4.25 / 2.33 | (loop sizing) | vco |
 | Highest runt of a mode bit, four mismatch seeds (V) | 0.012 | 0.011 | 0.013 | at most 0.1 (project row) | vco |
-| Largest band drift, -40 to 125 C (%) | 1.27 | 3.24 | 2.00 | (under the 8 % drift margin) | vco |
-| Ring A alone against the coupled ring (%) | 9.0 | 4.9 | 15.5 | 10 (plan) | vco |
-| Regulator error, vreg against 2 vin, worst (%) | 0.21 | 0.73 | 0.12 | at most 2 (project row) | ldo |
-| Supply rejection at 1 / 10 MHz, 3 GHz load (dB) | 52.4 / 56.2 | 42.9 / 39.1 | 58.0 / 60.9 | (about 28 needed) | ldo |
-| Supply pushing, worst of steps and ripple (% per %) | 0.021 | 0.072 | 0.038 | at most 0.2 | supply |
+| Largest band drift, -40 to 125 C (%) | 3.09 | 3.62 | 0.88 | (under the 8 % drift margin) | vco |
+| Ring A alone against the coupled ring (%) | 5.3 | 9.1 | 10.2 | 10 (plan) | vco |
+| Regulator error, vreg against 2 vin, worst (%) | 0.20 | 0.70 | 0.11 | at most 2 (project row) | ldo |
+| Supply rejection at 1 / 10 MHz, 3 GHz load (dB) | 52.4 / 54.1 | 43.3 / 41.6 | 58.1 / 60.4 | (about 28 needed) | ldo |
+| Supply pushing, worst of steps and ripple (% per %) | 0.050 | 0.099 | 0.058 (separate run of 18:18 UTC, at 2 ps steps) | at most 0.2 | supply |
 
 The pump, filter, set-voltage ladder, divider and phase detector are measured on the schematic as below.
 
@@ -54,35 +56,46 @@ The pump, filter, set-voltage ladder, divider and phase detector are measured on
 | Taps 1 / 5 (mV) | 205.1 / 295.2 | 201.1 / 289.4 | 208.1 / 299.5 | 200 to 300 (project rows) | pump |
 | vctrl clamp with the pump driving up (mV) | 314 | 309 | 319 | at most 320 (project row) | pump |
 | Divider ratio, N = 8 / 12 / 13; highest input (GHz) | 8 / 12 / 13; 6.0 | 8 / 12 / 13; 6.0 | 8 / 12 / 13; 6.0 | exact; at least 4.2 | divider |
-| PFD reset overlap (ps) | 49.1 | 58.1 | 44.2 | 40 to 60 | divider |
+| PFD reset overlap (ps) | 46.7 | 53.1 | 43.8 | 40 to 60 | divider |
 | Lock window half-width, narrow / wide (ps) | 41 / 41 | 39 / 39 | 43 / 45 | 35 to 50 | divider |
 | PFD held cleared with the pump disabled; prescaler ratio held | 1; 4 | 1; 4 | 1; 4 | 1; 4 (project rows) | divider |
 
-The calibrated loop is measured in the real-number model fitted at each corner (model bench, `signoff sim signoff/guilloche.toml model --corner C`, fits written by its own block runs at 06:55 to 07:00), with the control logic in Icarus. Bandwidth and peaking are those of the linear loop at the codes that the logic chose for each N.
+The calibrated loop is measured in the real-number model fitted at each corner (model bench, fits written by its own block runs), with the control logic in Icarus. Bandwidth and peaking are those of the linear loop at the codes that the logic chose for each N.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold lock, worst of N = 8 to 13 (ns) | 1160 (N = 8) | 1188 (N = 8) | 1188 (N = 10) | at most 1500 |
-| Cold lock, N = 12 (ns) | 1134 | 1122 | 1106 | |
-| Cold lock in fallback, N = 12 (ns) | 1066 | 1194 | 1154 | at most 1500 |
-| Relock after a step of N within the band, worst of 12 to 13 and back, 12 down to 8 and back (ns) | 348 | 388 | 324 | at most 500 (250 stretch) |
-| Steps of N that leave the kept band and run the search again (ns, no row) | 1032 | 1064 | 1000 | |
-| Relock after 1 us of missing reference (ns) | 200 | 196 | 200 | at most 500 |
-| Bandwidth over N = 8 to 13 (MHz) | 11.06 to 12.68 | 12.17 to 12.96 | 10.83 to 11.76 | 7 to 16 |
-| Peaking over N (dB) | 1.83 | 1.59 | 1.76 | at most 2 |
-| Temperature ramp -40 to 125 C in lock: held; worst phase error (ps) | 1; 11.5 | 1; 23.9 | 1; 11.3 | held (project row) |
-| Cold lock with the mode flipped during the search (ns) | 1326 | 1314 | 1290 | at most 1500 (project row) |
-| Codes chosen at N = 12 (band, pump, R1 trim, tap) | 4, 4, 2, 3 | 5, 7, 0, 3 | 2, 2, 5, 3 | |
+| Cold lock, worst of N = 8 to 13 (ns) | 1148 | 1184 | 1148 | at most 1500 |
+| Cold lock in fallback, N = 12 (ns) | 1142 | 1198 | 1158 | at most 1500 |
+| Relock after a step of N within the band, worst of 12 to 13 and back, 12 down to 8 and back (ns) | 348 | 400 | 336 | at most 500 (250 stretch) |
+| Relock after 1 us of missing reference (ns) | 220 | 196 | 236 | at most 500 |
+| Bandwidth over N = 8 to 13 (MHz) | 10.93 to 16.01 | 9.49 to 14.12 | 10.40 to 11.55 | 7 to 16 |
+| Peaking over N (dB) | 1.85 | 1.82 | 1.82 | at most 2 |
+| Temperature ramp -40 to 125 C in lock | held | held | held | held (project row) |
+| Cold lock with the mode flipped during the search (ns) | 1294 | 1250 | 1246 | at most 1500 (project row) |
 
-The logic bench (54 cases, fits written by the model bench at 06:55 to 07:00) gives 8 failing cases, all DR-3 loop-gain checks at 21.7 to 24.3 % against a 20 % bar, from the pump code step of 1.43 between codes 3 and 4 (signoff/pending pump_code_range). Reset test: unknown_outputs 0; Yosys: no latch.
+At tt and N = 12 the logic loads pump code 5 for the tap interval where the loop locks, which puts the bandwidth at 16.01 MHz, just over the limit (signoff/pending bandwidth_high).
 
-The transistor loop (loop bench, 07:48 runs, settling run and run started in lock) locks from the logic's codes at tt, ss and ff: static phase error 17.3, 24.8 and 27.8 ps, model_error_pct 42.3, 42.2 and 33.9 %, power 0.84, 0.76 and 1.07 mW.
+The logic bench (54 cases, fits written by the model bench at 06:55 to 07:00 and kept in tests/cases/logic) gives 8 failing cases, all DR-3 loop-gain checks at 21.7 to 24.3 % against a 20 % bar, from the pump code step of 1.43 between codes 3 and 4 (signoff/pending pump_code_range). Reset test: unknown_outputs 0; Yosys: no latch.
 
-The plots in doc/plots/ are generated by doc/plots/plots.py from the vco bench run at tt (07:36, through the regulator, schematic) and the loop bench run at tt (07:48: transistor settling run and the model's step case on one axis).
+The transistor loop (loop bench, settling run and run started in lock) locks from the logic's codes at tt, ss and ff: static phase error 7.5, 13.2 and 29.3 ps, model_error_pct 67.1, 110.3 and 41.7 %, power 1.10, 0.95 and 1.42 mW. In fallback at tt the whole core on transistors locked in 133 ns with 21.3 ps of static error and 0.44 mW (section 7).
+
+The random jitter is estimated by the jitter bench from charge kicks on the regulated ring (impulse sensitivity) and .noise of the ring devices, the regulator, its input path, the filter and the pump, shaped by the linear loop at the codes the gain and filter trims would choose and integrated from 100 kHz to 125 MHz at 3.0 GHz. These are estimates from simulated sensitivities and device noise. The reference path carries the plan's 0.8 ps instead of a simulated figure (signoff/pending jitter_reference_path).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Random jitter, 12-phase (ps, estimate) | 4.45 | 4.87 | 3.79 | at most 5 |
+| Random jitter, 3-phase fallback (ps, estimate) | 4.93 | 5.90 | 4.32 | at most 10 |
+| Shares in the 12-phase mode: ring, vreg (regulator, filter, input path), pump (ps) | 1.68, 3.98 (2.81, 2.56, 0.95), 0.69 | 2.30, 4.12 (3.18, 2.17, 1.03), 0.90 | 1.40, 3.41 (2.10, 2.56, 0.73), 0.34 | |
+| Loop bandwidth used, 12-phase (MHz) | 12.1 | 9.6 | 10.2 | |
+| Free-running ring at 1 MHz, 12-phase / fallback (dBc/Hz, estimate) | -87.1 / -82.6 | -85.2 / -80.2 | -89.2 / -84.6 | |
+
+The tuning and lock plots in doc/plots/ are generated by doc/plots/plots.py from the vco bench run at tt (07:36, through the regulator, schematic) and the loop bench run at tt (07:48: transistor settling run and the model's step case on one axis), both before the buffers, PFD and regulator were reworked; they were not regenerated after it. The phase noise plot is generated by doc/plots/phase_noise.py from the jitter bench run at tt in the CI run of 17:39 UTC (estimate from simulated sensitivities and device noise).
 
 ![Tuning curves](doc/plots/tuning.png)
 
 ![Lock transient](doc/plots/lock.png)
+
+![Phase noise by source](doc/plots/phase_noise.png)
 
 ## 3. Blocks
 
@@ -106,7 +119,7 @@ Every analog block is a hand-written SPICE subcircuit on nmos_lvt and pmos_lvt, 
 | Divider (parent) | spice/divider.sp | fin fb p0..2 rst cnt_clk cnt_q0 cnt_q1 vdd vss |
 | Analog core (parent) | spice/guilloche_core.sp | the control and clock ports below |
 
-The regulator's pass device (800 fins) mirrors a diode on vdd 50 to 1, so its gate follows vdd and the supply rejection holds at the ring's load, and a 2 kOhm divider sets the gain of 2 and the least load. The pump's UP fingers copy a coded resistor drop and a servo matches DN to UP between pulses, so 15 mV of mismatch a device moves Idn/Iup by a few per cent. The filter is R1 of 680 Ohm plus switched series segments of 110, 220 and 480 Ohm (the trim), C1 of 90 pF and C2 of 2.25 pF, so no trim switch drains a capacitor; R1 C1 trims to about 89 ns, a damping near 1 at the trimmed loop gain. The taps hang from an NMOS-diode reference, and one wide transmission gate feeds the regulator from vctrl in lock.
+The regulator's pass device (800 fins) mirrors a diode on vdd 50 to 1, so its gate follows vdd and the supply rejection holds at the ring's load, and a 2 kOhm divider sets the gain of 2 and the least load. Its first stage runs a 400 uA tail through 1280-fin devices in weak inversion, because that stage's channel noise sets the noise on vreg and with it most of the random jitter. The pump's UP fingers copy a coded resistor drop and a servo matches DN to UP between pulses, so 15 mV of mismatch a device moves Idn/Iup by a few per cent. The filter is R1 of 680 Ohm plus switched series segments of 110, 220 and 480 Ohm (the trim), C1 of 90 pF and C2 of 2.25 pF, so no trim switch drains a capacitor; R1 C1 trims to about 89 ns, a damping near 1 at the trimmed loop gain. The taps hang from an NMOS-diode reference, and one wide transmission gate feeds the regulator from vctrl in lock. Each phase buffer couples its ring node through 10 fF onto a vdd inverter held at its own trip point by 200 kOhm, so the node is sliced at its own mean and the inverter's threshold offset does not turn into delay. The PFD's devices carry three times the fins their function needs, so that a doubled wire load moves its reset overlap by a few picoseconds. In fallback each node of ring A gets NMOS and PMOS capacitors whose plates are switched to the rails, which keeps ring A within 10 % of the coupled ring at every band and corner.
 
 The analog core meets the control logic at the ports below. Every control input is a vdd-level logic signal.
 
@@ -129,7 +142,7 @@ A preset into the pattern of the 150 degree capacitor step drifts into the 330 d
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Node | a0 | d2 | c2 | b2 | a2 | d1 | c1 | b1 | a1 | d0 | c0 | b0 |
 
-The divider and the mode flops are clocked by a thirteenth buffer on a0, and the other eleven nodes carry an equal gate load, so ph00 carries only its own output load.
+The divider and the mode flops are clocked by a thirteenth buffer on a0, and every other node carries a dummy buffer, so all twelve nodes see the same load. Every phase output carries the same gate load as the four that also feed a mode flop.
 
 ## 5. Control logic
 
@@ -164,7 +177,9 @@ The loop bench is the model bench with one more argument (`benches/model.py --lo
 
 locked needs both. static_phase_error_ps comes from the settling run; power_mw, the twelve phases, the mode word and spur_dbc come from the run started in lock, and every figure is printed under a note naming its run. model_error_pct is 100 times the rms difference of the model's and the transistor run's phase error over every reference cycle after the close, over the rms of the transistor run's errors, with the model started at the same first phase error; a model with doubled pump currents reads 50.5 % against the model on the tt fit, so the figure sees a wrong loop gain.
 
-The loop bench's runs of 07:48 (`signoff sim signoff/guilloche.toml loop --corner C`, settling run and run started in lock on the schematic) from the logic's codes: tt (band 4, pump 4, R1 trim 2, tap 3) locked 205 ns after the close from -713 ps, static phase error 17.3 ps, count 12.000, 98 % of a 100 ps reference step recovered, 0.84 mW, twelve phases within 1.02 degrees, spur -42.4 dBc; ss (5, 7, 0, 3) locked in 197 ns, 24.8 ps, 0.76 mW, spur -58.2 dBc; ff (2, 2, 5, 3) locked in 161 ns, 27.8 ps, 1.07 mW, 63 % of the step recovered, spur -48.1 dBc. model_error_pct is 42.3 / 42.2 / 33.9 %, over the 20 % limit (signoff/pending model_agreement). The clean-clone run of .ci/run on commit 0747bfe gave the same figures to the last digit.
+In the clean-clone CI run of 17:39 UTC (`signoff sim signoff/guilloche.toml loop --corner C` runs the same, settling run and run started in lock on the schematic) the loop locked from the logic's codes at every corner: tt locked 193 ns after the close from -715 ps, static phase error 7.5 ps, count 12.000, 92 % of a 100 ps reference step recovered, 1.10 mW, twelve phases within 0.11 degrees, word 1010, spur -37.9 dBc; ss locked in 141 ns, 13.2 ps, 0.95 mW, spur -56.8 dBc; ff locked in 45 ns, 29.3 ps, 1.42 mW, 37 % of the step recovered, spur -50.0 dBc. model_error_pct is 67.1 / 110.3 / 41.7 %, over the 20 % limit (signoff/pending model_agreement).
+
+In fallback the whole core runs on transistors from the logic's fallback codes with `python3 benches/loop.py --full --fallback --corner C`, a fixed 80 cycles after the close. At tt (band 4, pump 4, R1 trim 1, tap 3; run of 16:01 to 16:51 on commit 14db6e1, before the buffers, PFD and regulator were reworked, 3128 CPU-s) it locked 132.8 ns after the close from -713 ps with no overshoot, static phase error 21.3 ps, 0.44 mW, spur -72.3 dBc, ph00, ph04 and ph08 at 0, 120.1 and 240.2 degrees, and model_error_pct 40.9 %. The record is doc/records/lock-fallback-tt.txt. It has not been run at ss and ff, nor again on the reworked blocks (signoff/pending fallback_loop).
 
 ## 8. Running
 
@@ -173,9 +188,11 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | Command | What it does |
 |---|---|
 | `make test` | the unit tests of the measurement code |
-| `make vco`, `make ldo`, `make supply`, `make pump`, `make divider`, `make model`, `make loop` | one bench at one corner (CORNER=tt by default) |
+| `make vco`, `make ldo`, `make supply`, `make pump`, `make divider`, `make model`, `make loop`, `make mismatch`, `make jitter` | one bench at one corner (CORNER=tt by default) |
 | `make logic` | the logic bench (no corners) |
 | `make lock` | the whole transistor loop from the logic's codes at one corner, in one run |
+| `python3 benches/loop.py --full --fallback --corner C` | the whole transistor loop in fallback from the logic's fallback codes |
+| `make margins` | every bench at every corner with cwire at 0.15 and 0.3 fF, written to doc/margins.md |
 | `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
