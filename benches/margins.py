@@ -167,23 +167,32 @@ def write(lines, misses, failed, commit, stamp, nominal):
         "runs once and its rows show no doubled-load figure. Figures come from the block schematics, the "
         "model and the transistor loop as each bench states in its own output.",
         "",
-        (f"The figures at 0.15 fF were read from the whole sign-off run left in {nominal}; "
+        (f"The figures at 0.15 fF were read from {nominal}; "
          "only the doubled loads were run by this script." if nominal else
          "Both loads were run by this script."),
         "",
         "The table below gives every row printed by the benches.",
         "",
     ] + lines + [""]
+    newly = [miss for miss in misses if miss[3] is not None and miss[3] >= 0]
+    both = [miss for miss in misses if miss not in newly]
     text.append("## Rows that fail at doubled loads")
     text.append("")
-    if misses:
-        text.append("The rows below fail with cwire at 0.3 fF; each has a note in doc/failures/.")
+    if newly:
+        text.append("The rows below hold at 0.15 fF and fail at 0.3 fF; each has a note in doc/failures/.")
         text.append("")
-        for row, where, double, margin_single in misses:
+        for row, where, double, margin_single in newly:
             text.append(f"- {row} at {where}: {double:.4g} (margin at 0.15 fF {number(margin_single)})")
     else:
         text.append("No row fails with cwire at 0.3 fF that holds at 0.15 fF.")
     text.append("")
+    if both:
+        text.append("The rows below fail at both loads and stand in signoff/pending "
+                    "(a stretch row gates nothing).")
+        text.append("")
+        for row, where, double, margin_single in both:
+            text.append(f"- {row} at {where}: {double:.4g} (margin at 0.15 fF {number(margin_single)})")
+        text.append("")
     text.append("## Runs that gave no figure")
     text.append("")
     if failed:
@@ -204,6 +213,9 @@ def main():
     parser.add_argument("--nominal", type=Path,
                         help="take the 0.15 fF figures from this signoff run folder "
                              "(e.g. build/signoff/guilloche) and run only the doubled loads")
+    parser.add_argument("--resume", action="store_true",
+                        help="keep the runs in build/margins that already have figures")
+    parser.add_argument("--label", help="how the document names the --nominal run")
     parser.add_argument("benches", nargs="*", help="only these benches (default: every bench)")
     args = parser.parse_args()
 
@@ -218,6 +230,8 @@ def main():
         results = [(job, None) for job in jobs]
     else:
         to_run = [job for job in jobs if not (NOMINAL and job[3] is None)]
+        if args.resume:
+            to_run = [job for job in to_run if not read_values(folder(*job[:3]) / "spec" / "values.csv")]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             done = dict(pool.map(run, to_run))
         results = [(job, done.get(job)) for job in jobs]
@@ -237,7 +251,8 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    write(lines, misses, failed, commit, stamp, args.nominal)
+    label = args.label or (f"the whole sign-off run left in {args.nominal}" if args.nominal else None)
+    write(lines, misses, failed, commit, stamp, label)
     print(f"wrote {DOC.relative_to(ROOT)}: {len(lines) - 2} rows, {len(misses)} failing at 0.3 fF, "
           f"{len(failed)} runs without figures")
     return 1 if failed else 0

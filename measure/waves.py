@@ -54,6 +54,17 @@ def _edges(values, name, minimum=1):
     return edges
 
 
+def _waveform(t, y):
+    """t and y as arrays of one length, t not decreasing."""
+    t = _vector(t, "t", 2)
+    y = _vector(y, "y", 2)
+    if t.size != y.size:
+        raise ValueError(f"t has {t.size} samples and y has {y.size}")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    return t, y
+
+
 def _wrap360(degrees):
     wrapped = np.mod(degrees, 360.0)
     return np.where(wrapped >= 360.0, 0.0, wrapped)
@@ -77,12 +88,7 @@ def crossings(t, y, level, edge="rise"):
     """
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
-    t = _vector(t, "t", 2)
-    y = _vector(y, "y", 2)
-    if t.size != y.size:
-        raise ValueError(f"t has {t.size} samples and y has {y.size}")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("t must not decrease")
+    t, y = _waveform(t, y)
     level = _scalar(level, "level")
 
     before, after = y[:-1], y[1:]
@@ -102,12 +108,7 @@ def frequency(edges):
 
 def logic_at(t, y, times, vdd):
     """Logic value (1 above vdd/2) of a waveform at each of times."""
-    t = _vector(t, "t", 2)
-    y = _vector(y, "y", 2)
-    if t.size != y.size:
-        raise ValueError(f"t has {t.size} samples and y has {y.size}")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("t must not decrease")
+    t, y = _waveform(t, y)
     times = _vector(times, "times")
     vdd = _scalar(vdd, "vdd")
     if vdd <= 0:
@@ -135,12 +136,7 @@ def runt_excursion(t, y, edges, vdd):
     An interval whose opening and closing levels differ holds a real
     transition and is left out. At least one interval must remain.
     """
-    t = _vector(t, "t", 2)
-    y = _vector(y, "y", 2)
-    if t.size != y.size:
-        raise ValueError(f"t has {t.size} samples and y has {y.size}")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("t must not decrease")
+    t, y = _waveform(t, y)
     edges = _edges(edges, "edges", 2)
     vdd = _scalar(vdd, "vdd")
     if vdd <= 0:
@@ -279,12 +275,7 @@ def fundamental_deg(t, y, start, stop, hz):
     period must fit. The lag is that of the fundamental's positive-going
     zero crossing after t = 0, the same sense as phases_deg.
     """
-    t = _vector(t, "t", 2)
-    y = _vector(y, "y", 2)
-    if t.size != y.size:
-        raise ValueError(f"t has {t.size} samples and y has {y.size}")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("t must not decrease")
+    t, y = _waveform(t, y)
     hz = _scalar(hz, "hz")
     start, stop = _scalar(start, "start"), _scalar(stop, "stop")
     if hz <= 0:

@@ -20,7 +20,7 @@ The oscillator is one capacitively coupled ring: four rings of three current-sta
 
 ## 2. Results
 
-The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. Unless a row says otherwise they come from the clean-clone run of .ci/run at 17:39 UTC on 22 December 2026 (commit 06debac, whose circuits are those of this tree); every CI run reruns them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
+The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. They come from the clean-clone runs of .ci/run at 17:39 UTC (commit 06debac) and 18:24 UTC (commit 6e0367b) on 22 December 2026, which gave the same figures for every row both printed; the second differs from the first only in the supply bench's finer step at ff after a time step too small. Every CI run reruns them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
 
 The oscillator and its regulator are measured on the schematic as below.
 
@@ -40,7 +40,7 @@ The oscillator and its regulator are measured on the schematic as below.
 | Ring A alone against the coupled ring (%) | 5.3 | 9.1 | 10.2 | 10 (plan) | vco |
 | Regulator error, vreg against 2 vin, worst (%) | 0.20 | 0.70 | 0.11 | at most 2 (project row) | ldo |
 | Supply rejection at 1 / 10 MHz, 3 GHz load (dB) | 52.4 / 54.1 | 43.3 / 41.6 | 58.1 / 60.4 | (about 28 needed) | ldo |
-| Supply pushing, worst of steps and ripple (% per %) | 0.050 | 0.099 | 0.058 (separate run of 18:18 UTC, at 2 ps steps) | at most 0.2 | supply |
+| Supply pushing, worst of steps and ripple (% per %) | 0.050 | 0.099 | 0.058 (at 2 ps steps) | at most 0.2 | supply |
 
 The pump, filter, set-voltage ladder, divider and phase detector are measured on the schematic as below.
 
@@ -196,20 +196,24 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run on commit 0747bfe (8 cores, shared with other runs), is given below. The divider bench prints no CPU time; its share is what is left of the total.
+CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 18:24 UTC on commit 6e0367b (8 cores, with `make margins` running beside it at low priority), is given below. The divider bench prints no CPU time.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| vco | 371 | 345 | 360 |
-| ldo | 143 | 140 | 182 |
-| supply | 333 | 309 | 402 |
-| pump | 122 | 116 | 125 |
+| vco | 488 | 452 | 527 |
+| mismatch | 371 | 352 | 441 |
+| jitter | 272 | 253 | 269 |
+| ldo | 139 | 134 | 160 |
+| supply | 280 | 259 | 585 (rerun at 2 ps) |
+| pump | 122 | 115 | 136 |
 | divider | under 140 | under 140 | under 140 |
-| model (characterisation, model run) | 359 (334, 25) | 277 (251, 26) | 398 (372, 26) |
-| loop (characterisation, settling run and run in lock) | 1012 (150, 862) | 877 (133, 744) | 1001 (201, 800) |
-| logic (once, no corner) | 306 | | |
+| model (characterisation, model run) | 374 (346, 27) | 297 (270, 27) | 659 (630, 29) |
+| loop (characterisation, settling run and run in lock) | 1014 (164, 850) | 861 (140, 722) | 904 (296, 608) |
+| logic (once, no corner) | 307 | | |
 
-That run of .ci/run took 1333 s of wall time and 126.7 CPU minutes (7572 s user, 28 s system, measured with /usr/bin/time around .ci/run in a fresh clone with an empty HOME), within the 160 allowed. On a 2-core machine the same work would take about 65 minutes of wall time (an estimate from the CPU time, not run). Its sign-off ended SIGNOFF OPEN with 42 of 50 spec items met and every failing item in signoff/pending.
+That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (43 of 50 spec items met, every failing item in signoff/pending), in 1483 s of wall time and 170.0 CPU minutes (10166 s user, 33 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). On a 2-core machine it would take about 85 minutes of wall time, an estimate from the CPU time that was not run. The earlier run at 17:39 UTC, alone on the machine, took 162 CPU minutes with the supply bench at ff stopping early.
+
+`make margins` reruns every bench at every corner with the wire loads doubled and writes doc/margins.md; it is not part of CI. Its last run, from 18:50 to 19:19 UTC on 22 December 2026 on commit 6e0367b, ran the doubled loads of every bench at every corner (the logic bench has no netlist and runs once) and read the single loads from the CI run of 18:24 UTC. Every run finished. One row that holds at 0.15 fF fails at 0.3 fF: the vctrl clamp at ff reads 320.2 mV against 320 mV (doc/failures/pump-clamp-wire-load.md). The rows that fail at both loads are those in signoff/pending. An earlier run of the divider bench alone found the PFD overlap at 68.3 ps at ss with doubled loads, which led to the reworked PFD (doc/failures/div-pfd-wire-load.md).
 
 ## 9. Open items
 
