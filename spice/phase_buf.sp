@@ -9,14 +9,14 @@
 * point, so the node is sliced at its own mean and the inverter's threshold
 * offset is taken out by its bias instead of turning into delay.
 Cin   in   g    {10f*cscale}                                                     $ 10 times the slicer gate, so g keeps 0.9 of the swing
-Rfb   g    gb   {200k*rscale}                                                    $ bias time constant about 1.4 ns, settled 4 ns after a cold start
+Rfb   g    gb   {200k*rscale}                                                    $ slicer gate mean within 4 mV about 5 ns after a cold start
 
 * slicer
 Nsp   gb   g    vdd  vdd  pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}  $ light gate on the node, drives the driver in 10 ps
 Nsn   gb   g    vss  vss  nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
 
 * output driver
-Nop   out  gb   vdd  vdd  pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}  $ next stage and 1 fF as before
+Nop   out  gb   vdd  vdd  pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}  $ drives the next stage and 1 fF
 Non   out  gb   vss  vss  nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}
 
 * wire load
