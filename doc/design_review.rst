@@ -208,7 +208,7 @@ runs.
    * - DR-31
      - In fallback ring A ran 15.5 % faster than the coupled ring at ff against the plan's 10 %, because its fixed fallback capacitor followed cscale while the coupling load it replaces is set by the switches.
      - minor
-     - Each ring A node gets NMOS and PMOS capacitors whose plates are switched to the rails in fallback and float otherwise (rings B to D carry the same devices held off). With the tenfold regulator stage the vco bench gave 4.8 / 8.0 / 8.9 %; with the twentyfold stage ff reads 10.2 %.
+     - Each ring A node gets NMOS and PMOS capacitors whose plates are switched to the rails in fallback and float otherwise (rings B to D carry the same devices held off). With the first 20 uA regulator stage the vco bench gave 4.8 / 8.0 / 8.9 % (runs of 16:24 to 16:38 UTC); with the present 400 uA stage and buffers ff reads 10.2 %.
      - vco bench fallback_error_pct 5.3 / 9.1 / 10.2 % (CI run of 17:39 UTC).
      - yes (ff just over, listed as fallback_frequency)
    * - DR-32
