@@ -58,7 +58,9 @@ FULL = {"10mhz": 100.0, "3mhz": 1000 / 3, "1mhz": 1000.0}
 def supply_source(vdd, kind=None, value=None, ramp_ns=0.1):
     """vdd through SOURCE_OHMS, ramped up over ramp_ns, perturbed at START."""
     if kind is None:
-        text = f"Vsrc src 0 PWL(0 0 {ramp_ns}n {vdd})"
+        # The reference keeps the breakpoints of the steps case, because without
+        # them the ff run stopped at 2.9 ns with a time step too small on vdd.
+        text = f"Vsrc src 0 PWL(0 0 {ramp_ns}n {vdd} {START}n {vdd} {START + 0.1}n {vdd})"
     elif kind == "steps":
         level = vdd * (1 + RIPPLE)
         down = START + STEP_HOLD
