@@ -121,7 +121,9 @@ def reset_test(folder, rtl, models):
 
 
 def synthesis(folder, rtl):
-    script = f"read_slang {' '.join(str(p) for p in rtl)}; synth -top {TOP}; stat"
+    # Latches are inferred by proc, so the coarse part of synth is enough here.
+    # Mapping through abc took about 4 CPU minutes and the flow maps the logic.
+    script = f"read_slang {' '.join(str(p) for p in rtl)}; synth -top {TOP} -run :fine; stat"
     # yosys-abc stalls with a long TMPDIR where TERM is unset, as under CI
     env = dict(os.environ, TMPDIR="/tmp")
     result = subprocess.run(["yosys", "-p", script], cwd=folder, capture_output=True,
@@ -135,6 +137,8 @@ def synthesis(folder, rtl):
         raise BenchError("yosys printed no statistics")
     latches = sum(int(m.group(1)) for m in
                   re.finditer(r"^\s+(\d+)\s+\$_?DLATCH\S*", stats, re.M | re.I))
+    # read_slang turns an incomplete always_comb into a loop, not a $dlatch
+    latches += len(re.findall(r"^Warning: found logic loop", log, re.M))
     cells = re.search(r"^\s+(\d+)\s+cells$", stats, re.M)
     return latches, int(cells.group(1)) if cells else None
 
@@ -178,7 +182,7 @@ def main():
         print(f"unknown_outputs_in_reset = {during}")
     print(f"latches = {latches}")
     if cells is not None:
-        print(f"logic_cells = {cells}")
+        print(f"coarse_cells = {cells}")
 
     # Worst figures over the cases that made them
     def worst(key, pick=max, where=lambda name: True):
