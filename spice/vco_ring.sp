@@ -221,74 +221,77 @@ Nply_d2a0   qd2a0    fbon     vss      vss   nmos_lvt nfin=4   l=20n delvtrand={
 * go to vss and vreg in fallback and float otherwise. Rings B to D carry the
 * same devices with the plate switches held off, so every node sees the same
 * parasitics in the 12-phase mode.
+* The plate switches are only 2 fins, so that their resistance hides part of
+* the load in the high bands and at ss, as the isolation switches do with the
+* coupling capacitors.
 
 * ring A
 Cf_a0       a0       fa0      {1.0f*cscale}
 Nfn_a0      fa0      a0       fa0      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_a0      fa0      fbon     vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_a0      ga0      a0       ga0      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_a0      ga0      fallbackb vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_a0      fa0      fbon     vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}  $ weak, hides the load at high frequency
+Nfp_a0      ga0      a0       ga0      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}  $ slows the low bands at ff
+Nfh_a0      ga0      fallbackb vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}  $ weak, hides the load at high frequency
 Cf_a1       a1       fa1      {1.0f*cscale}
 Nfn_a1      fa1      a1       fa1      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_a1      fa1      fbon     vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_a1      ga1      a1       ga1      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_a1      ga1      fallbackb vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_a1      fa1      fbon     vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}  $ weak, hides the load at high frequency
+Nfp_a1      ga1      a1       ga1      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}  $ slows the low bands at ff
+Nfh_a1      ga1      fallbackb vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}  $ weak, hides the load at high frequency
 Cf_a2       a2       fa2      {1.0f*cscale}
 Nfn_a2      fa2      a2       fa2      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_a2      fa2      fbon     vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_a2      ga2      a2       ga2      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_a2      ga2      fallbackb vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_a2      fa2      fbon     vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}  $ weak, hides the load at high frequency
+Nfp_a2      ga2      a2       ga2      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}  $ slows the low bands at ff
+Nfh_a2      ga2      fallbackb vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}  $ weak, hides the load at high frequency
 
-* ring B, held off
+* ring B, held off, sizes as ring A
 Cf_b0       b0       fb0      {1.0f*cscale}
 Nfn_b0      fb0      b0       fb0      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_b0      fb0      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_b0      gb0      b0       gb0      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_b0      gb0      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_b0      fb0      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_b0      gb0      b0       gb0      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_b0      gb0      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 Cf_b1       b1       fb1      {1.0f*cscale}
 Nfn_b1      fb1      b1       fb1      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_b1      fb1      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_b1      gb1      b1       gb1      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_b1      gb1      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_b1      fb1      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_b1      gb1      b1       gb1      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_b1      gb1      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 Cf_b2       b2       fb2      {1.0f*cscale}
 Nfn_b2      fb2      b2       fb2      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_b2      fb2      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_b2      gb2      b2       gb2      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_b2      gb2      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_b2      fb2      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_b2      gb2      b2       gb2      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_b2      gb2      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 
-* ring C, held off
+* ring C, held off, sizes as ring A
 Cf_c0       c0       fc0      {1.0f*cscale}
 Nfn_c0      fc0      c0       fc0      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_c0      fc0      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_c0      gc0      c0       gc0      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_c0      gc0      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_c0      fc0      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_c0      gc0      c0       gc0      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_c0      gc0      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 Cf_c1       c1       fc1      {1.0f*cscale}
 Nfn_c1      fc1      c1       fc1      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_c1      fc1      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_c1      gc1      c1       gc1      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_c1      gc1      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_c1      fc1      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_c1      gc1      c1       gc1      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_c1      gc1      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 Cf_c2       c2       fc2      {1.0f*cscale}
 Nfn_c2      fc2      c2       fc2      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_c2      fc2      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_c2      gc2      c2       gc2      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_c2      gc2      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_c2      fc2      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_c2      gc2      c2       gc2      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_c2      gc2      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 
-* ring D, held off
+* ring D, held off, sizes as ring A
 Cf_d0       d0       fd0      {1.0f*cscale}
 Nfn_d0      fd0      d0       fd0      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_d0      fd0      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_d0      gd0      d0       gd0      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_d0      gd0      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_d0      fd0      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_d0      gd0      d0       gd0      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_d0      gd0      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 Cf_d1       d1       fd1      {1.0f*cscale}
 Nfn_d1      fd1      d1       fd1      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_d1      fd1      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_d1      gd1      d1       gd1      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_d1      gd1      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_d1      fd1      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_d1      gd1      d1       gd1      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_d1      gd1      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 Cf_d2       d2       fd2      {1.0f*cscale}
 Nfn_d2      fd2      d2       fd2      vss   nmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfl_d2      fd2      vss      vss      vss   nmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfp_d2      gd2      d2       gd2      vreg  pmos_lvt nfin=36  l=20n delvtrand={agauss(0,vtsigma,1)}
-Nfh_d2      gd2      vreg     vreg     vreg  pmos_lvt nfin=8   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfl_d2      fd2      vss      vss      vss   nmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfp_d2      gd2      d2       gd2      vreg  pmos_lvt nfin=64  l=20n delvtrand={agauss(0,vtsigma,1)}
+Nfh_d2      gd2      vreg     vreg     vreg  pmos_lvt nfin=2   l=20n delvtrand={agauss(0,vtsigma,1)}
 
 * wire load of the PMOS plates
 Cw_ga0         ga0       vss {cwire}
