@@ -208,9 +208,9 @@ runs.
    * - DR-31
      - In fallback ring A ran 15.5 % faster than the coupled ring at ff against the plan's 10 %, because its fixed fallback capacitor followed cscale while the coupling load it replaces is set by the switches.
      - minor
-     - Each ring A node gets NMOS and PMOS capacitors whose plates are switched to the rails in fallback and float otherwise (rings B to D carry the same devices held off). With the first 20 uA regulator stage the vco bench gave 4.8 / 8.0 / 8.9 % (runs of 16:24 to 16:38 UTC); with the present 400 uA stage and buffers ff reads 10.2 %.
-     - vco bench fallback_error_pct 5.3 / 9.1 / 10.2 % (CI run of 17:39 UTC).
-     - yes (ff just over, listed as fallback_frequency)
+     - Each ring A node gets an NMOS capacitor of 36 fins and a PMOS capacitor of 64 fins whose plates are switched to the rails by 2-fin devices in fallback and float otherwise (rings B to D carry the same devices held off). The weak switches hide part of the load in the high bands and at ss, as the isolation switches hide the coupling capacitors. With 8-fin switches and 36 + 36 fins ff read 10.2 % after the regulator and buffer rework (doc/failures/vco-fallback-corner.md).
+     - vco bench fallback_error_pct 3.35 / 7.87 / 7.53 % (runs of 00:15 and 00:27 UTC on 23 December 2026, schematic).
+     - yes (no mismatch run of it, listed as fallback_frequency_mismatch)
    * - DR-32
      - At zero sigma node a0, which carried two buffers, led by 0.9 degrees and the four outputs that also drive a mode flop lagged by up to 1.7 degrees, because the dummy node loads copied the old buffer input and the other outputs had no flop load.
      - minor

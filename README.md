@@ -119,7 +119,7 @@ Every analog block is a hand-written SPICE subcircuit on nmos_lvt and pmos_lvt, 
 | Divider (parent) | spice/divider.sp | fin fb p0..2 rst cnt_clk cnt_q0 cnt_q1 vdd vss |
 | Analog core (parent) | spice/guilloche_core.sp | the control and clock ports below |
 
-The regulator's pass device (800 fins) mirrors a diode on vdd 50 to 1, so its gate follows vdd and the supply rejection holds at the ring's load, and a 2 kOhm divider sets the gain of 2 and the least load. Its first stage runs a 400 uA tail through 1280-fin devices in weak inversion, because that stage's channel noise sets the noise on vreg and with it most of the random jitter. The pump's UP fingers copy a coded resistor drop and a servo matches DN to UP between pulses, so 15 mV of mismatch a device moves Idn/Iup by a few per cent. The filter is R1 of 680 Ohm plus switched series segments of 110, 220 and 480 Ohm (the trim), C1 of 90 pF and C2 of 2.25 pF, so no trim switch drains a capacitor; R1 C1 trims to about 89 ns, a damping near 1 at the trimmed loop gain. The taps hang from an NMOS-diode reference, and one wide transmission gate feeds the regulator from vctrl in lock. Each phase buffer couples its ring node through 10 fF onto a vdd inverter held at its own trip point by 200 kOhm, so the node is sliced at its own mean and the inverter's threshold offset does not turn into delay. The PFD's devices carry three times the fins their function needs, so that a doubled wire load moves its reset overlap by a few picoseconds. In fallback each node of ring A gets NMOS and PMOS capacitors whose plates are switched to the rails, which keeps ring A within 10 % of the coupled ring at every band and corner.
+The regulator's pass device (800 fins) mirrors a diode on vdd 50 to 1, so its gate follows vdd and the supply rejection holds at the ring's load, and a 2 kOhm divider sets the gain of 2 and the least load. Its first stage runs a 400 uA tail through 1280-fin devices in weak inversion, because that stage's channel noise sets the noise on vreg and with it most of the random jitter. The pump's UP fingers copy a coded resistor drop and a servo matches DN to UP between pulses, so 15 mV of mismatch a device moves Idn/Iup by a few per cent. The filter is R1 of 680 Ohm plus switched series segments of 110, 220 and 480 Ohm (the trim), C1 of 90 pF and C2 of 2.25 pF, so no trim switch drains a capacitor; R1 C1 trims to about 89 ns, a damping near 1 at the trimmed loop gain. The taps hang from an NMOS-diode reference, and one wide transmission gate feeds the regulator from vctrl in lock. Each phase buffer couples its ring node through 10 fF onto a vdd inverter held at its own trip point by 200 kOhm, so the node is sliced at its own mean and the inverter's threshold offset does not turn into delay. The PFD's devices carry three times the fins their function needs, so that a doubled wire load moves its reset overlap by a few picoseconds. In fallback each node of ring A gets an NMOS capacitor of 36 fins and a PMOS capacitor of 64 fins whose plates are switched to the rails through 2-fin devices. The weak switches hide part of that load in the high bands and at ss, as the isolation switches hide the coupling capacitors, which keeps ring A within 8 % of the coupled ring at every band and corner.
 
 The analog core meets the control logic at the ports below. Every control input is a vdd-level logic signal.
 
