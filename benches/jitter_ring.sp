@@ -56,18 +56,18 @@ Cw_fallback fallback 0 {{cwire}}
 * ------------------------------------------------------------------------------
 Xring vreg 0 band0 band1 band2 preset fallback a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2 vco_ring
 
-Xp00 a0 ph00 vreg vdd 0 phase_buf
-Xp01 d2 ph01 vreg vdd 0 phase_buf
-Xp02 c2 ph02 vreg vdd 0 phase_buf
-Xp03 b2 ph03 vreg vdd 0 phase_buf
-Xp04 a2 ph04 vreg vdd 0 phase_buf
-Xp05 d1 ph05 vreg vdd 0 phase_buf
-Xp06 c1 ph06 vreg vdd 0 phase_buf
-Xp07 b1 ph07 vreg vdd 0 phase_buf
-Xp08 a1 ph08 vreg vdd 0 phase_buf
-Xp09 d0 ph09 vreg vdd 0 phase_buf
-Xp10 c0 ph10 vreg vdd 0 phase_buf
-Xp11 b0 ph11 vreg vdd 0 phase_buf
+Xp00 a0 ph00 vreg vdd 0 0 phase_buf
+Xp01 d2 ph01 vreg vdd 0 fallback phase_buf
+Xp02 c2 ph02 vreg vdd 0 fallback phase_buf
+Xp03 b2 ph03 vreg vdd 0 fallback phase_buf
+Xp04 a2 ph04 vreg vdd 0 0 phase_buf
+Xp05 d1 ph05 vreg vdd 0 fallback phase_buf
+Xp06 c1 ph06 vreg vdd 0 fallback phase_buf
+Xp07 b1 ph07 vreg vdd 0 fallback phase_buf
+Xp08 a1 ph08 vreg vdd 0 0 phase_buf
+Xp09 d0 ph09 vreg vdd 0 fallback phase_buf
+Xp10 c0 ph10 vreg vdd 0 fallback phase_buf
+Xp11 b0 ph11 vreg vdd 0 fallback phase_buf
 
 .subckt jitter_next in vdd vss
 Np out in vdd vdd pmos_lvt nfin=2 l=20n delvtrand={{agauss(0,vtsigma,1)}}

@@ -14,19 +14,19 @@
 * ------------------------------------------------------------------------------
 xring   vreg vss band0 band1 band2 preset fallback
 +       a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2                    vco_ring
-xbuf00  a0 ph00 vreg vdd vss                                   phase_buf
-xbuf01  d2 ph01 vreg vdd vss                                   phase_buf
-xbuf02  c2 ph02 vreg vdd vss                                   phase_buf
-xbuf03  b2 ph03 vreg vdd vss                                   phase_buf
-xbuf04  a2 ph04 vreg vdd vss                                   phase_buf
-xbuf05  d1 ph05 vreg vdd vss                                   phase_buf
-xbuf06  c1 ph06 vreg vdd vss                                   phase_buf
-xbuf07  b1 ph07 vreg vdd vss                                   phase_buf
-xbuf08  a1 ph08 vreg vdd vss                                   phase_buf
-xbuf09  d0 ph09 vreg vdd vss                                   phase_buf
-xbuf10  c0 ph10 vreg vdd vss                                   phase_buf
-xbuf11  b0 ph11 vreg vdd vss                                   phase_buf
-xbufclk a0 clk vreg vdd vss                                    phase_buf
+xbuf00  a0 ph00 vreg vdd vss vss                               phase_buf
+xbuf01  d2 ph01 vreg vdd vss fallback                          phase_buf
+xbuf02  c2 ph02 vreg vdd vss fallback                          phase_buf
+xbuf03  b2 ph03 vreg vdd vss fallback                          phase_buf
+xbuf04  a2 ph04 vreg vdd vss vss                               phase_buf
+xbuf05  d1 ph05 vreg vdd vss fallback                          phase_buf
+xbuf06  c1 ph06 vreg vdd vss fallback                          phase_buf
+xbuf07  b1 ph07 vreg vdd vss fallback                          phase_buf
+xbuf08  a1 ph08 vreg vdd vss vss                               phase_buf
+xbuf09  d0 ph09 vreg vdd vss fallback                          phase_buf
+xbuf10  c0 ph10 vreg vdd vss fallback                          phase_buf
+xbuf11  b0 ph11 vreg vdd vss fallback                          phase_buf
+xbufclk a0 clk vreg vdd vss vss                                phase_buf
 
 * matching gate loads
 Ndpa1 dma1 a1 vreg vreg pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vtsigma,1)}

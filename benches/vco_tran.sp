@@ -38,34 +38,34 @@ Cw_fallback fallback 0 {{cwire}}
 * ------------------------------------------------------------------------------
 Xring vreg 0 band0 band1 band2 preset fallback a0 a1 a2 b0 b1 b2 c0 c1 c2 d0 d1 d2 vco_ring
 
-Xp00 a0 ph00 vreg vdd 0 phase_buf
-Xp01 d2 ph01 vreg vdd 0 phase_buf
-Xp02 c2 ph02 vreg vdd 0 phase_buf
-Xp03 b2 ph03 vreg vdd 0 phase_buf
-Xp04 a2 ph04 vreg vdd 0 phase_buf
-Xp05 d1 ph05 vreg vdd 0 phase_buf
-Xp06 c1 ph06 vreg vdd 0 phase_buf
-Xp07 b1 ph07 vreg vdd 0 phase_buf
-Xp08 a1 ph08 vreg vdd 0 phase_buf
-Xp09 d0 ph09 vreg vdd 0 phase_buf
-Xp10 c0 ph10 vreg vdd 0 phase_buf
-Xp11 b0 ph11 vreg vdd 0 phase_buf
+Xp00 a0 ph00 vreg vdd 0 0 phase_buf
+Xp01 d2 ph01 vreg vdd 0 fallback phase_buf
+Xp02 c2 ph02 vreg vdd 0 fallback phase_buf
+Xp03 b2 ph03 vreg vdd 0 fallback phase_buf
+Xp04 a2 ph04 vreg vdd 0 0 phase_buf
+Xp05 d1 ph05 vreg vdd 0 fallback phase_buf
+Xp06 c1 ph06 vreg vdd 0 fallback phase_buf
+Xp07 b1 ph07 vreg vdd 0 fallback phase_buf
+Xp08 a1 ph08 vreg vdd 0 0 phase_buf
+Xp09 d0 ph09 vreg vdd 0 fallback phase_buf
+Xp10 c0 ph10 vreg vdd 0 fallback phase_buf
+Xp11 b0 ph11 vreg vdd 0 fallback phase_buf
 
 * ------------------------------------------------------------------------------
 *  Internal clock and dummy buffers, as in guilloche_core
 * ------------------------------------------------------------------------------
-Xpclk a0 clk vreg vdd 0 phase_buf
-Xda1 a1 duma1 vreg vdd 0 phase_buf
-Xda2 a2 duma2 vreg vdd 0 phase_buf
-Xdb0 b0 dumb0 vreg vdd 0 phase_buf
-Xdb1 b1 dumb1 vreg vdd 0 phase_buf
-Xdb2 b2 dumb2 vreg vdd 0 phase_buf
-Xdc0 c0 dumc0 vreg vdd 0 phase_buf
-Xdc1 c1 dumc1 vreg vdd 0 phase_buf
-Xdc2 c2 dumc2 vreg vdd 0 phase_buf
-Xdd0 d0 dumd0 vreg vdd 0 phase_buf
-Xdd1 d1 dumd1 vreg vdd 0 phase_buf
-Xdd2 d2 dumd2 vreg vdd 0 phase_buf
+Xpclk a0 clk vreg vdd 0 0 phase_buf
+Xda1 a1 duma1 vreg vdd 0 0 phase_buf
+Xda2 a2 duma2 vreg vdd 0 0 phase_buf
+Xdb0 b0 dumb0 vreg vdd 0 fallback phase_buf
+Xdb1 b1 dumb1 vreg vdd 0 fallback phase_buf
+Xdb2 b2 dumb2 vreg vdd 0 fallback phase_buf
+Xdc0 c0 dumc0 vreg vdd 0 fallback phase_buf
+Xdc1 c1 dumc1 vreg vdd 0 fallback phase_buf
+Xdc2 c2 dumc2 vreg vdd 0 fallback phase_buf
+Xdd0 d0 dumd0 vreg vdd 0 fallback phase_buf
+Xdd1 d1 dumd1 vreg vdd 0 fallback phase_buf
+Xdd2 d2 dumd2 vreg vdd 0 fallback phase_buf
 Xga1 duma1 vdd 0 gate_load
 Xga2 duma2 vdd 0 gate_load
 Xgb0 dumb0 vdd 0 gate_load

@@ -35,18 +35,18 @@ xring   vreg vss band0 band1 band2 preset fallback
 * ------------------------------------------------------------------------------
 * The preset reaches and holds the mode in which each coupling capacitor
 * carries 30 degrees of lead, so the phase map runs a0, d2, c2, b2, a2, ...
-xbuf00  a0 ph00 vreg vdd vss                                   phase_buf
-xbuf01  d2 ph01 vreg vdd vss                                   phase_buf
-xbuf02  c2 ph02 vreg vdd vss                                   phase_buf
-xbuf03  b2 ph03 vreg vdd vss                                   phase_buf
-xbuf04  a2 ph04 vreg vdd vss                                   phase_buf
-xbuf05  d1 ph05 vreg vdd vss                                   phase_buf
-xbuf06  c1 ph06 vreg vdd vss                                   phase_buf
-xbuf07  b1 ph07 vreg vdd vss                                   phase_buf
-xbuf08  a1 ph08 vreg vdd vss                                   phase_buf
-xbuf09  d0 ph09 vreg vdd vss                                   phase_buf
-xbuf10  c0 ph10 vreg vdd vss                                   phase_buf
-xbuf11  b0 ph11 vreg vdd vss                                   phase_buf
+xbuf00  a0 ph00 vreg vdd vss vss                               phase_buf
+xbuf01  d2 ph01 vreg vdd vss fallback                          phase_buf
+xbuf02  c2 ph02 vreg vdd vss fallback                          phase_buf
+xbuf03  b2 ph03 vreg vdd vss fallback                          phase_buf
+xbuf04  a2 ph04 vreg vdd vss vss                               phase_buf
+xbuf05  d1 ph05 vreg vdd vss fallback                          phase_buf
+xbuf06  c1 ph06 vreg vdd vss fallback                          phase_buf
+xbuf07  b1 ph07 vreg vdd vss fallback                          phase_buf
+xbuf08  a1 ph08 vreg vdd vss vss                               phase_buf
+xbuf09  d0 ph09 vreg vdd vss fallback                          phase_buf
+xbuf10  c0 ph10 vreg vdd vss fallback                          phase_buf
+xbuf11  b0 ph11 vreg vdd vss fallback                          phase_buf
 
 * ------------------------------------------------------------------------------
 *  Internal clock from a0, with a matching buffer on every other node
@@ -54,18 +54,18 @@ xbuf11  b0 ph11 vreg vdd vss                                   phase_buf
 * The divider and the mode flops take a thirteenth buffer so that ph00 carries
 * only its own output load. Every other ring node drives a dummy buffer of its
 * own, so that each node sees exactly the load of a0.
-xbufclk a0 clk vreg vdd vss                                    phase_buf
-xduma1  a1 duma1 vreg vdd vss                                  phase_buf
-xduma2  a2 duma2 vreg vdd vss                                  phase_buf
-xdumb0  b0 dumb0 vreg vdd vss                                  phase_buf
-xdumb1  b1 dumb1 vreg vdd vss                                  phase_buf
-xdumb2  b2 dumb2 vreg vdd vss                                  phase_buf
-xdumc0  c0 dumc0 vreg vdd vss                                  phase_buf
-xdumc1  c1 dumc1 vreg vdd vss                                  phase_buf
-xdumc2  c2 dumc2 vreg vdd vss                                  phase_buf
-xdumd0  d0 dumd0 vreg vdd vss                                  phase_buf
-xdumd1  d1 dumd1 vreg vdd vss                                  phase_buf
-xdumd2  d2 dumd2 vreg vdd vss                                  phase_buf
+xbufclk a0 clk vreg vdd vss vss                                phase_buf
+xduma1  a1 duma1 vreg vdd vss vss                              phase_buf
+xduma2  a2 duma2 vreg vdd vss vss                              phase_buf
+xdumb0  b0 dumb0 vreg vdd vss fallback                         phase_buf
+xdumb1  b1 dumb1 vreg vdd vss fallback                         phase_buf
+xdumb2  b2 dumb2 vreg vdd vss fallback                         phase_buf
+xdumc0  c0 dumc0 vreg vdd vss fallback                         phase_buf
+xdumc1  c1 dumc1 vreg vdd vss fallback                         phase_buf
+xdumc2  c2 dumc2 vreg vdd vss fallback                         phase_buf
+xdumd0  d0 dumd0 vreg vdd vss fallback                         phase_buf
+xdumd1  d1 dumd1 vreg vdd vss fallback                         phase_buf
+xdumd2  d2 dumd2 vreg vdd vss fallback                         phase_buf
 
 * dummy buffer loads, one flop input each
 Nlpa1 lqa1 duma1 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
