@@ -14,9 +14,9 @@ Rfb   g    gb   {200k*rscale}                                                   
 * hold for a stopped ring
 * An AC-coupled slicer with no signal rests at its trip point, so the output of
 * a ring stopped in fallback would sit at mid-supply. Hold pulls the slicer
-* gate low and the output rests low. Off, it leaks well under 1 mV of offset
+* gate low and the output rests low. Off, it leaks under 2 nA at ss, 0.44 mV
 * across the 200 kOhm bias.
-Nhd   g    hold vss  vss  nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}  $ 1 fin, least load on g; holds g near 50 mV against the bias current
+Nhd   g    hold vss  vss  nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vtsigma,1)}  $ 1 fin, least load on g; holds g near 20 mV against the bias current
 
 * slicer
 Nsp   gb   g    vdd  vdd  pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}  $ light gate on the node, drives the driver in 10 ps
