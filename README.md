@@ -75,7 +75,7 @@ The calibrated loop is measured in the real-number model fitted at each corner (
 
 At tt and N = 12 the logic loads pump code 5 for the tap interval where the loop locks, which puts the bandwidth at 16.01 MHz, just over the limit (signoff/pending bandwidth_high).
 
-The logic bench (54 cases, fits written by the model bench at 06:55 to 07:00 and kept in tests/cases/logic) gives 8 failing cases, all DR-3 loop-gain checks at 21.7 to 24.3 % against a 20 % bar, from the pump code step of 1.43 between codes 3 and 4 (signoff/pending pump_code_range). Reset test: unknown_outputs 0; Yosys: no latch.
+The logic bench (54 cases, fits written by the model bench at 06:55 to 07:00 and kept in tests/cases/logic) gives 8 failing cases, all DR-3 loop-gain checks at 21.7 to 24.3 % against a 20 % bar, from the pump code step of 1.43 between codes 3 and 4 (signoff/pending pump_code_range). Reset test: unknown_outputs 0; Yosys (coarse synthesis, where latches are inferred): no latch and no combinational loop.
 
 The transistor loop (loop bench, settling run and run started in lock) locks from the logic's codes at tt, ss and ff: static phase error 7.5, 13.2 and 29.3 ps, model_error_pct 67.1, 110.3 and 41.7 %, power 1.10, 0.95 and 1.42 mW. In fallback at tt the whole core on transistors locked in 133 ns with 21.3 ps of static error and 0.44 mW (section 7).
 
@@ -179,7 +179,18 @@ locked needs both. static_phase_error_ps comes from the settling run; power_mw, 
 
 In the clean-clone CI run of 17:39 UTC (`signoff sim signoff/guilloche.toml loop --corner C` runs the same, settling run and run started in lock on the schematic) the loop locked from the logic's codes at every corner: tt locked 193 ns after the close from -715 ps, static phase error 7.5 ps, count 12.000, 92 % of a 100 ps reference step recovered, 1.10 mW, twelve phases within 0.11 degrees, word 1010, spur -37.9 dBc; ss locked in 141 ns, 13.2 ps, 0.95 mW, spur -56.8 dBc; ff locked in 45 ns, 29.3 ps, 1.42 mW, 37 % of the step recovered, spur -50.0 dBc. model_error_pct is 67.1 / 110.3 / 41.7 %, over the 20 % limit (signoff/pending model_agreement).
 
-In fallback the whole core runs on transistors from the logic's fallback codes with `python3 benches/loop.py --full --fallback --corner C`, a fixed 80 cycles after the close. At tt (band 4, pump 4, R1 trim 1, tap 3; run of 16:01 to 16:51 on commit 14db6e1, before the buffers, PFD and regulator were reworked, 3128 CPU-s) it locked 132.8 ns after the close from -713 ps with no overshoot, static phase error 21.3 ps, 0.44 mW, spur -72.3 dBc, ph00, ph04 and ph08 at 0, 120.1 and 240.2 degrees, and model_error_pct 40.9 %. The record is doc/records/lock-fallback-tt.txt. It has not been run at ss and ff, nor again on the reworked blocks (signoff/pending fallback_loop).
+In fallback the whole core runs on transistors from the logic's fallback codes with `python3 benches/loop.py --full --fallback --corner C`, a fixed 80 cycles after the close. The runs of 01:33 to 02:25 UTC on 23 December 2026 (commit 15cc9ab, schematic, about 2900 to 3300 CPU-s a corner) locked at every corner, with ph00, ph04 and ph08 at 0, 120.0 and 240.0 to 240.1 degrees and the other nine outputs held low, as the table below gives. The records are doc/records/lock-fallback-tt.txt, -ss.txt and -ff.txt.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Codes (band, pump, R1 trim, tap) | 3, 5, 1, 3 | 5, 6, 0, 3 | 1, 2, 5, 3 |
+| Lock after the close, from about -715 ps (ns) | 205.0 | 181.1 | 221.0 |
+| Static phase error (ps) | 0.8 | 15.5 | 10.3 |
+| Power, whole core (mW) | 0.74 | 0.61 | 0.97 |
+| Spur (dBc) | -55.6 | -74.7 | -56.0 |
+| model_error_pct against the model's step case (%) | 147.1 | 89.2 | 129.4 |
+
+The first runs on the reworked buffers (00:32 to 01:27 UTC, commit 87543ce) also locked, but the nine outputs of the stopped rings sat at mid-supply, four of them toggling at tt, and the core drew 1.24 / 1.01 / 1.73 mW, because an AC-coupled slicer with no signal rests at its trip point. The buffers on rings B to D now hold their slicer gate low in fallback (doc/failures/fallback-idle-outputs.md). The model disagrees with the fallback loop by more than it does in the 12-phase mode (signoff/pending fallback_model_agreement).
 
 ## 8. Running
 
