@@ -517,11 +517,15 @@ Rload  vreg  0   {load:.6g}
 .end
 """
 
+# The operating point goes straight to gmin stepping (noopiter), because at ff
+# with code 2 the first Newton pass led the servo into a pseudo-transient that
+# stopped with a time step too small. At tt and ss both ways give the same
+# noise to five digits.
 PUMP_NOISE = """* pump current noise with UP and DN on
 .include {header}
 .include {netlist}
 .param vtsigma=0
-.option rshunt=1e10
+.option rshunt=1e10 noopiter
 Vdd    vdd   0   {{vdd}}
 Vc     vc    0   {vctrl:.6g} ac 0
 Vm     vc    vctrl 0
