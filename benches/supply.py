@@ -37,6 +37,9 @@ SETTLE = 0.3
 BIN = 1.0              # frequency averaged over this
 STEP = 3               # ps, print step
 FINER_STEP = 2         # ps, after a time step too small
+# At ff one case or another stopped with a time step too small at 3 ps on
+# each change of the ring, so ff starts at 2 ps rather than running twice.
+FIRST_STEP = {"ff": FINER_STEP}
 PHASES = [f"ph{k:02d}" for k in range(12)]
 
 # case: (kind, frequency, run after START in ns); the steps case goes up by
@@ -242,7 +245,7 @@ def main():
     # A run that stops with a time step too small (seen at ff) repeats every case
     # at a finer step, since the reference and the perturbed runs must share one.
     names = ["reference"] + list(CASES)
-    for step in (STEP, FINER_STEP):
+    for step in sorted({FIRST_STEP.get(corner, STEP), FINER_STEP}, reverse=True):
         try:
             with ThreadPoolExecutor(jobs) as pool:
                 results = dict(zip(names, pool.map(lambda name: run(name, step), names)))
@@ -255,6 +258,7 @@ def main():
                 raise
             print(f"note: a run stopped with a time step too small at {STEP} ps; every case ran again at {FINER_STEP} ps")
 
+    print(f"note: every case ran with a largest time step of {step} ps")
     reference = periods(results["reference"], vdd)
     t_ref = results["reference"]["time"]
     base = reference["ph00"]
