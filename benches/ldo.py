@@ -36,6 +36,7 @@ LEVEL_LDO = 2.1        # each level of the regulator run
 CLAMP = 0.4            # clamp at the start of each later level
 SETTLE = 0.3           # skipped after a clamp lets go
 STEP = 3               # ps, print step of the ring runs
+FINER_STEP = 2         # ps, after a time step too small
 
 
 # ------------------------------------------------------------------------------
@@ -328,8 +329,21 @@ def ring_regulated(header, netlist, ldo, vdd, name, states, stamp):
     lines += [".options method=trap",
               f".tran {STEP}p {stop}n uic",
               ".save v(vreg) v(vin) v(ph00)", ".end", ""]
-    result = spice.run("\n".join(lines), spice.run_folder(f"ldo/{stamp}/reg_{name}"), "reg",
-                       stop=stop * 1e-9)
+    text = "\n".join(lines)
+    # At ff both runs stopped with a time step too small at 3 ps once the
+    # clamps let go, so a stopped run goes again at 2 ps.
+    folder = spice.run_folder(f"ldo/{stamp}/reg_{name}")
+    try:
+        result = spice.run(text, folder, "reg", stop=stop * 1e-9)
+    except spice.SimulationError:
+        log = folder / "reg.log"
+        if not (log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()):
+            raise
+        print(f"note: the {name} regulated run stopped with a time step too small at {STEP} ps "
+              f"and ran again at {FINER_STEP} ps")
+        text = text.replace(f".tran {STEP}p ", f".tran {FINER_STEP}p ")
+        result = spice.run(text, spice.run_folder(f"ldo/{stamp}/reg_{name}"), "reg",
+                           stop=stop * 1e-9)
     t = result["time"]
     edges = waves.crossings(t, result["v(ph00)"], vdd / 2, "rise")
     out = []
