@@ -20,27 +20,28 @@ The oscillator is one capacitively coupled ring: four rings of three current-sta
 
 ## 2. Results
 
-The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. They come from the clean-clone runs of .ci/run at 17:39 UTC (commit 06debac) and 18:24 UTC (commit 6e0367b) on 22 December 2026, which gave the same figures for every row both printed; the second differs from the first only in the supply bench's finer step at ff after a time step too small. Every CI run reruns them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
+The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. They come from the clean-clone run of .ci/run at 03:26 UTC on 23 December 2026 (commit a8e688b, 8 cores). Every row but the regulator's at ff gives the same figure as the run at 02:48 UTC (commit 9d241fd), whose LDO bench stopped at ff with a time step too small. Every CI run reruns them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
 
 The oscillator and its regulator are measured on the schematic as below.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest / highest frequency, 12-phase (GHz) | 1.529 / 5.383 | 1.643 / 4.567 | 1.524 / 6.130 | at most 2.0 / at least 3.25 | vco, through the regulator |
-| Least band overlap, 12-phase (%) | 82.5 | 48.7 | 107.9 | at least 20 | vco |
-| Lowest / highest frequency, fallback (GHz) | 1.610 / 5.162 | 1.551 / 4.153 | 1.678 / 6.196 | at most 2.0 / at least 3.25 | vco |
-| Least band overlap, fallback (%) | 83.8 | 45.9 | 113.3 | at least 20 | vco |
+| Lowest / highest frequency, 12-phase (GHz) | 1.534 / 5.395 | 1.647 / 4.577 | 1.527 / 6.140 | at most 2.0 / at least 3.25 | vco, through the regulator |
+| Least band overlap, 12-phase (%) | 82.3 | 48.7 | 107.8 | at least 20 | vco |
+| Lowest / highest frequency, fallback (GHz) | 1.585 / 5.272 | 1.540 / 4.272 | 1.643 / 6.322 | at most 2.0 / at least 3.25 | vco |
+| Least band overlap, fallback (%) | 85.9 | 46.5 | 118.0 | at least 20 | vco |
 | Distinct phases, mode word, capacitor step | 12, 1010, 330 | 12, 1010, 330 | 12, 1010, 330 | 12, 1010 | vco |
-| Spacing error at zero sigma, buffers settled (degrees) | 0.44 | 1.21 | 0.16 | (part of the 4 degree mismatch row) | mismatch |
-| Phase spacing under mismatch, worst / mean of seeds 1 to 10 (degrees) | 8.02 / 5.24 | 9.86 / 6.44 | 6.85 / 5.10 | at most 4 | mismatch |
-| Of which ring nodes at their own mean / buffer delay, mean of the seeds' worst (degrees) | 4.55 / 4.54 | 3.77 / 5.59 | 5.69 / 3.76 | | mismatch |
-| Gain S at vreg 0.40 / 0.50 / 0.60 V, code 3 (per volt) | 5.91 / 3.83 / 2.31 | 3.75 / 2.89 / 1.96 | 7.63 / 4.25 / 2.33 | (loop sizing) | vco |
+| Spacing error at zero sigma, buffers settled (degrees) | 0.44 | 1.22 | 0.16 | (part of the 4 degree mismatch row) | mismatch |
+| Phase spacing under mismatch, worst / mean of seeds 1 to 10 (degrees) | 10.10 / 6.40 | 9.92 / 7.17 | 10.47 / 6.08 | at most 4 | mismatch |
+| Falling edges under mismatch, worst / mean of seeds 1 to 10 (degrees) | 7.12 / 5.74 | 7.79 / 5.84 | 8.88 / 6.69 |  | mismatch |
+| Of which ring nodes at their own mean / buffer delay, mean of the seeds' worst (degrees) | 4.57 / 4.95 | 3.79 / 5.99 | 5.71 / 4.12 |  | mismatch |
+| Gain S at vreg 0.40 / 0.50 / 0.60 V, code 3 (per volt) | 5.90 / 3.83 / 2.32 | 3.76 / 2.89 / 1.96 | 7.62 / 4.24 / 2.32 | (loop sizing) | vco |
 | Highest runt of a mode bit, four mismatch seeds (V) | 0.012 | 0.011 | 0.013 | at most 0.1 (project row) | vco |
-| Largest band drift, -40 to 125 C (%) | 3.09 | 3.62 | 0.88 | (under the 8 % drift margin) | vco |
-| Ring A alone against the coupled ring (%) | 5.3 | 9.1 | 10.2 | 10 (plan) | vco |
+| Largest band drift, -40 to 125 C (%) | 3.06 | 3.60 | 0.81 | (under the 8 % drift margin) | vco |
+| Ring A alone against the coupled ring (%) | 3.33 | 7.86 | 7.54 | 10 (plan) | vco |
 | Regulator error, vreg against 2 vin, worst (%) | 0.20 | 0.70 | 0.11 | at most 2 (project row) | ldo |
-| Supply rejection at 1 / 10 MHz, 3 GHz load (dB) | 52.4 / 54.1 | 43.3 / 41.6 | 58.1 / 60.4 | (about 28 needed) | ldo |
-| Supply pushing, worst of steps and ripple (% per %) | 0.050 | 0.099 | 0.058 (at 2 ps steps) | at most 0.2 | supply |
+| Supply rejection at 1 / 10 MHz, 3 GHz load (dB) | 52.4 / 54.0 | 43.3 / 41.7 | 58.1 / 60.4 | (about 28 needed) | ldo |
+| Supply pushing, worst of steps and ripple (% per %) | 0.049 | 0.098 | 0.060 (2 ps steps) | at most 0.2 | supply |
 
 The pump, filter, set-voltage ladder, divider and phase detector are measured on the schematic as below.
 
@@ -64,32 +65,32 @@ The calibrated loop is measured in the real-number model fitted at each corner (
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold lock, worst of N = 8 to 13 (ns) | 1148 | 1184 | 1148 | at most 1500 |
-| Cold lock in fallback, N = 12 (ns) | 1142 | 1198 | 1158 | at most 1500 |
-| Relock after a step of N within the band, worst of 12 to 13 and back, 12 down to 8 and back (ns) | 348 | 400 | 336 | at most 500 (250 stretch) |
-| Relock after 1 us of missing reference (ns) | 220 | 196 | 236 | at most 500 |
-| Bandwidth over N = 8 to 13 (MHz) | 10.93 to 16.01 | 9.49 to 14.12 | 10.40 to 11.55 | 7 to 16 |
-| Peaking over N (dB) | 1.85 | 1.82 | 1.82 | at most 2 |
+| Cold lock, worst of N = 8 to 13 (ns) | 1144 | 1252 | 1128 | at most 1500 |
+| Cold lock in fallback, N = 12 (ns) | 1142 | 1194 | 1146 | at most 1500 |
+| Relock after a step of N within the band, worst of 12 to 13 and back, 12 down to 8 and back (ns) | 328 | 400 | 320 | at most 500 (250 stretch) |
+| Relock after 1 us of missing reference (ns) | 192 | 200 | 196 | at most 500 |
+| Bandwidth over N = 8 to 13 (MHz) | 10.90 to 15.18 | 10.83 to 13.76 | 10.28 to 10.75 | 7 to 16 |
+| Peaking over N (dB) | 1.86 | 1.69 | 1.83 | at most 2 |
 | Temperature ramp -40 to 125 C in lock | held | held | held | held (project row) |
-| Cold lock with the mode flipped during the search (ns) | 1294 | 1250 | 1246 | at most 1500 (project row) |
+| Cold lock with the mode flipped during the search (ns) | 1294 | 1222 | 1230 | at most 1500 (project row) |
 
-At tt and N = 12 the logic loads pump code 5 for the tap interval where the loop locks, which puts the bandwidth at 16.01 MHz, just over the limit (signoff/pending bandwidth_high).
+The highest bandwidth, 15.18 MHz at tt, is 0.8 MHz under the limit, because the pump codes step by 1.27 to 1.43 (signoff/pending bandwidth_margin).
 
 The logic bench (54 cases, fits written by the model bench at 06:55 to 07:00 and kept in tests/cases/logic) gives 8 failing cases, all DR-3 loop-gain checks at 21.7 to 24.3 % against a 20 % bar, from the pump code step of 1.43 between codes 3 and 4 (signoff/pending pump_code_range). Reset test: unknown_outputs 0; Yosys (coarse synthesis, where latches are inferred): no latch and no combinational loop.
 
-The transistor loop (loop bench, settling run and run started in lock) locks from the logic's codes at tt, ss and ff: static phase error 7.5, 13.2 and 29.3 ps, model_error_pct 67.1, 110.3 and 41.7 %, power 1.10, 0.95 and 1.42 mW. In fallback at tt the whole core on transistors locked in 133 ns with 21.3 ps of static error and 0.44 mW (section 7).
+The transistor loop (loop bench, settling run and run started in lock) locks from the logic's codes at tt, ss and ff: static phase error 8.4, 12.0 and 17.5 ps, model_error_pct 68.0, 110.6 and 39.9 %, power 1.10, 0.95 and 1.42 mW. In fallback the whole core on transistors locked at tt, ss and ff in 205, 181 and 221 ns with 0.8, 15.5 and 10.3 ps of static error and 0.74, 0.61 and 0.97 mW (section 7).
 
 The random jitter is estimated by the jitter bench from charge kicks on the regulated ring (impulse sensitivity) and .noise of the ring devices, the regulator, its input path, the filter and the pump, shaped by the linear loop at the codes the gain and filter trims would choose and integrated from 100 kHz to 125 MHz at 3.0 GHz. These are estimates from simulated sensitivities and device noise. The reference path carries the plan's 0.8 ps instead of a simulated figure (signoff/pending jitter_reference_path).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 12-phase (ps, estimate) | 4.45 | 4.87 | 3.79 | at most 5 |
-| Random jitter, 3-phase fallback (ps, estimate) | 4.93 | 5.90 | 4.32 | at most 10 |
-| Shares in the 12-phase mode: ring, vreg (regulator, filter, input path), pump (ps) | 1.68, 3.98 (2.81, 2.56, 0.95), 0.69 | 2.30, 4.12 (3.18, 2.17, 1.03), 0.90 | 1.40, 3.41 (2.10, 2.56, 0.73), 0.34 | |
-| Loop bandwidth used, 12-phase (MHz) | 12.1 | 9.6 | 10.2 | |
-| Free-running ring at 1 MHz, 12-phase / fallback (dBc/Hz, estimate) | -87.1 / -82.6 | -85.2 / -80.2 | -89.2 / -84.6 | |
+| Random jitter, 12-phase (ps, estimate) | 4.46 | 4.89 | 3.79 | at most 5 |
+| Random jitter, 3-phase fallback (ps, estimate) | 5.07 | 6.28 | 4.37 | at most 10 |
+| Shares in the 12-phase mode: ring, vreg (regulator, filter, input path), pump (ps) | 1.69, 3.99 (2.82, 2.56, 0.95), 0.69 | 2.31, 4.14 (3.19, 2.18, 1.04), 0.90 | 1.40, 3.42 (2.10, 2.57, 0.73), 0.34 |  |
+| Loop bandwidth used, 12-phase (MHz) | 12.2 | 9.6 | 10.2 |  |
+| Free-running ring at 1 MHz, 12-phase / fallback (dBc/Hz, estimate) | -87.1 / -82.1 | -85.2 / -79.2 | -89.1 / -84.3 |  |
 
-The tuning and lock plots in doc/plots/ are generated by doc/plots/plots.py from the vco bench run at tt (07:36, through the regulator, schematic) and the loop bench run at tt (07:48: transistor settling run and the model's step case on one axis), both before the buffers, PFD and regulator were reworked; they were not regenerated after it. The phase noise plot is generated by doc/plots/phase_noise.py from the jitter bench run at tt in the CI run of 17:39 UTC (estimate from simulated sensitivities and device noise).
+The tuning and lock plots in doc/plots/ are generated by doc/plots/plots.py from the vco and loop bench runs at tt in the CI run of 03:26 UTC (through the regulator, schematic; the lock plot puts the transistor settling run and the model's step case on one axis). The phase noise plot is generated by doc/plots/phase_noise.py from the jitter bench run at tt in the same CI run (estimate from simulated sensitivities and device noise).
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -177,7 +178,7 @@ The loop bench is the model bench with one more argument (`benches/model.py --lo
 
 locked needs both. static_phase_error_ps comes from the settling run; power_mw, the twelve phases, the mode word and spur_dbc come from the run started in lock, and every figure is printed under a note naming its run. model_error_pct is 100 times the rms difference of the model's and the transistor run's phase error over every reference cycle after the close, over the rms of the transistor run's errors, with the model started at the same first phase error; a model with doubled pump currents reads 50.5 % against the model on the tt fit, so the figure sees a wrong loop gain.
 
-In the clean-clone CI run of 17:39 UTC (`signoff sim signoff/guilloche.toml loop --corner C` runs the same, settling run and run started in lock on the schematic) the loop locked from the logic's codes at every corner: tt locked 193 ns after the close from -715 ps, static phase error 7.5 ps, count 12.000, 92 % of a 100 ps reference step recovered, 1.10 mW, twelve phases within 0.11 degrees, word 1010, spur -37.9 dBc; ss locked in 141 ns, 13.2 ps, 0.95 mW, spur -56.8 dBc; ff locked in 45 ns, 29.3 ps, 1.42 mW, 37 % of the step recovered, spur -50.0 dBc. model_error_pct is 67.1 / 110.3 / 41.7 %, over the 20 % limit (signoff/pending model_agreement).
+In the clean-clone CI run of 03:26 UTC (`signoff sim signoff/guilloche.toml loop --corner C` runs the same, settling run and run started in lock on the schematic) the loop locked from the logic's codes at every corner: tt locked 177 ns after the close, static phase error 8.4 ps, count 12.000, 1.10 mW, twelve phases within 0.13 degrees, spur -37.5 dBc; ss locked in 133 ns, 12.0 ps, 0.95 mW, spur -60.1 dBc; ff locked in 65 ns, 17.5 ps, 1.42 mW, 37 % of the step recovered, spur -50.0 dBc. The run started in lock reads a mean error of -85 ps at tt and -118 ps at ss before its step, outside the lock window, so its spur and recovery are not yet lock figures. model_error_pct is 68.0 / 110.6 / 39.9 %, over the 20 % limit (signoff/pending model_agreement).
 
 In fallback the whole core runs on transistors from the logic's fallback codes with `python3 benches/loop.py --full --fallback --corner C`, a fixed 80 cycles after the close. The runs of 01:33 to 02:25 UTC on 23 December 2026 (commit 15cc9ab, schematic, about 2900 to 3300 CPU-s a corner) locked at every corner, with ph00, ph04 and ph08 at 0, 120.0 and 240.0 to 240.1 degrees and the other nine outputs held low, as the table below gives. The records are doc/records/lock-fallback-tt.txt, -ss.txt and -ff.txt.
 
@@ -207,24 +208,24 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 18:24 UTC on commit 6e0367b (8 cores, with `make margins` running beside it at low priority), is given below. The divider bench prints no CPU time.
+CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 03:26 UTC on 23 December 2026 (commit a8e688b, 8 cores, nothing else running), is given below. Each bench's time limit in signoff/guilloche.toml is three times its CPU time at its slowest corner on a machine 2.1 times slower, where a bench gets about one core of two.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| vco | 488 | 452 | 527 |
-| mismatch | 371 | 352 | 441 |
-| jitter | 272 | 253 | 269 |
-| ldo | 139 | 134 | 160 |
-| supply | 280 | 259 | 585 (rerun at 2 ps) |
-| pump | 122 | 115 | 136 |
-| divider | under 140 | under 140 | under 140 |
-| model (characterisation, model run) | 374 (346, 27) | 297 (270, 27) | 659 (630, 29) |
-| loop (characterisation, settling run and run in lock) | 1014 (164, 850) | 861 (140, 722) | 904 (296, 608) |
-| logic (once, no corner) | 307 | | |
+| vco | 697 | 621 | 743 |
+| mismatch | 493 | 460 | 617 |
+| jitter | 374 | 367 | 428 |
+| ldo | 188 | 171 | 368 |
+| supply | 344 | 323 | 611 (2 ps steps) |
+| pump | 182 | 175 | 190 |
+| divider | not printed | not printed | not printed |
+| model (characterisation, model run) | 560 (523, 37) | 420 (382, 37) | 696 (658, 37) |
+| loop (characterisation, settling run, run in lock) | 1382 (207, 565, 611) | 1295 (223, 492, 581) | 1372 (421, 316, 635) |
+| logic (once, no corner) | 122 | | |
 
-That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (43 of 50 spec items met, every failing item in signoff/pending), in 1483 s of wall time and 170.0 CPU minutes (10166 s user, 33 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). On a 2-core machine it would take about 85 minutes of wall time, an estimate from the CPU time that was not run. The earlier run at 17:39 UTC, alone on the machine, took 162 CPU minutes with the supply bench at ff stopping early.
+That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 2088 s of wall time and 229.3 CPU minutes (13708 s user, 51 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). The run of commit 9d241fd at 02:48 UTC, which differs only in the LDO bench's retry at ff and gave the same figure for every row both printed, took 180.8 CPU minutes and 1685 s on the same machine, so the CPU time of one tree moves by about a quarter from run to run here; that run's benches were already 10 to 15 % slower than those of the run of 18:24 UTC on 22 December. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. Its sign-off ended SIGNOFF FAIL because the jitter bench's pump noise operating point failed at ff, which commit a631b12 mends, and its supply bench at ff ran twice, which commit 9d241fd removes. On two cores 2.1 times slower the whole of CI would take about three hours, an estimate from the CPU time that was not run.
 
-`make margins` reruns every bench at every corner with the wire loads doubled and writes doc/margins.md; it is not part of CI. Its last run, from 18:50 to 19:19 UTC on 22 December 2026 on commit 6e0367b, ran the doubled loads of every bench at every corner (the logic bench has no netlist and runs once) and read the single loads from the CI run of 18:24 UTC. Every run finished. One row that holds at 0.15 fF fails at 0.3 fF: the vctrl clamp at ff reads 320.2 mV against 320 mV (doc/failures/pump-clamp-wire-load.md). The rows that fail at both loads are those in signoff/pending. An earlier run of the divider bench alone found the PFD overlap at 68.3 ps at ss with doubled loads, which led to the reworked PFD (doc/failures/div-pfd-wire-load.md).
+`make margins` reruns every bench at every corner with the wire loads doubled and writes doc/margins.md; it is not part of CI. Its last run, from 18:50 to 19:19 UTC on 22 December 2026 on commit 6e0367b, ran the doubled loads of every bench at every corner (the logic bench has no netlist and runs once) and read the single loads from the CI run of 18:24 UTC. Every run finished. One row that holds at 0.15 fF fails at 0.3 fF: the vctrl clamp at ff reads 320.2 mV against 320 mV (doc/failures/pump-clamp-wire-load.md). The rows that fail at both loads are those in signoff/pending. An earlier run of the divider bench alone found the PFD overlap at 68.3 ps at ss with doubled loads, which led to the reworked PFD (doc/failures/div-pfd-wire-load.md). It has not been run again since the fallback load, the buffers' hold device and the bench fixes of 23 December, so its figures at both loads belong to commit 6e0367b.
 
 ## 9. Open items
 
