@@ -210,18 +210,18 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 
 CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 03:26 UTC on 23 December 2026 (commit a8e688b, 8 cores, nothing else running), is given below. Each bench's time limit in signoff/guilloche.toml is three times its CPU time at its slowest corner on a machine 2.1 times slower, where a bench gets about one core of two.
 
-| Bench | tt (s) | ss (s) | ff (s) |
-|---|---|---|---|
-| vco | 697 | 621 | 743 |
-| mismatch | 493 | 460 | 617 |
-| jitter | 374 | 367 | 428 |
-| ldo | 188 | 171 | 368 |
-| supply | 344 | 323 | 611 (2 ps steps) |
-| pump | 182 | 175 | 190 |
-| divider | not printed | not printed | not printed |
-| model (characterisation, model run) | 560 (523, 37) | 420 (382, 37) | 696 (658, 37) |
-| loop (characterisation, settling run, run in lock) | 1382 (207, 565, 611) | 1295 (223, 492, 581) | 1372 (421, 316, 635) |
-| logic (once, no corner) | 122 | | |
+| Bench | tt (s) | ss (s) | ff (s) | Time limit (min) |
+|---|---|---|---|---|
+| vco | 697 | 621 | 743 | 80 |
+| mismatch | 493 | 460 | 617 | 65 |
+| jitter | 374 | 367 | 428 | 45 |
+| ldo | 188 | 171 | 368 | 40 |
+| supply | 344 | 323 | 611 (2 ps steps) | 65 |
+| pump | 182 | 175 | 190 | 30 |
+| divider | not printed | not printed | not printed | 20 |
+| model (characterisation, model run) | 560 (523, 37) | 420 (382, 37) | 696 (658, 37) | 75 |
+| loop (characterisation, settling run, run in lock) | 1382 (207, 565, 611) | 1295 (223, 492, 581) | 1372 (421, 316, 635) | 150 |
+| logic (once, no corner) | 122 | | | 35 |
 
 That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 2088 s of wall time and 229.3 CPU minutes (13708 s user, 51 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). The run of commit 9d241fd at 02:48 UTC, which differs only in the LDO bench's retry at ff and gave the same figure for every row both printed, took 180.8 CPU minutes and 1685 s on the same machine, so the CPU time of one tree moves by about a quarter from run to run here; that run's benches were already 10 to 15 % slower than those of the run of 18:24 UTC on 22 December. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. Its sign-off ended SIGNOFF FAIL because the jitter bench's pump noise operating point failed at ff, which commit a631b12 mends, and its supply bench at ff ran twice, which commit 9d241fd removes. On two cores 2.1 times slower the whole of CI would take about three hours, an estimate from the CPU time that was not run.
 
