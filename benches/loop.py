@@ -59,7 +59,11 @@ MIN_CYCLES, MAX_CYCLES = 30, 250
 FALLBACK_CYCLES = 80
 
 # settling run with the fitted ring
-SETTLE_T_MAX = 2e-12
+# The settling deck's error control sets its step (loop_settle.sp). On the
+# tt deck of the CI run of 03:26 UTC on 23 December, ceilings of 2, 10, 20
+# and 50 ps gave the same static error within 0.003 ps (7.91 ps, against
+# 8.21 at the old fixed 2 ps), and 20 ps took 276 CPU-s against 710.
+SETTLE_T_MAX = 20e-12
 # vreg current of the ring and its buffers over vreg times f. Scratch runs of
 # the ring part from an ideal vreg gave 0.45 pF (tt, band 2, 0.50 V), 0.51 pF
 # (tt, band 2, 0.60 V) and 0.44 pF (ss, band 4, 0.50 V).

@@ -59,7 +59,11 @@ xlwn win vdd 0 next_stage
 * ------------------------------------------------------------------------------
 *  Analysis
 * ------------------------------------------------------------------------------
-.options method=trap rshunt=1e12
+* The default charge tolerance (1e-14 C) is above every node charge here, so
+* the step would never follow the reference and feedback edges, and steps
+* above 2 ps stopped at an edge with a time step too small. With chgtol
+* and trtol this tight the error control places the steps itself.
+.options method=trap rshunt=1e12 chgtol=1e-20 trtol=1
 .save v(ref) v(fb) v(phase) v(fghz) i(vdd) v(xcore.vctrl) v(xcore.vint) v(xcore.vin) v(vreg)
 * The pump's servo holds its balance node rep at vctrl while the pump is
 * off, so rep starts there; from 0 V it took about 90 ns to charge, and
