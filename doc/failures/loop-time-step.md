@@ -26,4 +26,4 @@ With chgtol = 1e-20 and trtol = 1 the error control follows the edges. The settl
 
 The static error here is the mean over the last 16 of 90 cycles, read by the bench's own functions from each raw file. At tt the same error control with a 2 ps maximum gave 7.909 ps in 648 CPU-s, so the new figure is the converged one and the old fixed step carried about 0.3 ps of integration error. Trapezoidal integration with trtol 2 or 3 still failed at an edge, and Gear failed sooner.
 
-The whole-core runs keep the fixed 2 ps maximum. With the same error control the running ring held the step near 0.3 ps, and the run started in lock went six times slower.
+The whole-core runs keep the fixed 2 ps maximum. With the same error control and a 5 ps maximum, the tt run started in lock covered 3.8 ns in about 290 CPU-s, where the fixed 2 ps run covers its 46 ns in 600, so the running ring makes the error control about six times dearer than the fixed step.
