@@ -13,3 +13,31 @@ The calibration run, the runt runs and the drift runs added about 50 ns of simul
 1. A 4 ps maximum step on the runs below 5 GHz took about 13 % fewer iterations but stopped at ff during start-up (time step too small at 0.27 ns, fast next-stage and local clock nodes), so every run stays at 3 ps.
 2. Each window now holds a set number of ring periods (1.5 at each vreg step, 1.6 for ring A, 2.2 for a phase count) at a low guess of the frequency for its code and vreg, 0.85 of the typical curves at ss.
 3. The band search steps of the calibration run continue from the code-4 staircase instead of a run of their own, the runt runs stop at 2.0 ns, and at ss and ff the corner's own temperature is taken from the staircase runs, so one drift run is left there.
+
+## 4. Windows inside the settling
+
+A later attempt to cut the bench's CPU time by 40 % found no cut of simulated time that keeps the printed frequencies within 0.2 %. Every frequency window of the staircase, fallback and drift runs lies inside the settling that follows the cold start and each vreg step, so each figure is a point of that settling. The bench repeats it exactly from run to run (the CI runs of 02:48 and 03:26 UTC on 23 December printed the same figures), but a shorter start, a start from saved node voltages or a moved window reads another point of it.
+
+The staircase deck of codes 0 and 4 was run with vreg held at its first step for 12 ns (tt, schematic, bench deck without the later steps, 05:12 UTC runs). The frequency over 1.5 ns windows falls as below.
+
+| Window (ns) | Code 0 (GHz) | Code 0 vreg (V) | Code 4 (GHz) | Code 4 vreg (V) |
+|---|---|---|---|---|
+| 2.0 to 3.5 (the bench's) | 1.5335 | 0.4047 | 2.1204 | 0.4030 |
+| 4.0 to 5.5 | 1.5102 | 0.4032 | 2.0960 | 0.4019 |
+| 6.0 to 7.5 | 1.5042 | 0.4028 | 2.0909 | 0.4016 |
+| 10.0 to 11.5 | 1.4976 | 0.4021 | 2.0856 | 0.4013 |
+
+About 60 % of the fall follows vreg, which the regulator is still moving by about 0.1 mV/ns at 10 ns. Moved along the printed S to the vreg of the bench's window, the 10 ns frequency is still 0.94 % (code 0) and 0.64 % (code 4) under the printed figure, which is the settling of the ring and its self-biased buffers. Consecutive periods in the bench's window differ by 0.5 to 1.5 %.
+
+A larger fixed step saves little, because the Newton iterations per time point rise with the step. The code-4 staircase deck at tt gave the figures below (05:15 to 05:19 UTC runs with ngspice's acct option, schematic).
+
+| Step | Time points | Newton iterations | Frequency at 0.40 / 0.50 / 0.60 V (GHz) |
+|---|---|---|---|
+| 2 ps | 6334 | 23338 | 2.1206 / 3.3416 / 4.4796 |
+| 3 ps | 4282 | 17383 | 2.1204 / 3.3406 / 4.4771 |
+| 4 ps | 3242 | 15759 | 2.1201 / 3.3394 / 4.4736 |
+| 5 ps | 2632 | 15532 | 2.1197 / 3.3377 / 4.4692 |
+
+Looser Newton tolerances (abstol 1e-10, vntol 1e-5 or reltol 2e-3) changed the iteration count of the first 3 ns of the code-0 deck by under 3 % (3699 iterations over 1027 points at the defaults, tt, 05:18 UTC runs). The matrix load of the BSIM-CMG devices takes 91 % of the analysis time, so a different linear solver would not help either.
+
+The runt figure is the only one with room. The excursion of each mode bit between clock edges stays within 1 mV of its highest value in every interval after 1.4 ns (seeds 1 to 4, tt, CI run of 03:26 UTC), but the word check at 8.0 ns and the settled buffers in the window are the reasons the runs last 8 ns, and shortening them would save at most 12 ns of the 139 ns of ring time at tt. The bench is therefore unchanged. A real cut needs a decision on what is measured, for example reading the ring's frequency from its own nodes as the model bench does, which removes the buffer term but moves the printed frequencies by up to about 1 %.
