@@ -27,7 +27,7 @@ The staircase deck of codes 0 and 4 was run with vreg held at its first step for
 | 6.0 to 7.5 | 1.5042 | 0.4028 | 2.0909 | 0.4016 |
 | 10.0 to 11.5 | 1.4976 | 0.4021 | 2.0856 | 0.4013 |
 
-About 60 % of the fall follows vreg, which the regulator is still moving by about 0.1 mV/ns at 10 ns. Moved along the printed S to the vreg of the bench's window, the 10 ns frequency is still 0.94 % (code 0) and 0.64 % (code 4) under the printed figure, which is the settling of the ring and its self-biased buffers. Consecutive periods in the bench's window differ by 0.5 to 1.5 %.
+About 60 % of the fall follows vreg, which the regulator is still moving by about 0.1 mV/ns at 10 ns. Moved along the printed S to the vreg of the bench's window, the 10 ns frequency is still 0.94 % (code 0) and 0.64 % (code 4) under the printed figure, which is the settling of the ring and its self-biased buffers. Within the bench's window the second half already reads 0.9 % (code 7) to 1.5 % (code 4) lower than the first (CI run of 03:26 UTC).
 
 A larger fixed step saves little, because the Newton iterations per time point rise with the step. The code-4 staircase deck at tt gave the figures below (05:15 to 05:19 UTC runs with ngspice's acct option, schematic).
 
@@ -40,4 +40,4 @@ A larger fixed step saves little, because the Newton iterations per time point r
 
 Looser Newton tolerances (abstol 1e-10, vntol 1e-5 or reltol 2e-3) changed the iteration count of the first 3 ns of the code-0 deck by under 3 % (3699 iterations over 1027 points at the defaults, tt, 05:18 UTC runs). The matrix load of the BSIM-CMG devices takes 91 % of the analysis time, so a different linear solver would not help either.
 
-The runt figure is the only one with room. The excursion of each mode bit between clock edges stays within 1 mV of its highest value in every interval after 1.4 ns (seeds 1 to 4, tt, CI run of 03:26 UTC), but the word check at 8.0 ns and the settled buffers in the window are the reasons the runs last 8 ns, and shortening them would save at most 12 ns of the 139 ns of ring time at tt. The bench is therefore unchanged. A real cut needs a decision on what is measured, for example reading the ring's frequency from its own nodes as the model bench does, which removes the buffer term but moves the printed frequencies by up to about 1 %.
+The runt figure is the only one with room. Over seeds 1 to 4 the highest excursion of each mode bit in any 3 ns window after 1.4 ns is within 0.3 mV of the printed one (tt, CI run of 03:26 UTC), but the word check at 8.0 ns and the settled buffers in the window are the reasons the runs last 8 ns, and shortening them would save at most 12 ns of the 139 ns of ring time at tt. The bench is therefore unchanged. A real cut needs a decision on what is measured, for example reading the ring's frequency from its own nodes as the model bench does, which removes the buffer term but moves the printed frequencies by up to about 1 %.
