@@ -529,6 +529,10 @@ PFD_CYCLES = 4
 PFD_SKEW = 0.137e-9
 WINDOW_PERIOD = 0.45e-9
 WINDOW_OFFSETS = np.arange(26e-12, 63e-12, 6e-12)
+# A 2 ps step against the 1 ps of the divider bench moved div_delay by
+# 0.34 ps, pfd_reset by 0.16 ps and pfd_delay by 0.04 ps, and left win_half
+# as it was (transistor-level timing run, tt, 05:16 UTC), for 40 % less CPU.
+TIMING_STEP = 2e-12
 
 
 def timing_deck(header, netlist, vdd):
@@ -567,7 +571,7 @@ def timing_deck(header, netlist, vdd):
     stop = max((len(offsets) + 1) * WINDOW_PERIOD, (PFD_CYCLES + 1) * PFD_PERIOD,
                (3 + 2 * TIMING_N + 2) * period)
     text += (".save time v(find) v(fbd) v(rstd) v(pref) v(up) v(dn) v(win)\n"
-             + divider_bench.transient(1e-12, stop))
+             + f".options method=trap\n.tran 1p {stop:.12g} 0 {TIMING_STEP:.4g}\n.end\n")
     return text, offsets, stop
 
 
