@@ -134,6 +134,8 @@ def dc_figures(plots):
     if abs(sweep[at] - NOMINAL) > 1e-6:
         raise spice.SimulationError("sweep misses the nominal vctrl")
     inside = (sweep >= WINDOW[0] - 1e-9) & (sweep <= WINDOW[1] + 1e-9)
+    if np.min(np.abs(sweep - WINDOW[0])) > 1e-6 or np.min(np.abs(sweep - WINDOW[1])) > 1e-6:
+        raise spice.SimulationError("sweep misses an end of the vctrl window")
 
     out = {}
     for k in range(8):
@@ -161,9 +163,16 @@ def dc_figures(plots):
 PULSE_STOP = 24e-9
 WINDOWS = {"both1": (2.8e-9, 6e-9), "both2": (7.8e-9, 12e-9),
            "up1": (13.8e-9, 17e-9), "up2": (18.8e-9, 23e-9)}
-
-
 POWER_UP = 200e-9
+
+# The shared deck steps every 5 ps, since the default chgtol of 1e-14 C keeps
+# the error control off these femtocoulomb nodes. Here the control is on and
+# quiet stretches take 50 ps, at under half the CPU time. Idn then matches a
+# run at fixed 1 ps steps (46.7692 against 46.7693 uA at code 7, 0.25 V),
+# while the 5 ps grid reads it 0.011 % low, so Idn/Iup - 1 rises from 1.266
+# to 1.278 % (pump bench, tt, schematic, runs of 05:24 UTC).
+TRAN_FIXED = (".option method=trap", ".tran 2p 24n 0 5p")
+TRAN_CONTROLLED = (".option method=trap chgtol=1e-20 trtol=1", ".tran 2p 24n 0 50p")
 
 
 def pulse_currents(plot, offset=0.0):
@@ -182,17 +191,23 @@ def pulse_currents(plot, offset=0.0):
     return iup, iup - net
 
 
-def pulse_run(header, netlist, folder, name, code, vhold, seed=None, guess=None):
+def pulse_run(header, netlist, folder, name, code, vhold, seed=None, guess=None, controlled=False):
     """Iup, Idn and the starting node voltages of one pulse run.
 
-    guess, the starting voltages of the zero-sigma run, is given to the
-    seeded runs as .nodeset, because without it the operating point of a few
-    seeds is not found.
+    guess, the starting voltages of a zero-sigma run, is given as .nodeset,
+    because without it the operating point of a few seeds is not found and
+    the others need source stepping. controlled turns on the time-step error
+    control.
     """
     head = seeded(header, seed) if seed else header
     params = f"vhold={vhold} {code_bits(code)}"
     text = bench_deck("pump pulses", head, netlist, "pump_pulse.sp", params=params,
                       vtsigma="{mismatch_sigma_v}" if seed else "0")
+    option, tran = TRAN_CONTROLLED if controlled else TRAN_FIXED
+    for line, setting in zip(TRAN_FIXED, (option, tran)):
+        if line not in text:
+            raise spice.SimulationError(f"pump_pulse.sp lacks {line}")
+        text = text.replace(line, setting, 1)
     if guess:
         nodeset = " ".join(f"{node}={value:.5f}" for node, value in guess.items())
         text = text.replace(".tran ", f".nodeset {nodeset}\n.tran ", 1)
@@ -203,12 +218,15 @@ def pulse_run(header, netlist, folder, name, code, vhold, seed=None, guess=None)
         # supply from zero and give the servo 200 ns before the pulses.
         text = text.replace("Vdd    vdd   0   {vdd}", "Vdd    vdd   0   PWL(0 0 2n {vdd})")
         text = text.replace(".param tr=20p t0=0", f".param tr=20p t0={POWER_UP}")
-        text = text.replace(".tran 2p 24n 0 5p", f".tran 2p {PULSE_STOP + POWER_UP} 0 5p uic")
+        text = text.replace(tran, f"{tran.replace(' 24n ', f' {PULSE_STOP + POWER_UP} ')} uic")
         plot = spice.run(text, folder, name, stop=PULSE_STOP + POWER_UP).plot("time")
         return pulse_currents(plot, POWER_UP), guess or {}
     start = {node: float(values[0]) for node, values in plot.items()
              if node.startswith("v(x") and "." in node}
     return pulse_currents(plot), start
+
+
+FIRST_PULSE = "p0_v25"
 
 
 def pulse_jobs():
@@ -372,13 +390,17 @@ def main():
         folder = spice.run_folder(f"pump_{args.corner}" if args.corner else "pump")
         values = dc_figures(dc_runs(header, netlist, folder))
 
+        # code 0 at 0.25 V first, then the other zero-sigma runs, then the seeds
         jobs = pulse_jobs()
         results, guesses = {}, {}
+        passes = ([job for job in jobs if job[0] == FIRST_PULSE],
+                  [job for job in jobs if job[0] != FIRST_PULSE and not job[3]],
+                  [job for job in jobs if job[3]])
         with ThreadPoolExecutor(max(1, min(2, args.jobs))) as pool:
-            for seeded_pass in (False, True):
+            for batch in passes:
                 futures = {name: pool.submit(pulse_run, header, netlist, folder, name, code, v, seed,
-                                             guesses.get(f"p{code}_v25") if seed else None)
-                           for name, code, v, seed in jobs if bool(seed) == seeded_pass}
+                                             guesses.get(f"p{code}_v25" if seed else FIRST_PULSE), True)
+                           for name, code, v, seed in batch}
                 for name, future in futures.items():
                     results[name], guesses[name] = future.result()
         values.update(pulse_figures(results))

@@ -55,4 +55,7 @@ Vm     vc    out  0
 Vcp    cpp   cpb  0
 Vldo   ldl   ldb  0
 
-.dc Vc 0.15 0.32 0.01
+* Only the window of 0.20 to 0.30 V is used, so the sweep starts there. Its
+* first point is then solved from scratch, which moves the window ratios by
+* 0.05 % and leak_na by 0.5 % (pump bench, tt, schematic, 05:29 UTC).
+.dc Vc 0.20 0.30 0.01
