@@ -168,9 +168,10 @@ POWER_UP = 200e-9
 # The shared deck steps every 5 ps, since the default chgtol of 1e-14 C keeps
 # the error control off these femtocoulomb nodes. Here the control is on and
 # quiet stretches take 50 ps, at under half the CPU time. Idn then matches a
-# run at fixed 1 ps steps (46.7692 against 46.7693 uA at code 7, 0.25 V),
-# while the 5 ps grid reads it 0.011 % low, so Idn/Iup - 1 rises from 1.266
-# to 1.278 % (pump bench, tt, schematic, runs of 05:24 UTC).
+# run at fixed 1 ps steps, which the 5 ps grid reads 0.011 % low at tt and
+# 0.03 % low at ff. Idn/Iup - 1 at code 7, 0.25 V is 1.278 % (1 ps grid
+# 1.278 %, 5 ps grid 1.266 %) at tt and 0.542 % (0.542 %, 0.510 %) at ff
+# (pump bench, schematic, runs of 05:22 and 05:36 UTC).
 TRAN_FIXED = (".option method=trap", ".tran 2p 24n 0 5p")
 TRAN_CONTROLLED = (".option method=trap chgtol=1e-20 trtol=1", ".tran 2p 24n 0 50p")
 

@@ -42,6 +42,6 @@ xpump  up upb dn dnb vdd vdd vdd en vctrl icp vdd 0 charge_pump
 
 * Error control on, which the default chgtol of 1e-14 C leaves off, so the
 * ramp takes 50 ps steps. vctrl at the clamp reads 314.244 mV against
-* 314.258 mV at fixed 10 ps steps (pump bench, tt, schematic, 05:31 UTC).
+* 314.258 mV at fixed 10 ps steps (pump bench, tt, schematic, 05:29 UTC).
 .tran 5p 30n 0 50p
 .option method=trap chgtol=1e-20 trtol=1
