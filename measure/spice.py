@@ -4,6 +4,7 @@
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -88,7 +89,11 @@ def run(deck, folder, name="run", stop=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    # Runs in parallel may share a folder, so .spiceinit is replaced whole and
+    # never seen half written.
+    init = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    init.write_text(spiceinit())
+    os.replace(init, folder / ".spiceinit")
     deck_path = folder / f"{name}.sp"
     raw_path = folder / f"{name}.raw"
     log_path = folder / f"{name}.log"
