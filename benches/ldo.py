@@ -37,6 +37,20 @@ CLAMP = 0.4            # clamp at the start of each later level
 SETTLE = 0.3           # skipped after a clamp lets go
 STEP = 3               # ps, print step of the ring runs
 FINER_STEP = 2         # ps, after a time step too small
+# At ff both regulated runs stopped with a time step too small at 3 ps once
+# the clamps let go, and ran again at 2 ps, so ff starts them at 2 ps.
+FIRST_STEP = {"ff": FINER_STEP}
+
+# ------------------------------------------------------------------------------
+#  Regulator transients (tap step, load step, turn-on)
+# ------------------------------------------------------------------------------
+# The default chgtol of 1e-14 C is far above the charges of ASAP7 nodes and
+# held every step at the maximum, so these runs switch the error control on.
+# At tt (transistor regulator with the equivalent ring load, 05:27 UTC) a
+# 50 ps maximum kept the settling times within 0.4 % and every other figure
+# within 0.2 % in half the time, while 200 ps moved settle_1pct_ns by 10 %.
+TRAN_OPTIONS = ".options method=trap chgtol=1e-20 trtol=1"
+TRAN_MAX = 50          # ps
 
 
 # ------------------------------------------------------------------------------
@@ -224,8 +238,8 @@ def tap_step(context, point, v0, v1):
     header, netlist, ldo, vdd, stamp, tag = context
     stop = 220e-9
     deck = small_deck(header, netlist, ldo, vdd, v0, equivalent_load(point),
-                      f".tran 10p {stop * 1e9:.0f}n 0 20p",
-                      extra=".options method=trap")
+                      f".tran 10p {stop * 1e9:.0f}n 0 {TRAN_MAX}p",
+                      extra=TRAN_OPTIONS)
     deck = deck.replace(f"Vvin vin_s 0 {v0}", f"Vvin vin_s 0 PWL(0 {v0} 20n {v0} 20.02n {v1})")
     result = spice.run(deck, spice.run_folder(f"ldo/{stamp}/step_{tag}"), "step", stop=stop)
     t, v = result["time"], result["v(vreg)"]
@@ -249,8 +263,9 @@ def load_step(context, vin, light, heavy):
         "Nsw sw gs 0 0 nmos_lvt nfin=200 l=20n delvtrand={agauss(0,vtsigma,1)}",
         f"Vgs gs_s 0 PULSE(0 {vdd} 20n 100p 100p 100n 1)",
         "Rgs gs_s gs 500", "Cw_gs gs 0 {cwire}", "Cw_sw sw 0 {cwire}",
-        ".options method=trap"])
-    deck = small_deck(header, netlist, ldo, vdd, vin, "", f".tran 10p {stop * 1e9:.0f}n 0 20p", extra=extra)
+        TRAN_OPTIONS])
+    deck = small_deck(header, netlist, ldo, vdd, vin, "", f".tran 10p {stop * 1e9:.0f}n 0 {TRAN_MAX}p",
+                      extra=extra)
     result = spice.run(deck, spice.run_folder(f"ldo/{stamp}/load_{tag}"), "load", stop=stop)
     t, v = result["time"], result["v(vreg)"]
     before = v[(t > 15e-9) & (t < 20e-9)].mean()
@@ -267,7 +282,7 @@ def turn_on(context, point, vin):
     stop = 205e-9
     # a resistor, because the equivalent load would pull vreg below vss while off
     deck = small_deck(header, netlist, ldo, vdd, vin, f"Rload vreg 0 {point[0] / point[1]:.6g}",
-                      f".tran 10p {stop * 1e9:.0f}n 0 20p uic", extra=".options method=trap")
+                      f".tran 10p {stop * 1e9:.0f}n 0 {TRAN_MAX}p uic", extra=TRAN_OPTIONS)
     deck = deck.replace("Ven en_s 0 {vdd}", f"Ven en_s 0 PWL(0 0 5n 0 5.02n {vdd})")
     deck = deck.replace(f"Vdd vdd 0 {vdd}", f"Vdd vdd 0 PWL(0 0 1n {vdd})")
     result = spice.run(deck, spice.run_folder(f"ldo/{stamp}/on_{tag}"), "on", stop=stop)
@@ -297,7 +312,7 @@ def shutdown(context):
 CLAMPED = ("vreg", "xldo.o1", "xldo.oz", "xldo.gate")
 
 
-def ring_regulated(header, netlist, ldo, vdd, name, states, stamp):
+def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP):
     """Regulator and ring through the five taps.
 
     Each level starts from the regulator's operating point with the ring's
@@ -327,21 +342,21 @@ def ring_regulated(header, netlist, ldo, vdd, name, states, stamp):
         lines.append(f"Vset{k} set{k} 0 {pwl([(s, state[key]) for s, state in zip(starts, states)])}")
         lines.append(f"Bhold{k} {node} 0 I={{v(hold)*(v({node})-v(set{k}))}}")
     lines += [".options method=trap",
-              f".tran {STEP}p {stop}n uic",
+              f".tran {step}p {stop}n uic",
               ".save v(vreg) v(vin) v(ph00)", ".end", ""]
     text = "\n".join(lines)
-    # At ff both runs stopped with a time step too small at 3 ps once the
-    # clamps let go, so a stopped run goes again at 2 ps.
+    # a run stopped with a time step too small goes again at 2 ps
     folder = spice.run_folder(f"ldo/{stamp}/reg_{name}")
     try:
         result = spice.run(text, folder, "reg", stop=stop * 1e-9)
     except spice.SimulationError:
         log = folder / "reg.log"
-        if not (log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()):
+        if step == FINER_STEP or not (log.is_file()
+                                      and "timestep too small" in log.read_text(errors="replace").lower()):
             raise
-        print(f"note: the {name} regulated run stopped with a time step too small at {STEP} ps "
+        print(f"note: the {name} regulated run stopped with a time step too small at {step} ps "
               f"and ran again at {FINER_STEP} ps")
-        text = text.replace(f".tran {STEP}p ", f".tran {FINER_STEP}p ")
+        text = text.replace(f".tran {step}p ", f".tran {FINER_STEP}p ")
         result = spice.run(text, spice.run_folder(f"ldo/{stamp}/reg_{name}"), "reg",
                            stop=stop * 1e-9)
     t = result["time"]
@@ -397,7 +412,8 @@ def main():
     # regulator with the real ring
     with ThreadPoolExecutor(jobs) as pool:
         regulated = dict(zip(RINGS, pool.map(
-            lambda n: ring_regulated(header, netlist, args.ldo, vdd, n, states[n], stamp), RINGS)))
+            lambda n: ring_regulated(header, netlist, args.ldo, vdd, n, states[n], stamp,
+                                     FIRST_STEP.get(corner, STEP)), RINGS)))
 
     worst = {}
     for name in RINGS:
