@@ -45,10 +45,12 @@ FIRST_STEP = {"ff": FINER_STEP}
 #  Regulator transients (tap step, load step, turn-on)
 # ------------------------------------------------------------------------------
 # The default chgtol of 1e-14 C is far above the charges of ASAP7 nodes and
-# held every step at the maximum, so these runs switch the error control on.
-# At tt (transistor regulator with the equivalent ring load, 05:27 UTC) a
-# 50 ps maximum kept the settling times within 0.4 % and every other figure
-# within 0.2 % in half the time, while 200 ps moved settle_1pct_ns by 10 %.
+# held every step at the 20 ps maximum, so these runs switch the error
+# control on. In the bench runs of 05:30 to 05:40 UTC on 23 December (tt, ss,
+# ff, transistor regulator with the equivalent ring load) a 50 ps maximum
+# took half the time and kept every figure within 2 %, except overshoots
+# below 1e-6 %, which are numerical zeros. 200 ps moved settle_1pct_ns by
+# 10 % at tt.
 TRAN_OPTIONS = ".options method=trap chgtol=1e-20 trtol=1"
 TRAN_MAX = 50          # ps
 
