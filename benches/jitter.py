@@ -45,9 +45,10 @@ PERIODS = 1.3          # measured in each window
 MIDDLE_VREG = 0.50     # middle tap, where the band is chosen
 S_GUESS = 4.0          # per volt, only to place the operating-point steps
 POINT_STEP = 0.015     # V either side of the estimated 3.0 GHz vreg
-# 200 steps a cycle at 3 GHz for the kicks, 100 for frequency alone
-STEP = 1.6             # ps
-FREQUENCY_STEP = 3.2   # ps
+# 100 steps a cycle at 3 GHz. From one settled state at tt, kick runs at
+# 1.6 ps read an ISF rms of 1.369 and 4.271 ps/fC (12 and 3 phases, ring
+# at transistor level, 05:20 UTC) against 1.360 and 4.331 ps/fC at 3.2 ps.
+STEP = 3.2             # ps
 # The band and operating-point runs hold vreg through 1 S. The regulator's
 # current settles for tens of nanoseconds, and through 1 S it moved vreg by
 # 50 uV and the ring A period by 60 fs over 20 ns at tt, which the kick run
@@ -57,14 +58,19 @@ KICK_HOLD = 100        # S
 
 # charge kicks
 KICKS = 20
-# The coupled ring settles into a steady period about 5 ns after the preset
-# at ss (3 ns at tt), ring A alone by 3 ns. The period is fitted over the
-# next 1.5 ns before the first kick.
+# The kick run starts from every ring node's voltage one a1 rise before the
+# end of the operating-point run, with vreg at its 3.0 GHz level, and its
+# period is fitted from FREE_START to the first kick. At ss the edges lie
+# within 9 fs rms of that fit from 1 ns on (21 fs from 0.75 ns). Started
+# from the preset, ring A's period still moved by 70 fs per ns at 3 ns at
+# tt. At ss its ISF read 5.83 ps/fC rms fitted from 3 ns, 4.96 from 5 ns
+# and 4.90 from 7 ns at 1.6 ps, and 5.01 from the settled start at 3.2 ps
+# (transistor ring, 05:25 UTC).
 KICK_SPACING = 2.4     # cycles between kicks, plus the change of phase
 KICK_SETTLE = 1.2      # cycles after a kick before its step is read
 KICK_FEED = 0.1        # cycles before a kick whose edges it already moves
-FREE_START = {12: 5.0, 3: 3.0}     # ns, first edge of the free-running fit
-KICK_START = {12: 6.5, 3: 4.446}   # ns, first kick
+FREE_START = 1.0       # ns, first edge of the free-running fit
+KICK_START = 8         # cycles from the a1 rise of the starting state
 KICK_RISE = 4e-12
 KICK_FLAT = 8e-12
 # Ring A alone is three to four times as sensitive as the coupled ring, so it
@@ -117,23 +123,53 @@ def kick_source(name, node, start, charge):
 
 
 def ring_deck(header, netlist, vdd, mode, bands, vregs, regulator, stop, kicks=(), saves="",
-              step=FREQUENCY_STEP, hold=HOLD):
+              hold=HOLD, state=None):
     """Deck of the regulated ring with vreg held at the given levels.
 
     bands and vregs are (start ns, value) levels. The regulator input
     follows each vreg level along the regulator's own line, so the hold
-    carries only the regulator's residual error.
+    carries only the regulator's residual error. Without a state the ring
+    powers up and is preset. With one, the operating point holds every ring
+    node at its voltage in state and the ring runs on from there.
     """
     band_bits = [steps([(start, ((band >> bit) & 1) * vdd) for start, band in bands])
                  for bit in range(3)]
     vin = [(start, (v - regulator["offset"]) / regulator["gain"]) for start, v in vregs]
+    initial = {"xldo.oz": regulator["oz"]}
+    if state is None:
+        supply, preset, uic = "0 0 0.1n {vdd}", f"0 {{vdd}} {PRESET}n {{vdd}} {RELEASE}n 0", " uic"
+    else:
+        supply, preset, uic = "0 {vdd}", "0 0", ""
+        initial.update(state, vreg=vregs[0][1])
+    values = [f"v({node})={value:.6g}" for node, value in initial.items()]
     return TEMPLATE.read_text().format(
-        header=header, netlist=netlist, parents=spice.parents("vco_ring"),
+        header=header, netlist=netlist, parents=spice.parents("vco_ring"), supply=supply,
         vin=pwl(steps(vin)), vset=pwl(steps(vregs)), hold=f"0 {hold} {stop:.6g}n {hold}",
-        oz=f"{regulator['oz']:.6g}",
+        initial="\n".join(".ic " + " ".join(values[k:k + 6]) for k in range(0, len(values), 6)),
         band0=pwl(band_bits[0]), band1=pwl(band_bits[1]), band2=pwl(band_bits[2]),
-        preset=PRESET, release=RELEASE, fallback=f"{MODES[mode] * vdd:.6g}",
-        kicks="\n".join(kicks), step=step, stop=f"{stop:.6g}", saves=saves)
+        preset=preset, fallback=f"{MODES[mode] * vdd:.6g}",
+        kicks="\n".join(kicks), step=STEP, stop=f"{stop:.6g}", uic=uic, saves=saves)
+
+
+def ring_state(result, vreg):
+    """Every ring, buffer and load node at the first time point after an a1 rise.
+
+    Returns the node voltages and how long after the rise they were taken.
+    """
+    t = result["time"]
+    rises = waves.crossings(t, result["v(a1)"], vreg / 2, "rise")
+    if rises.size < 2:
+        raise spice.SimulationError("no a1 edge to take the ring state at")
+    row = int(np.searchsorted(t, rises[-2]))
+    state = {}
+    for key, values in result.plot().items():
+        node = key[2:-1]
+        if key.startswith("v(") and "#" not in node and (
+                node in NODES[12] or node.startswith(("xring.", "xp", "xl", "ph"))):
+            state[node] = float(values[row])
+    if len(state) < len(NODES[12]):
+        raise spice.SimulationError("ring state lacks nodes")
+    return state, float(t[row] - rises[-2])
 
 
 def run_ring(text, folder, name, stop):
@@ -244,8 +280,9 @@ def operating_point(header, netlist, folder, vdd, mode, regulator, band, f_middl
         windows.append((begin, end))
         start = end
     text = ring_deck(header, netlist, vdd, mode, [(0.0, band)], vregs,
-                     with_lag(regulator, centre), start)
+                     with_lag(regulator, centre), start, saves=".save all")
     result = run_ring(text, folder, f"point_{mode}", start)
+    state, lag = ring_state(result, levels[-1])
     freq = [window_frequency(result, mode, v, *w) for v, w in zip(levels, windows)]
     fit = np.polyfit(levels, np.log(freq), 2)
     roots = np.roots(fit - np.array([0, 0, math.log(TARGET)]))
@@ -258,7 +295,7 @@ def operating_point(header, netlist, folder, vdd, mode, regulator, band, f_middl
     if not 0.40 <= vreg <= 0.60:
         raise spice.SimulationError(f"{mode}-phase band {band}: 3.0 GHz at vreg {vreg:.3f} V")
     slope = float(np.polyval(np.polyder(fit), vreg))
-    return dict(band=band, vreg=vreg, s=slope, freq=freq, levels=levels)
+    return dict(band=band, vreg=vreg, s=slope, freq=freq, levels=levels, state=state, lag=lag)
 
 
 # ------------------------------------------------------------------------------
@@ -292,27 +329,30 @@ def kicked_stage(netlist):
     return dict(cell=words[-1], ports=ports, nodes=nodes, devices=devices)
 
 
-def kick_plan(period, mode):
+def kick_plan(period, mode, lag=0.0):
     """Kick start times (ns) and charges, the linearity kicks last.
 
     The phase falls by 1 / KICKS from kick to kick. Each linearity kick
     follows one of the small kicks by a whole number of cycles, so the two
     are compared at one phase, and the kicks after it move on by as much.
+    lag is how long after an a1 rise the starting state was taken, so the
+    first kick lands at one phase in every run.
     """
     gap = math.ceil(KICK_SPACING)
+    first = KICK_START * period - lag
     plan, large = [], []
     for k in range(KICKS):
         start = k * KICK_SPACING + ((9 * k) % KICKS) / KICKS + len(large) * gap
-        plan.append((KICK_START[mode] + start * period, KICK_CHARGE[mode]))
+        plan.append((first + start * period, KICK_CHARGE[mode]))
         if len(large) < LINEARITY and k == len(large) * KICKS // LINEARITY:
-            large.append((KICK_START[mode] + (start + gap) * period,
+            large.append((first + (start + gap) * period,
                           KICK_CHARGE[mode] * KICK_LARGE))
     return plan + large
 
 
 def kick_run(header, netlist, folder, vdd, mode, regulator, point, stage):
     period = 1e9 / TARGET
-    plan = kick_plan(period, mode)
+    plan = kick_plan(period, mode, point["lag"] * 1e9)
     last = max(start for start, _ in plan)
     stop = math.ceil((last + (KICK_SETTLE + 2) * period) * 1e3) / 1e3
     kicks = [kick_source(f"k{index}", "a1", start * 1e-9, charge)
@@ -321,7 +361,7 @@ def kick_run(header, netlist, folder, vdd, mode, regulator, point, stage):
               if stage["nodes"][p] not in ("a0", "a1", "vreg", "vss")]
     text = ring_deck(header, netlist, vdd, mode, [(0.0, point["band"])],
                      [(0.0, point["vreg"])], with_lag(regulator, point["vreg"]), stop, kicks,
-                     ".save " + " ".join(sorted(set(probes))), STEP, KICK_HOLD)
+                     ".save " + " ".join(sorted(set(probes))), KICK_HOLD, point["state"])
     return run_ring(text, folder, f"kicks_{mode}", stop), plan
 
 
@@ -338,7 +378,7 @@ def isf(result, plan, mode, vreg):
     period = 1 / TARGET
     kicks = np.array([start * 1e-9 + KICK_RISE + KICK_FLAT / 2 for start, _ in plan])
     charges = np.array([charge for _, charge in plan])
-    first = FREE_START[mode] * 1e-9
+    first = FREE_START * 1e-9
     series, count, times, rows = [], [], [], []
     for edge in ("rise", "fall"):
         for node, found in node_edges(result, mode, vreg, edge).items():
@@ -485,17 +525,29 @@ def bits(code, names):
     return {name: (code >> k) & 1 for k, name in enumerate(names)}
 
 
-def pump_codes(header, netlist, folder):
-    """Iup and Idn of every pump code from the pump bench's pulse run at 0.25 V."""
-    out = {}
-    for code in range(8):
+class PumpCodes:
+    """Mean of Iup and Idn of each pump code from the pump bench's pulse run at 0.25 V.
+
+    A code is run in the pool the first time it is asked for.
+    """
+
+    def __init__(self, header, netlist, folder, pool):
+        self.header, self.netlist, self.folder, self.pool = header, netlist, folder, pool
+        self.runs = {}
+
+    def __call__(self, code):
+        if code not in self.runs:
+            self.runs[code] = self.pool.submit(self.pulse, code).result()
+        return self.runs[code]
+
+    def pulse(self, code):
         name = f"pump_code{code}"
-        (up, dn), _ = pump_bench.pulse_run(Path(header).read_text(), Path(netlist).read_text(),
-                                           Path(folder) / name, name, code, 0.25)
+        (up, dn), _ = pump_bench.pulse_run(Path(self.header).read_text(),
+                                           Path(self.netlist).read_text(),
+                                           Path(self.folder) / name, name, code, 0.25)
         if up <= 0 or dn <= 0:
             raise spice.SimulationError(f"pump code {code} drives the wrong way")
-        out[code] = (up + dn) / 2
-    return out
+        return (up + dn) / 2
 
 
 LOCK_NOISE = """* vreg noise in lock, loop open
@@ -616,16 +668,31 @@ def ring_terms(stage, phases, sensitivity, noise_by_point):
     return white, flicker
 
 
-def choose_codes(filters, pumps, kvco):
+def choose_codes(filters, current, kvco):
     """Filter trim and pump code as the control logic's trims set them.
 
     The filter trim holds R1 C1 nearest TAU_TARGET, and the gain trim picks
     the pump code whose Icp R1 Kvco / N lies nearest GAIN_TARGET in ratio.
+    current(code) runs a pump code. Icp rises with the code, so only the
+    codes that bisect to the target's two neighbours are run, and a run
+    whose Icp does not rise with its code fails.
     """
     trim = min(CODES, key=lambda t: abs(math.log(filters[f"r1_t{t}"] * filters[f"c1_t{t}"]
                                                    / TAU_TARGET)))
     r1 = filters[f"r1_t{trim}"]
-    pump = min(CODES, key=lambda c: abs(math.log(pumps[c] * r1 * kvco / N / GAIN_TARGET)))
+    wanted = GAIN_TARGET * N / (r1 * kvco)
+    low, high = CODES[0], CODES[-1]
+    while high - low > 1:
+        middle = (low + high) // 2
+        if current(middle) <= wanted:
+            low = middle
+        else:
+            high = middle
+    run = {code: current(code) for code in sorted({low, high} | set(current.runs))}
+    levels = list(run.values())
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise spice.SimulationError(f"pump current does not rise with the code: {run}")
+    pump = min(run, key=lambda c: abs(math.log(run[c] * r1 * kvco / N / GAIN_TARGET)))
     return trim, pump
 
 
@@ -661,13 +728,17 @@ def main():
         chains = {mode: pool.submit(mode_chain, header, netlist, folder, vdd, mode, regulator)
                   for mode in MODES}
         filters = pool.submit(model.run_filter, header, netlist, folder, vdd)
-        pumps = pool.submit(pump_codes, header, netlist, folder)
         points = {mode: job.result() for mode, job in chains.items()}
         runs = {mode: pool.submit(kick_run, header, netlist, folder, vdd, mode, regulator,
                                   points[mode], stage)
                 for mode in MODES}
-        filters, pumps = filters.result(), pumps.result()
+        filters = filters.result()
+        pumps = PumpCodes(header, netlist, folder, pool)
+        codes = {mode: choose_codes(filters, pumps,
+                                    TARGET * points[mode]["s"] * regulator["gain"])
+                 for mode in MODES}
         runs = {key: job.result() for key, job in runs.items()}
+        pumps = pumps.runs
 
     offsets = noise.grid(*BAND_OFFSET)
     curves = {"offset_hz": offsets.tolist()}
@@ -682,7 +753,7 @@ def main():
 
         kvreg = TARGET * point["s"]
         kvco = kvreg * regulator["gain"]
-        trim, code = choose_codes(filters, pumps, kvco)
+        trim, code = codes[mode]
         loop = dict(icp=pumps[code], r1=filters[f"r1_t{trim}"], c1=filters[f"c1_t{trim}"],
                     c2=filters[f"c2_t{trim}"], kvco_hz_per_v=kvco, n=N, fref=FREF)
         closed = linear_loop.closed_loop(**loop)

@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 *  Supplies and regulator
 * ------------------------------------------------------------------------------
-Vdd   vdd    0 PWL(0 0 0.1n {{vdd}})
+Vdd   vdd    0 PWL({supply})
 Vsup  svin   0 PWL({vin})
 Rsup  svin   vin    1k
-Vlen  slen   0 PWL(0 0 0.1n {{vdd}})
+Vlen  slen   0 PWL({supply})
 Rlen  slen   ldo_en 1k
 Cw_vin    vin    0 {{cwire}}
 Cw_ldo_en ldo_en 0 {{cwire}}
@@ -30,7 +30,9 @@ Ncp   ibias_cp ibias_cp vdd vdd pmos_lvt nfin=11 l=40n delvtrand={{agauss(0,vtsi
 Vhold hold   0 PWL({hold})
 Bhold vreg   0 I={{v(hold)*(v(vreg)-v(vset))}}
 Vset  vset   0 PWL({vset})
-.ic v(xldo.oz)={oz}
+
+* starting state
+{initial}
 
 * ------------------------------------------------------------------------------
 *  Band, preset and fallback through source impedance
@@ -41,7 +43,7 @@ Vb2   sb2    0 PWL({band2})
 Rb0   sb0    band0    500
 Rb1   sb1    band1    500
 Rb2   sb2    band2    500
-Vpr   spr    0 PWL(0 {{vdd}} {preset}n {{vdd}} {release}n 0)
+Vpr   spr    0 PWL({preset})
 Rpr   spr    preset   500
 Vfb   sfb    0 {fallback}
 Rfb   sfb    fallback 500
@@ -98,7 +100,7 @@ Xl11 ph11 vdd 0 jitter_next
 *  Analysis
 * ------------------------------------------------------------------------------
 .options method=trap
-.tran {step}p {stop}n uic
+.tran {step}p {stop}n{uic}
 .save v(vreg) i(vdd) v(a0) v(a1) v(a2) v(b0) v(b1) v(b2) v(c0) v(c1) v(c2) v(d0) v(d1) v(d2)
 {saves}
 .end
