@@ -46,8 +46,8 @@ MIDDLE_VREG = 0.50     # middle tap, where the band is chosen
 S_GUESS = 4.0          # per volt, only to place the operating-point steps
 POINT_STEP = 0.015     # V either side of the estimated 3.0 GHz vreg
 # 100 steps a cycle at 3 GHz. From one settled state at tt, kick runs at
-# 1.6 ps read an ISF rms of 1.369 and 4.271 ps/fC (12 and 3 phases, ring
-# at transistor level, 05:20 UTC) against 1.360 and 4.331 ps/fC at 3.2 ps.
+# 1.6 ps read an ISF rms of 1.368 and 4.305 ps/fC (12 and 3 phases, ring
+# at transistor level, 05:48 UTC) against 1.366 and 4.323 ps/fC at 3.2 ps.
 STEP = 3.2             # ps
 # The band and operating-point runs hold vreg through 1 S. The regulator's
 # current settles for tens of nanoseconds, and through 1 S it moved vreg by
@@ -66,7 +66,10 @@ KICKS = 20
 # tt. At ss its ISF read 5.83 ps/fC rms fitted from 3 ns, 4.96 from 5 ns
 # and 4.90 from 7 ns at 1.6 ps, and 5.01 from the settled start at 3.2 ps
 # (transistor ring, 05:25 UTC).
-KICK_SPACING = 2.4     # cycles between kicks, plus the change of phase
+# The kicks were 1.85 and 2.85 cycles apart in turn, on the same phases in
+# the same order. At 1.85 cycles each, the ISF rms moved by +0.5 and -1.0 %
+# at tt (12 and 3 phases, transistor ring, 05:43 UTC).
+KICK_SPACING = 1.85    # cycles between kicks, 37 / KICKS
 KICK_SETTLE = 1.2      # cycles after a kick before its step is read
 KICK_FEED = 0.1        # cycles before a kick whose edges it already moves
 FREE_START = 1.0       # ns, first edge of the free-running fit
@@ -75,10 +78,10 @@ KICK_RISE = 4e-12
 KICK_FLAT = 8e-12
 # Ring A alone is three to four times as sensitive as the coupled ring, so it
 # gets half the charge. Halving it moved rj_3_ring_ps by under 1 % at every
-# corner. A large kick follows its small twin by three cycles, and what is
+# corner. A large kick follows its small twin by two cycles, and what is
 # left of their difference comes from the twin landing up to 0.006 cycle
 # away on the steepest part of the sensitivity, since the kick run's period
-# differs from the nominal one by up to 0.2 %.
+# differs from the nominal one by up to 0.3 %.
 KICK_CHARGE = {12: 0.2e-15, 3: 0.1e-15}  # C
 KICK_LARGE = 2.0       # charge of the linearity kicks over KICK_CHARGE
 LINEARITY = 2          # kicks repeated at KICK_LARGE
@@ -332,9 +335,11 @@ def kicked_stage(netlist):
 def kick_plan(period, mode, lag=0.0):
     """Kick start times (ns) and charges, the linearity kicks last.
 
-    The phase falls by 1 / KICKS from kick to kick. Each linearity kick
-    follows one of the small kicks by a whole number of cycles, so the two
-    are compared at one phase, and the kicks after it move on by as much.
+    KICK_SPACING times KICKS is a whole number of cycles prime to KICKS, so
+    the small kicks fall on every multiple of 1 / KICKS of a cycle, in a
+    scrambled order. Each linearity kick follows one of the small kicks by a
+    whole number of cycles, so the two are compared at one phase, and the
+    kicks after it move on by as much.
     lag is how long after an a1 rise the starting state was taken, so the
     first kick lands at one phase in every run.
     """
@@ -342,7 +347,7 @@ def kick_plan(period, mode, lag=0.0):
     first = KICK_START * period - lag
     plan, large = [], []
     for k in range(KICKS):
-        start = k * KICK_SPACING + ((9 * k) % KICKS) / KICKS + len(large) * gap
+        start = k * KICK_SPACING + len(large) * gap
         plan.append((first + start * period, KICK_CHARGE[mode]))
         if len(large) < LINEARITY and k == len(large) * KICKS // LINEARITY:
             large.append((first + (start + gap) * period,
