@@ -33,3 +33,19 @@ The table compares the new bench with the runs of 16:14 to 16:22 UTC on the same
 On the present cells the new bench takes 224 s at tt, 209 s at ss and 234 s at ff (17:03 to 17:07 UTC). Its kick runs take 132 to 145 s of that, the band and operating-point runs 47 to 55 s and the pump code runs 26 to 29 s. At tt on the present cells the old bench's kick and reference runs give an ISF rms of 1.562 and 4.724 ps/fC, and the new bench reads 1.583 and 4.664 ps/fC.
 
 The older phase buffer costs more a step, so those cells still take up to 283 s at ff.
+
+## 5. Settled start
+
+The kick runs later took 196 s (12-phase) and 155 s (fallback) of ngspice time at tt (CI run of 03:26 UTC on 23 December 2026), and ring A alone was still settling where its period was fitted from 3 ns: its period moved by about 70 fs per ns there, and the mean of its ISF was +1.47 ps/fC. The operating-point run now saves every node, and each kick run starts from the ring, buffer and load node voltages one a1 rise before that run's end, with vreg at its 3.0 GHz level and no preset. The period is fitted from 1 ns and the first kick comes 8 cycles later. Kicks are 1.85 cycles apart, a linearity kick follows its twin by 2 cycles, and every ring run takes one 3.2 ps step. The gain trim bisects the pump codes (3 or 4 runs instead of 8).
+
+The table below compares the old and new bench, run back to back at each corner (05:50 to 06:09 UTC on 23 December 2026, schematic). Every figure is an estimate from simulated sensitivities and device noise.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| rj_12_ps | 4.463 | 4.459 | 4.887 | 4.873 | 3.793 | 3.789 |
+| isf_rms_12_ps_per_fc | 1.383 | 1.366 | 1.598 | 1.603 | 1.065 | 1.043 |
+| rj_3_ps | 5.067 | 4.897 | 6.279 | 5.654 | 4.375 | 4.367 |
+| isf_rms_3_ps_per_fc | 4.491 | 4.323 | 5.832 | 4.978 | 3.767 | 3.745 |
+| cpu_s | 311 | 162 | 316 | 180 | 334 | 194 |
+
+The fallback figures fall at tt and ss because the old fit window was biased. The old ss deck at its own 1.6 ps step, fitted from 5 or 7 ns instead of 3 ns, gave 4.96 and 4.90 ps/fC, where the new bench reads 4.98. The step alone moved the ISF rms by under 0.4 % (tt, 1.6 against 3.2 ps, same settled start). A settled ring's period still creeps by about 15 fs per ns, in the old bench and the new, which puts a small bias into each kick's step.
