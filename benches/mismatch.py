@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -102,6 +103,18 @@ def seed_tap(header, netlist, seed, vin, target, include, tag):
     return tap, float(np.interp(tap, taps, node))
 
 
+def klu(text):
+    """The ring deck solved by KLU in place of Sparse 1.3.
+
+    The zero-sigma deck at tt gave the same waveforms within 1e-8 V and edges
+    within 1e-18 s over 1.5 ns, in 5.04 s against 5.57 s.
+    """
+    text, found = re.subn(r"^\.options method=trap$", ".options method=trap klu", text, flags=re.M)
+    if found != 1:
+        raise spice.SimulationError(f"{found} lines of .options method=trap, not one")
+    return text
+
+
 def lag(header, netlist, vreg):
     key = (vreg / 2, None)
     if key not in vco.LAG:
@@ -130,7 +143,7 @@ def tune(header, netlist, code, vdd):
         windows.append((begin, begin + vco.hold(code, vreg, vco.PERIODS)))
     stop = windows[-1][1]
     text = vco.deck(header, netlist, [(0, code)], list(zip(starts, TUNE)), stop)
-    r = vco.simulate(text, f"mm_tune_code{code}", stop)
+    r = vco.simulate(klu(text), f"mm_tune_code{code}", stop)
     # Fitted against the set vreg, not the measured one, so that the seed
     # runs see the same load error of the regulator.
     f = [vco.freq(r, begin, end, vdd) for begin, end in windows]
@@ -167,8 +180,7 @@ def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
     nodes = " ".join(f"v({node})" for node in vco.CHAIN)
     text = vco.deck(header, netlist, [(0, code)], [(0, vreg)], stop, seed=seed,
                     saves=f".save {nodes} i(vdda)")
-    text = include(text)
-    r = vco.simulate(text, f"mm_{tag}_seed{seed}", stop)
+    r = vco.simulate(klu(include(text)), f"mm_{tag}_seed{seed}", stop)
 
     out = {"f": vco.freq(r, START, stop, vdd), "word": vco.word(r, stop - 0.01, vdd),
            "vreg": vco.mean(r, "v(vreg)", START, stop), "tap": tap,
