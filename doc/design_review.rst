@@ -172,7 +172,7 @@ runs.
    * - DR-25
      - Phase spacing under mismatch: 16.6 degrees mean and 23.1 worst against 4, three quarters from the level restorers of the phase buffers.
      - serious
-     - The level restorer is gone (DR-15), the nodes and outputs are loaded alike (DR-32), and the mismatch bench keeps the regulator's draws and sets each seed's tap for 3.0 GHz. Ideal resistors across the coupling capacitors changed nothing, node to node they sped the ring out of its band and lost the mode in one seed, and wider head fingers moved 3.0 GHz to band 0; none is kept (doc/failures/phase-*.md). The worst step is 10.1 / 9.9 / 10.5 degrees against 4 (CI run of 03:26 UTC on 23 December 2026, a new sample of the buffers' offsets since the buffer's hold device moved the draws; 8.0 / 9.9 / 6.9 before), from the slicer's residue and the ring nodes' own spread, both set by the node's slow rising edge.
+     - The level restorer is gone (DR-15), the nodes and outputs are loaded alike (DR-32), and the mismatch bench keeps the regulator's draws and sets each seed's tap for 3.0 GHz. Ideal resistors across the coupling capacitors changed nothing, node to node they sped the ring out of its band and lost the mode in one seed, and wider head fingers moved 3.0 GHz to band 0; none is kept (doc/failures/phase-*.md). The worst step is 10.1 / 9.9 / 10.5 degrees against 4 (CI runs of 03:26 and 06:22 UTC on 23 December 2026, a new sample of the buffers' offsets since the buffer's hold device moved the draws; 8.0 / 9.9 / 6.9 before), from the slicer's residue and the ring nodes' own spread, both set by the node's slow rising edge.
      - mismatch bench phase_error_deg over seeds 1 to 10 with ring_only_deg and buffers_only_deg (CI run of 17:39 UTC).
      - yes (row unmet, listed as phase_spacing_mismatch)
    * - DR-26
@@ -197,8 +197,8 @@ runs.
      - The jitter bench gave 9.2 / 10.7 / 8.1 ps in the 12-phase mode against 5, because the regulator's 20 uA first stage put 25 nV per root hertz on vreg at 1 MHz (tt); its pair and mirror in weak inversion gave equal shares.
      - serious
      - The first stage is twenty times the 20 uA stage (400 uA tail, 1280-fin pair and mirror, Rz and Cz scaled), so every node keeps its voltage and every pole its place. vreg now carries 11.6 nV per root hertz at tt, and the regulator rows hold within a few per cent of their old figures.
-     - jitter bench rj_12_ps 4.46 / 4.89 / 3.79 ps and rj_3_ps 5.07 / 6.28 / 4.37 ps (CI run of 03:26 UTC on 23 December 2026, estimates); ldo bench.
-     - yes (0.11 ps to spare at ss, listed)
+     - jitter bench rj_12_ps 4.46 / 4.87 / 3.79 ps and rj_3_ps 4.90 / 5.65 / 4.37 ps (CI run of 06:22 UTC on 23 December 2026, estimates, kick runs from a settled start); ldo bench.
+     - yes (0.13 ps to spare at ss, listed)
    * - DR-30
      - With every wire load doubled (cwire 0.3 fF) the PFD's up and dn overlap reached 68.3 ps at ss against 60, because its reset loop ran through one- and two-fin nodes where the wire was a large share of the load.
      - minor
@@ -215,5 +215,5 @@ runs.
      - At zero sigma node a0, which carried two buffers, led by 0.9 degrees and the four outputs that also drive a mode flop lagged by up to 1.7 degrees, because the dummy node loads copied the old buffer input and the other outputs had no flop load.
      - minor
      - A dummy phase buffer sits on every node but a0 and every phase output carries the same gate load, in the core and in the vco bench deck.
-     - mismatch bench zero_sigma_deg 0.44 / 1.22 / 0.16 degrees (CI run of 03:26 UTC on 23 December 2026).
+     - mismatch bench zero_sigma_deg 0.44 / 1.22 / 0.16 degrees (CI runs of 03:26 and 06:22 UTC on 23 December 2026); read in a window where the buffers' bias still settles, and about 0.14 degrees at tt from 9.3 ns on (listed as mismatch_window).
      - yes

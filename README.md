@@ -20,7 +20,7 @@ The oscillator is one capacitively coupled ring: four rings of three current-sta
 
 ## 2. Results
 
-The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. They come from the clean-clone run of .ci/run at 03:26 UTC on 23 December 2026 (commit a8e688b, 8 cores). Every row but the regulator's at ff gives the same figure as the run at 02:48 UTC (commit 9d241fd), whose LDO bench stopped at ff with a time step too small. Every CI run reruns them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
+The tables below give the figures measured so far at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), each with the bench that made it and whether it comes from a block schematic, the real-number model or the transistor loop. They come from the clean-clone run of .ci/run at 06:22 UTC on 23 December 2026 (commit 0280d86, 8 cores). Against the run of 03:26 UTC (commit a8e688b) the benches changed only in how they run: the loop's settling run under time-step error control, the jitter bench's kick runs from a settled start, and the pump and LDO runs without a ring under error control. The figures that moved are the transistor loop's static error (8.4 / 12.0 / 17.5 ps before, the old fixed step carrying about 0.3 ps of integration error at tt), the fallback jitter at tt and ss (5.07 and 6.28 ps before, from a fit window in which ring A was still settling), and Idn/Iup at ff (1.97 % before, read on a 5 ps grid). Every CI run reruns them, and its log (build/signoff-guilloche.log) is the record. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire).
 
 The oscillator and its regulator are measured on the schematic as below.
 
@@ -48,7 +48,7 @@ The pump, filter, set-voltage ladder, divider and phase detector are measured on
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Pump current, codes 0 / 7 (uA) | 8.5 / 46.2 | 7.2 / 35.6 | 10.6 / 60.2 | (gain trim range) | pump |
-| Idn/Iup, zero sigma, vctrl 0.20 to 0.30 V (%) | 1.80 | 2.67 | 1.97 | at most 5 (project row) | pump |
+| Idn/Iup, zero sigma, vctrl 0.20 to 0.30 V (%) | 1.80 | 2.67 | 1.99 | at most 5 (project row) | pump |
 | Idn/Iup worst of ten mismatch seeds (%) | 5.6 | 7.4 | 3.5 | at most 10 (project row) | pump |
 | Icp spread over ten seeds, codes 0 / 7, one sigma (%) | 15.5 / 13.5 | 14.4 / 12.5 | 16.0 / 14.4 | (absorbed by the gain trim) | pump |
 | Pump leakage held, over the least Icp (%) | 0.0012 | 0.0025 | 0.0010 | at most 0.1 (project row) | pump |
@@ -78,19 +78,19 @@ The highest bandwidth, 15.18 MHz at tt, is 0.8 MHz under the limit, because the 
 
 The logic bench (54 cases, fits written by the model bench at 06:55 to 07:00 and kept in tests/cases/logic) gives 8 failing cases, all DR-3 loop-gain checks at 21.7 to 24.3 % against a 20 % bar, from the pump code step of 1.43 between codes 3 and 4 (signoff/pending pump_code_range). Reset test: unknown_outputs 0; Yosys (coarse synthesis, where latches are inferred): no latch and no combinational loop.
 
-The transistor loop (loop bench, settling run and run started in lock) locks from the logic's codes at tt, ss and ff: static phase error 8.4, 12.0 and 17.5 ps, model_error_pct 68.0, 110.6 and 39.9 %, power 1.10, 0.95 and 1.42 mW. In fallback the whole core on transistors locked at tt, ss and ff in 205, 181 and 221 ns with 0.8, 15.5 and 10.3 ps of static error and 0.74, 0.61 and 0.97 mW (section 7).
+The transistor loop (loop bench, settling run and run started in lock) locks from the logic's codes at tt, ss and ff: static phase error 8.1, 11.9 and 16.7 ps, model_error_pct 67.9, 110.6 and 39.9 %, power 1.10, 0.95 and 1.42 mW. In fallback the whole core on transistors locked at tt, ss and ff in 205, 181 and 221 ns with 0.8, 15.5 and 10.3 ps of static error and 0.74, 0.61 and 0.97 mW (section 7).
 
 The random jitter is estimated by the jitter bench from charge kicks on the regulated ring (impulse sensitivity) and .noise of the ring devices, the regulator, its input path, the filter and the pump, shaped by the linear loop at the codes the gain and filter trims would choose and integrated from 100 kHz to 125 MHz at 3.0 GHz. These are estimates from simulated sensitivities and device noise. The reference path carries the plan's 0.8 ps instead of a simulated figure (signoff/pending jitter_reference_path).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Random jitter, 12-phase (ps, estimate) | 4.46 | 4.89 | 3.79 | at most 5 |
-| Random jitter, 3-phase fallback (ps, estimate) | 5.07 | 6.28 | 4.37 | at most 10 |
-| Shares in the 12-phase mode: ring, vreg (regulator, filter, input path), pump (ps) | 1.69, 3.99 (2.82, 2.56, 0.95), 0.69 | 2.31, 4.14 (3.19, 2.18, 1.04), 0.90 | 1.40, 3.42 (2.10, 2.57, 0.73), 0.34 |  |
+| Random jitter, 12-phase (ps, estimate) | 4.46 | 4.87 | 3.79 | at most 5 |
+| Random jitter, 3-phase fallback (ps, estimate) | 4.90 | 5.65 | 4.37 | at most 10 |
+| Shares in the 12-phase mode: ring, vreg (regulator, filter, input path), pump (ps) | 1.68, 3.99 (2.82, 2.56, 0.95), 0.69 | 2.28, 4.14 (3.19, 2.18, 1.04), 0.90 | 1.39, 3.42 (2.10, 2.57, 0.73), 0.34 |  |
 | Loop bandwidth used, 12-phase (MHz) | 12.2 | 9.6 | 10.2 |  |
-| Free-running ring at 1 MHz, 12-phase / fallback (dBc/Hz, estimate) | -87.1 / -82.1 | -85.2 / -79.2 | -89.1 / -84.3 |  |
+| Free-running ring at 1 MHz, 12-phase / fallback (dBc/Hz, estimate) | -87.1 / -83.0 | -85.3 / -81.2 | -89.2 / -84.3 |  |
 
-The tuning and lock plots in doc/plots/ are generated by doc/plots/plots.py from the vco and loop bench runs at tt in the CI run of 03:26 UTC (through the regulator, schematic; the lock plot puts the transistor settling run and the model's step case on one axis). The phase noise plot is generated by doc/plots/phase_noise.py from the jitter bench run at tt in the same CI run (estimate from simulated sensitivities and device noise).
+The tuning and lock plots in doc/plots/ are generated by doc/plots/plots.py from the vco and loop bench runs at tt in the CI run of 06:22 UTC (through the regulator, schematic; the lock plot puts the transistor settling run and the model's step case on one axis). The phase noise plot is generated by doc/plots/phase_noise.py from the jitter bench run at tt in the same CI run (estimate from simulated sensitivities and device noise).
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -178,7 +178,7 @@ The loop bench is the model bench with one more argument (`benches/model.py --lo
 
 locked needs both. static_phase_error_ps comes from the settling run; power_mw, the twelve phases, the mode word and spur_dbc come from the run started in lock, and every figure is printed under a note naming its run. model_error_pct is 100 times the rms difference of the model's and the transistor run's phase error over every reference cycle after the close, over the rms of the transistor run's errors, with the model started at the same first phase error; a model with doubled pump currents reads 50.5 % against the model on the tt fit, so the figure sees a wrong loop gain.
 
-In the clean-clone CI run of 03:26 UTC (`signoff sim signoff/guilloche.toml loop --corner C` runs the same, settling run and run started in lock on the schematic) the loop locked from the logic's codes at every corner: tt locked 177 ns after the close, static phase error 8.4 ps, count 12.000, 1.10 mW, twelve phases within 0.13 degrees, spur -37.5 dBc; ss locked in 133 ns, 12.0 ps, 0.95 mW, spur -60.1 dBc; ff locked in 65 ns, 17.5 ps, 1.42 mW, 37 % of the step recovered, spur -50.0 dBc. The run started in lock reads a mean error of -85 ps at tt and -118 ps at ss before its step, outside the lock window, so its spur and recovery are not yet lock figures. model_error_pct is 68.0 / 110.6 / 39.9 %, over the 20 % limit (signoff/pending model_agreement).
+In the clean-clone CI run of 06:22 UTC on 23 December 2026 (commit 0280d86; `signoff sim signoff/guilloche.toml loop --corner C` runs the same, settling run and run started in lock on the schematic) the loop locked from the logic's codes at every corner: tt locked 177 ns after the close, static phase error 8.1 ps, count 12.000, 1.10 mW, twelve phases within 0.13 degrees, spur -37.5 dBc; ss locked in 133 ns, 11.9 ps, 0.95 mW, spur -60.1 dBc; ff locked in 65 ns, 16.7 ps, 1.42 mW, 37 % of the step recovered, spur -50.0 dBc. The run started in lock reads a mean error of -85 ps at tt and -118 ps at ss before its step, outside the lock window, so its spur and recovery are not yet lock figures. model_error_pct is 67.9 / 110.6 / 39.9 %, over the 20 % limit (signoff/pending model_agreement).
 
 In fallback the whole core runs on transistors from the logic's fallback codes with `python3 benches/loop.py --full --fallback --corner C`, a fixed 80 cycles after the close. The runs of 01:33 to 02:25 UTC on 23 December 2026 (commit 15cc9ab, schematic, about 2900 to 3300 CPU-s a corner) locked at every corner, with ph00, ph04 and ph08 at 0, 120.0 and 240.0 to 240.1 degrees and the other nine outputs held low, as the table below gives. The records are doc/records/lock-fallback-tt.txt, -ss.txt and -ff.txt.
 
@@ -208,22 +208,22 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 03:26 UTC on 23 December 2026 (commit a8e688b, 8 cores, nothing else running), is given below. Each bench's time limit in signoff/guilloche.toml is three times its CPU time at its slowest corner on a machine 2.1 times slower, where a bench gets about one core of two.
+CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 06:22 UTC on 23 December 2026 (commit 0280d86, 8 cores, nothing else running), is given below. Each bench's time limit in signoff/guilloche.toml is at least three times its CPU time at its slowest corner on a machine 2.1 times slower, where a bench gets about one core of two.
 
 | Bench | tt (s) | ss (s) | ff (s) | Time limit (min) |
 |---|---|---|---|---|
-| vco | 697 | 621 | 743 | 80 |
-| mismatch | 493 | 460 | 617 | 65 |
-| jitter | 374 | 367 | 428 | 45 |
-| ldo | 188 | 171 | 368 | 40 |
-| supply | 344 | 323 | 611 (2 ps steps) | 65 |
-| pump | 182 | 175 | 190 | 30 |
+| vco | 640 | 580 | 668 | 80 |
+| mismatch | 459 | 435 | 553 | 65 |
+| jitter | 180 | 170 | 181 | 45 |
+| ldo | 169 | 164 | 238 | 40 |
+| supply | 365 | 347 | 529 (2 ps steps) | 65 |
+| pump | 72 | 62 | 96 | 30 |
 | divider | not printed | not printed | not printed | 20 |
-| model (characterisation, model run) | 560 (523, 37) | 420 (382, 37) | 696 (658, 37) | 75 |
-| loop (characterisation, settling run, run in lock) | 1382 (207, 565, 611) | 1295 (223, 492, 581) | 1372 (421, 316, 635) | 150 |
-| logic (once, no corner) | 122 | | | 35 |
+| model (characterisation, model run) | 463 (430, 32) | 352 (322, 30) | 572 (541, 31) | 75 |
+| loop (characterisation, settling run, run in lock) | 1098 (180, 353, 565) | 923 (158, 238, 527) | 1116 (318, 222, 576) | 150 |
+| logic (once, no corner) | 97 | | | 35 |
 
-That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 2088 s of wall time and 229.3 CPU minutes (13708 s user, 51 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). The run of commit 9d241fd at 02:48 UTC, which differs only in the LDO bench's retry at ff and gave the same figure for every row both printed, took 180.8 CPU minutes and 1685 s on the same machine, so the CPU time of one tree moves by about a quarter from run to run here; that run's benches were already 10 to 15 % slower than those of the run of 18:24 UTC on 22 December. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. Its sign-off ended SIGNOFF FAIL because the jitter bench's pump noise operating point failed at ff, which commit a631b12 mends, and its supply bench at ff ran twice, which commit 9d241fd removes. On two cores 2.1 times slower the whole of CI would take about three hours, an estimate from the CPU time that was not run.
+That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 1753 s of wall time and 184.3 CPU minutes (11020 s user, 38 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is still over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). The same host gave 229.3 CPU minutes for commit a8e688b at 03:26 UTC and 180.8 for the same figures at 02:48 UTC, so the CPU time of one tree moves by about a quarter from run to run here. The vco bench, which did not change, took 1888 CPU-s over its corners in the 06:22 run against 2062 at 03:26 and 1665 at 02:48. Against the 03:26 run the jitter bench took 55 % less (531 against 1169 s), the pump bench 58 % less (229 against 547 s), the LDO bench 21 % less and the loop bench 23 % less (the settling run under error control), where the host alone accounts for about 8 %. Scaled by the vco bench, the 06:22 tree would take about 165 CPU minutes on the host of the 02:48 run, an estimate that was not run. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. On two cores 2.1 times slower the whole of CI would take close to three hours, an estimate from the CPU time that was not run.
 
 `make margins` reruns every bench at every corner with the wire loads doubled and writes doc/margins.md; it is not part of CI. Its last run, from 18:50 to 19:19 UTC on 22 December 2026 on commit 6e0367b, ran the doubled loads of every bench at every corner (the logic bench has no netlist and runs once) and read the single loads from the CI run of 18:24 UTC. Every run finished. One row that holds at 0.15 fF fails at 0.3 fF: the vctrl clamp at ff reads 320.2 mV against 320 mV (doc/failures/pump-clamp-wire-load.md). The rows that fail at both loads are those in signoff/pending. An earlier run of the divider bench alone found the PFD overlap at 68.3 ps at ss with doubled loads, which led to the reworked PFD (doc/failures/div-pfd-wire-load.md). It has not been run again since the fallback load, the buffers' hold device and the bench fixes of 23 December, so its figures at both loads belong to commit 6e0367b.
 
