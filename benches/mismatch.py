@@ -187,6 +187,13 @@ def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
            "vreg_early": vco.mean(r, "v(vreg)", START, (START + stop) / 2),
            "vreg_late": vco.mean(r, "v(vreg)", (START + stop) / 2, stop)}
 
+    # mode flop runts (DR-27) over the same window, in steady operation
+    clock = vco.edges(r, "clk", START, stop, vdd)
+    inside = vco.window(r, START, stop)
+    for bit in range(4):
+        out[f"runt{bit}"] = waves.runt_excursion(r["time"][inside], r[f"v(q{bit})"][inside],
+                                                 clock, vdd)
+
     # buffered outputs, both edges
     for edge in ("rise", "fall"):
         found = {node: edges_in(r, vco.PHASE[node], vdd / 2, edge, START, stop) for node in OUTPUTS}
@@ -342,6 +349,9 @@ def main():
     figures["zero_sigma_falling_deg"] = zero["fall_error"]
     figures["distinct_phases"] = min(run["distinct"] for run in runs)
     figures["mode_ok"] = int(all(run["word"] == vco.WORD for run in runs))
+    for bit in range(4):
+        figures[f"mode_runt_bit{bit}_v"] = worst(f"runt{bit}")
+    figures["mode_runt_v"] = max(figures[f"mode_runt_bit{bit}_v"] for bit in range(4))
     figures["regulated_power_mw"] = zero["ring_mw"]
     figures["buffer_power_mw"] = zero["buffer_mw"]
 

@@ -42,17 +42,6 @@ CLAMP_EDGE = 0.05      # ns
 STEP = 3               # ps
 PLATES = [f"{side}{n}{m}" for n, m in zip(CHAIN, CHAIN[1:] + CHAIN[:1]) for side in "pq"]
 
-# runt search under mismatch
-# The window opens once the phase buffers' self-bias has settled from the
-# run's cold start and holds about ten clock edges. The runt height is a
-# property of the flop in steady operation, so the later window corrects the
-# bench and eases nothing.
-RUNT_SEEDS = (1, 2, 3, 4)
-RUNT_CODE = 3
-RUNT_VREG = 0.50
-RUNT_FROM = 5.0        # ns
-RUNT_STOP = 8.0        # ns
-
 # band drift at the middle vreg step, one run a temperature
 DRIFT_TEMPS = (-40, 125)
 DRIFT_VREG = 0.50
@@ -333,19 +322,6 @@ def fallback(header, netlist, codes, vdd):
     return out
 
 
-def runts(header, netlist, seed, vdd):
-    """Highest excursion of each mode bit between clock edges, one seed."""
-    text = deck(header, netlist, [(0, RUNT_CODE)], [(0, RUNT_VREG)], RUNT_STOP, seed=seed)
-    r = simulate(text, f"vco_runt_seed{seed}", RUNT_STOP)
-    clock = edges(r, "clk", RUNT_FROM, RUNT_STOP, vdd)
-    m = window(r, RUNT_FROM, RUNT_STOP)
-    t = r["time"][m]
-    out = {"word": word(r, RUNT_STOP - 0.01, vdd)}
-    for bit in range(4):
-        out[bit] = waves.runt_excursion(t, r[f"v(q{bit})"][m], clock, vdd)
-    return out
-
-
 def drift(header, netlist, temp, vdd):
     """Frequency of every band code at the middle vreg, one temperature."""
     windows = [(DRIFT_FIRST, DRIFT_FIRST + hold(0, DRIFT_VREG, PERIODS))]
@@ -462,8 +438,6 @@ def main():
         for codes in ((0, 1, 2, 3), (4, 5, 6, 7)):
             jobs[pool.submit(fallback, header, netlist, codes, vdd)] = ("fallback", codes)
         jobs[pool.submit(dead, header, netlist, vdd)] = ("dead", None)
-        for seed in RUNT_SEEDS:
-            jobs[pool.submit(runts, header, netlist, seed, vdd)] = ("runt", seed)
         for temp in drift_temps:
             jobs[pool.submit(drift, header, netlist, temp, vdd)] = ("drift", temp)
         results = {}
@@ -527,15 +501,6 @@ def main():
     run = twelve_out[SEARCH_FROM]
     figures["cal_min_phases"] = min([run["phases"][0]] + run["search"])
     figures["dead_word_ok"] = int(results[("dead", None)] == 0)
-
-    # ------------------------------------------------------------------------------
-    #  Mode flop runts under mismatch (DR-27)
-    # ------------------------------------------------------------------------------
-    runt_out = [results[("runt", seed)] for seed in RUNT_SEEDS]
-    for bit in range(4):
-        figures[f"mode_runt_bit{bit}_v"] = max(run[bit] for run in runt_out)
-    figures["mode_runt_v"] = max(figures[f"mode_runt_bit{bit}_v"] for bit in range(4))
-    figures["mode_runt_word_ok"] = int(all(run["word"] == WORD for run in runt_out))
 
     # ------------------------------------------------------------------------------
     #  Band drift from -40 to 125 C (DR-16)
