@@ -184,8 +184,8 @@ runs.
    * - DR-27
      - At ss under mismatch a TSPC mode flop put out a runt above vdd/2 after every clock edge, so logic sampling the word at another instant would count a failed check.
      - serious
-     - The flop is a static master-slave flop of clocked inverters with the clear on a NOR in both latches. Over four mismatch seeds the largest excursion is 0.012 V at every corner (old flop 0.198 V at ss). The logic takes the word only after a two-flop synchroniser and three equal reads.
-     - vco bench mode_runt_v (project row mode_flop_runt); logic bench dr27 cases.
+     - The flop is a static master-slave flop of clocked inverters with the clear on a NOR in both latches. Over mismatch seeds 1 to 10 the largest excursion is 0.012 to 0.013 V (old flop 0.198 V at ss). The logic takes the word only after a two-flop synchroniser and three equal reads.
+     - mismatch bench mode_runt_v over seeds 1 to 10 at 3.0 GHz, 0.012 / 0.012 / 0.013 V (CI run of 07:06 UTC on 23 December 2026; project row mode_flop_runt, read by the vco bench over four seeds before); logic bench dr27 cases.
      - yes
    * - DR-28
      - At ff a free-running ring settled in the 60 degree mode in one start of eight and still counted 12 distinct phases under mismatch, so a count alone does not prove the mode.
