@@ -41,3 +41,5 @@ A larger fixed step saves little, because the Newton iterations per time point r
 Looser Newton tolerances (abstol 1e-10, vntol 1e-5 or reltol 2e-3) changed the iteration count of the first 3 ns of the code-0 deck by under 3 % (3699 iterations over 1027 points at the defaults, tt, 05:18 UTC runs). The matrix load of the BSIM-CMG devices takes 91 % of the analysis time, so a different linear solver would not help either.
 
 The runt figure is the only one with room. Over seeds 1 to 4 the highest excursion of each mode bit in any 3 ns window after 1.4 ns is within 0.3 mV of the printed one (tt, CI run of 03:26 UTC), but the word check at 8.0 ns and the settled buffers in the window are the reasons the runs last 8 ns, and ending each at 5 ns would save only 12 ns of the 139 ns of ring time at tt. The bench is therefore unchanged. A real cut needs a decision on what is measured, for example reading the ring's frequency from its own nodes as the model bench does, which takes the buffer term out of the period but moves the printed frequencies by an amount not yet measured.
+
+The four runt runs were later dropped from the vco bench. The mismatch bench already runs seeds 1 to 10 with every mode flop under mismatch at 3.0 GHz, and reads the runt of each mode bit over its own window from 5.0 ns (0.012 / 0.012 / 0.013 V, CI run of 07:06 UTC on 23 December 2026, against 0.012 / 0.011 / 0.013 V over four seeds here before). The vco bench took 1362 CPU-s over its corners in that run, against 1888 in the run of 06:22 UTC.
