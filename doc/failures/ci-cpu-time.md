@@ -22,4 +22,4 @@ The table below gives each bench's CPU time over its three corners in the run of
 | model | 1676 | 1454 | timing run at 2 ps |
 | mismatch | 1570 | 1417 | KLU |
 
-Runs that did not hold their figures were left out: the whole-core run at 3 ps (stopped at ff, moved the tt errors by about 2.5 ps), the same run under error control (six times slower), warm starts of the mismatch seeds (moved seeds by 0.3 to 0.5 degrees), shorter staircase levels in the model bench (39 of 110 table entries over 0.3 %, the logic's codes changed) and shorter ripple and step windows in the supply bench (ripple figures at the level of the time-step noise).
+Runs that did not hold their figures were left out: the whole-core run at 3 ps (stopped at ff, moved the tt errors by about 2.5 ps), the same run under error control (six times slower), warm starts of the mismatch seeds (moved seeds by 0.3 to 0.5 degrees), shorter staircase levels in the model bench (39 of 110 table entries over 0.3 %, the logic's codes changed) and shorter ripple and step windows in the supply bench (ripple figures at the level of the time-step noise). The divider decks, which run at a fixed 1 ps, took 43 to 54 % more CPU under the same error control with a 10 ps ceiling (divider_held and divider_n13 of the 07:06 run at tt, rerun alone at 07:58 UTC), because trtol 1 places steps under 1 ps at their clock edges, so they keep their fixed step.
