@@ -223,7 +223,7 @@ CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on ever
 | loop (characterisation, settling run, run in lock) | 1005 (161, 362, 482) | 851 (178, 227, 446) | 1047 (332, 201, 513) | 150 |
 | logic (once, no corner) | 108 | | | 35 |
 
-That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 1658 s of wall time and 170.1 CPU minutes (10172 s user, 35 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is still over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). The run of 06:22 UTC (commit 0280d86, the same tree but for the mode flop runts, which the vco bench ran in four runs of its own and the mismatch bench now reads from its seeds) took 184.3 CPU minutes and gave the same figure for every other row. The run of 03:26 UTC (commit a8e688b) took 229.3 and the run of 02:48 UTC 180.8 for the same figures, so the CPU time of one tree moves by about a quarter from run to run on this host. Against the 03:26 run the jitter bench took 52 % less (561 against 1169 s), the pump bench 62 % less, the vco bench 34 % less, the loop bench 28 % less (its settling run under error control) and the LDO bench 30 % less, where the host's speed accounts for part of each: the unchanged supply bench took 5 % less. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. On two cores 2.1 times slower the whole of CI would take about two and a half hours, an estimate from the CPU time that was not run.
+That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 1658 s of wall time and 170.1 CPU minutes (10172 s user, 35 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is still over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). The run of 06:22 UTC (commit 0280d86, the same tree but for the mode flop runts, which the vco bench ran in four runs of its own and the mismatch bench now reads from its seeds) took 184.3 CPU minutes and gave the same figure for every other row. The run of 03:26 UTC (commit a8e688b) took 229.3 and the run of 02:48 UTC 180.8 for the same figures, so the CPU time of one tree moves by about a quarter from run to run on this host. Against the 03:26 run the jitter bench took 52 % less (561 against 1169 s), the pump bench 62 % less, the vco bench 34 % less, the loop bench 28 % less (its settling run under error control) and the LDO bench 30 % less, where the host's speed accounts for part of each: the unchanged supply bench took 5 % less. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. On two cores 2.1 times slower the whole of CI would take about three hours (170.1 CPU minutes times 2.1, over two cores), past the 120 minutes within which a run lands, an estimate from the CPU time that was not run.
 
 `make margins` reruns every bench at every corner with the wire loads doubled and writes doc/margins.md; it is not part of CI. Its last run, from 18:50 to 19:19 UTC on 22 December 2026 on commit 6e0367b, ran the doubled loads of every bench at every corner (the logic bench has no netlist and runs once) and read the single loads from the CI run of 18:24 UTC. Every run finished. One row that holds at 0.15 fF fails at 0.3 fF: the vctrl clamp at ff reads 320.2 mV against 320 mV (doc/failures/pump-clamp-wire-load.md). The rows that fail at both loads are those in signoff/pending. An earlier run of the divider bench alone found the PFD overlap at 68.3 ps at ss with doubled loads, which led to the reworked PFD (doc/failures/div-pfd-wire-load.md). It has not been run again since the fallback load, the buffers' hold device and the bench fixes of 23 December, so its figures at both loads belong to commit 6e0367b.
 
