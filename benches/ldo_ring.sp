@@ -3,8 +3,8 @@
 * ==============================================================================
 * The vreg side of guilloche_core: the coupled ring, the twelve phase buffers,
 * the clock buffer on a0 with the matching gate loads on the other nodes, the
-* mode flops and one inverter on every vdd-level output in place of the next
-* stage and the divider input.
+* input stages of the mode flops and one inverter on every vdd-level output in
+* place of the next stage and the divider input.
 
 .subckt ldo_ring_load vreg band0 band1 band2 preset fallback
 + ph00 ph01 ph02 ph03 ph04 ph05 ph06 ph07 ph08 ph09 ph10 ph11 clk vdd vss
@@ -75,12 +75,15 @@ Cw_dmd1 dmd1 vss {cwire}
 Cw_dmd2 dmd2 vss {cwire}
 
 * ------------------------------------------------------------------------------
-*  Mode flops and next-stage loads
+*  Mode flop inputs and next-stage loads
 * ------------------------------------------------------------------------------
-xmode3  ph09 clk preset q3 vdd vss                             mode_flop
-xmode2  ph03 clk preset q2 vdd vss                             mode_flop
-xmode1  ph10 clk preset q1 vdd vss                             mode_flop
-xmode0  ph02 clk preset q0 vdd vss                             mode_flop
+* No figure of the ldo or supply bench reads the mode word, so each flop is
+* left as its input devices, which load ph02, ph03, ph09, ph10 and clk as the
+* whole flop does. The flops' clear gates on preset are not kept.
+xmode3  ph09 clk vdd vss                                       mode_flop_inputs
+xmode2  ph03 clk vdd vss                                       mode_flop_inputs
+xmode1  ph10 clk vdd vss                                       mode_flop_inputs
+xmode0  ph02 clk vdd vss                                       mode_flop_inputs
 
 xlph00   ph00  vdd vss ldo_next_stage
 xlph01   ph01  vdd vss ldo_next_stage
@@ -95,10 +98,6 @@ xlph09   ph09  vdd vss ldo_next_stage
 xlph10   ph10  vdd vss ldo_next_stage
 xlph11   ph11  vdd vss ldo_next_stage
 xlclk    clk   vdd vss ldo_next_stage
-xlq0     q0    vdd vss ldo_next_stage
-xlq1     q1    vdd vss ldo_next_stage
-xlq2     q2    vdd vss ldo_next_stage
-xlq3     q3    vdd vss ldo_next_stage
 
 .ends ldo_ring_load
 
@@ -107,3 +106,17 @@ Nmp out in vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
 Nmn out in vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
 Cw  out vss {cwire}
 .ends ldo_next_stage
+
+* Nckbp, Nckbn, Nip1 and Nin1 of mode_flop, the two data gates on one drain.
+* Each output drives a next stage and a wire, so its edge, and with it the
+* Miller part of the input load, stays close to that inside the flop.
+.subckt mode_flop_inputs d clk vdd vss
+Nckbp ckb clk vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nckbn ckb clk vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nip1  db  d   vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nin1  db  d   vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Cw_ckb ckb vss {cwire}
+Cw_db  db  vss {cwire}
+xlckb ckb vdd vss ldo_next_stage
+xldb  db  vdd vss ldo_next_stage
+.ends mode_flop_inputs
