@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -44,13 +45,26 @@ RING_SETTLE = 0.15     # skipped after a tap step
 # with a time step too small, and 4 ps stopped the ff run 0.4 ns after the
 # preset release, where 3 ps went through.
 RING_STEPS = (4, 3, 2)  # ps
+# A ring run starts at the largest step at which an earlier run with the same
+# header went through. In the ff model bench (CI run of 07:06 UTC) the
+# fallback and loaded runs stalled at 4 ps and went through at 3 ps, and the
+# 12-phase run stalled at 4 ps (0.8 ns) and 3 ps (5.44 ns) before 2 ps, while
+# every tt and ss run and the ff 125 C run went through at 4 ps.
+RING_STEP_LOCK = threading.Lock()
+RING_STEP_PASSED = {}   # header -> largest step gone through, ps
 VIN_EDGE = 150e-12
 # The regulator input is a gate-only node, which stopped the -40 C run with a
 # time step too small, so the bench source carries 20 fF (a 20 ps pole).
 VIN_CAP = 20e-15
 
 # blocks that the ring runs leave out of guilloche_core
-NOT_RING = ("vset", "pfd", "lock_window", "charge_pump", "loop_filter")
+NOT_RING = ("vset", "pfd", "lock_window", "charge_pump", "loop_filter", "divider")
+
+# The divider is held in reset in the ring runs and nothing reads it, yet its
+# 119 devices cost as much CPU as switching ones. Its load on clk is stood in
+# for by the gate area of its two first cells (32 fins), as in the vco bench,
+# with 1 fF on each stand-in output to keep that node slow.
+DIVIDER_LOADS = 8
 
 
 # ------------------------------------------------------------------------------
@@ -106,8 +120,17 @@ def bits(value, count=3):
 RING_NODES = [f"{ring}{k}" for ring in "abcd" for k in range(3)]
 
 
+NEXT_STAGE = """.subckt model_next_stage in vdd vss
+Np out in vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Nn out in vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vtsigma,1)}
+Cw out vss {cwire}
+Cl out vss {1f*cscale}
+.ends model_next_stage
+"""
+
+
 def ring_core(extra=0.0):
-    """guilloche_core less its loop blocks, with vin and vreg brought out.
+    """guilloche_core less its loop blocks and divider, with vin and vreg out.
 
     Returns the subcircuit text, its ports, and the ports that nothing
     inside uses any more, which the instance ties to ground.
@@ -115,6 +138,7 @@ def ring_core(extra=0.0):
     lines, ports = spice.subckt_lines(ROOT / "spice" / "guilloche_core.sp")
     body = [line for line in lines
             if not (line.split()[0][0] in "xX" and line.split()[-1] in NOT_RING)]
+    body += [f"Xdivld{k} clk vdd vss model_next_stage" for k in range(1, DIVIDER_LOADS + 1)]
     if extra:
         body += [f"Cx_{node} {node} vss {extra:.6g}" for node in RING_NODES]
     nodes = set()
@@ -122,8 +146,8 @@ def ring_core(extra=0.0):
         nodes.update(word for word in line.split()[1:] if "=" not in word)
     unused = [port for port in ports if port not in nodes]
     ports = ports + ["vin", "vreg"]
-    subckt = "\n".join([f".subckt model_ring_core {' '.join(ports)}"] + body
-                       + [".ends model_ring_core", ""])
+    subckt = "\n".join([NEXT_STAGE + f".subckt model_ring_core {' '.join(ports)}"] + body
+                        + [".ends model_ring_core", ""])
     return subckt, ports, unused
 
 
@@ -207,17 +231,17 @@ def ring_deck(header, netlist, fallback, bands, taps, vdd, extra=0.0, supply=Non
     vin = staircase([(level["start"], level["vin"]) for level in plan], VIN_EDGE)
 
     drive = {"preset": f"PWL({pwl(preset)})", "fallback": f"{fallback * vdd:.6g}",
-             "ldo_en": f"{vdd:.6g}", "div_rst": f"{vdd:.6g}"}
+             "ldo_en": f"{vdd:.6g}"}
     for bit in range(3):
         drive[f"band{bit}"] = f"PWL({pwl(staircase(band_levels[bit]))})"
     lines = [f"* ring through the regulator, fallback {fallback}",
              f".include {header}", f".include {netlist}",
-             spice.parents("vco_ring", "divider"), subckt, ".param vtsigma=0",
+             spice.parents("vco_ring"), subckt, ".param vtsigma=0",
              f"Vdd vdd 0 {vdd:.6g}",
              f"Vvin vin_s 0 PWL({pwl(vin)})",
              f"Rvin vin_s vin {SOURCE_OHMS}", "Cw_vin vin 0 {cwire}",
              f"Cvin vin 0 {VIN_CAP:g}"]
-    outputs = {"vin", "vreg", "fb", "cnt_clk", "cnt_q0", "cnt_q1"}
+    outputs = {"vin", "vreg"}
     outside = []
     for port in ports:
         if port == "vdd":
@@ -233,9 +257,7 @@ def ring_deck(header, netlist, fallback, bands, taps, vdd, extra=0.0, supply=Non
             outside.append(port)
     lines.append("xcore " + " ".join(outside) + " model_ring_core")
     for port in ports:
-        if (port.startswith("ph") or port.startswith("mode") or port in ("fb", "cnt_clk",
-                                                                         "cnt_q0", "cnt_q1")) \
-                and port not in unused:
+        if port.startswith(("ph", "mode")) and port not in unused:
             lines += load_inverter(port)
     saves = ["v(vin)", "v(vreg)"] + [f"v({p})" for p in PHASES] \
         + [f"v(xcore.{node})" for node in RING_NODES] \
@@ -285,7 +307,10 @@ def ring_frequency(t, result, trains, start, end, level):
 def run_ring(header, netlist, folder, fallback, bands, taps, vdd, tag, extra=0.0,
              supply=None, cycles=1):
     """Frequency, vin, vreg and the slope of vreg at each tap of each band."""
-    for step in RING_STEPS:
+    key = str(Path(header).resolve())
+    with RING_STEP_LOCK:
+        first = RING_STEP_PASSED.get(key, RING_STEPS[0])
+    for step in [s for s in RING_STEPS if s <= first]:
         text, plan, stop, length = ring_deck(header, netlist, fallback, bands, taps, vdd, extra,
                                              supply, cycles, step)
         try:
@@ -296,6 +321,9 @@ def run_ring(header, netlist, folder, fallback, bands, taps, vdd, tag, extra=0.0
             stalled = log.is_file() and "timestep too small" in log.read_text().lower()
             if not stalled or step == RING_STEPS[-1]:
                 raise
+            log.replace(log.with_name(f"{tag}_stalled_{step}p.log"))
+    with RING_STEP_LOCK:
+        RING_STEP_PASSED[key] = max(step, RING_STEP_PASSED.get(key, step))
     t = result["time"]
     vreg = result["v(vreg)"]
     points = []
