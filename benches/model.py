@@ -46,10 +46,12 @@ RING_SETTLE = 0.15     # skipped after a tap step
 # preset release, where 3 ps went through.
 RING_STEPS = (4, 3, 2)  # ps
 # A ring run starts at the largest step at which an earlier run with the same
-# header went through. In the ff model bench (CI run of 07:06 UTC) the
-# fallback and loaded runs stalled at 4 ps and went through at 3 ps, and the
-# 12-phase run stalled at 4 ps (0.8 ns) and 3 ps (5.44 ns) before 2 ps, while
-# every tt and ss run and the ff 125 C run went through at 4 ps.
+# header went through. In the ff model bench (09:01 UTC) the 12-phase run
+# stalled at vin at 4 ps (0.87 ns) and 3 ps (5.44 ns) and the fallback run at
+# 4 ps (0.79 ns), so the loaded run starts at 3 ps, where it went through
+# before (at 2 ps in the loop bench, which has no fallback run). The largest
+# step is taken, not the smallest, so that no run moves to a finer step than it
+# needs. Every tt and ss run and the ff 125 C run go through at 4 ps.
 RING_STEP_LOCK = threading.Lock()
 RING_STEP_PASSED = {}   # header -> largest step gone through, ps
 VIN_EDGE = 150e-12
@@ -60,11 +62,14 @@ VIN_CAP = 20e-15
 # blocks that the ring runs leave out of guilloche_core
 NOT_RING = ("vset", "pfd", "lock_window", "charge_pump", "loop_filter", "divider")
 
-# The divider is held in reset in the ring runs and nothing reads it, yet its
-# 119 devices cost as much CPU as switching ones. Its load on clk is stood in
-# for by the gate area of its two first cells (32 fins), as in the vco bench,
-# with 1 fF on each stand-in output to keep that node slow.
-DIVIDER_LOADS = 8
+# Nothing in the ring runs reads the divider, whose chain is held in reset, yet
+# its 119 devices cost CPU at every step. The ring core leaves it out, and its
+# load on clk is stood in for by the gate area of its two first cells (32 fins)
+# as in the vco bench. That moved the tuning tables by 0.03 % at most at tt, ss
+# and ff, and took 14 % (tt) and 18 % (ff) off the CPU of characterise()
+# against the unchanged bench run next to it (schematic ring runs of the model
+# bench, 08:41 to 09:09 UTC).
+DIVIDER_LOADS = 8       # 2-fin inverters, 1 fF each
 
 
 # ------------------------------------------------------------------------------
