@@ -10,7 +10,6 @@ import re
 import resource
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -45,15 +44,6 @@ RING_SETTLE = 0.15     # skipped after a tap step
 # with a time step too small, and 4 ps stopped the ff run 0.4 ns after the
 # preset release, where 3 ps went through.
 RING_STEPS = (4, 3, 2)  # ps
-# A ring run starts at the largest step at which an earlier run with the same
-# header went through. In the ff model bench (09:01 UTC) the 12-phase run
-# stalled at vin at 4 ps (0.87 ns) and 3 ps (5.44 ns) and the fallback run at
-# 4 ps (0.79 ns), so the loaded run starts at 3 ps, where it went through
-# before (at 2 ps in the loop bench, which has no fallback run). The largest
-# step is taken, not the smallest, so that no run moves to a finer step than it
-# needs. Every tt and ss run and the ff 125 C run go through at 4 ps.
-RING_STEP_LOCK = threading.Lock()
-RING_STEP_PASSED = {}   # header -> largest step gone through, ps
 VIN_EDGE = 150e-12
 # The regulator input is a gate-only node, which stopped the -40 C run with a
 # time step too small, so the bench source carries 20 fF (a 20 ps pole).
@@ -312,10 +302,7 @@ def ring_frequency(t, result, trains, start, end, level):
 def run_ring(header, netlist, folder, fallback, bands, taps, vdd, tag, extra=0.0,
              supply=None, cycles=1):
     """Frequency, vin, vreg and the slope of vreg at each tap of each band."""
-    key = str(Path(header).resolve())
-    with RING_STEP_LOCK:
-        first = RING_STEP_PASSED.get(key, RING_STEPS[0])
-    for step in [s for s in RING_STEPS if s <= first]:
+    for step in RING_STEPS:
         text, plan, stop, length = ring_deck(header, netlist, fallback, bands, taps, vdd, extra,
                                              supply, cycles, step)
         try:
@@ -326,9 +313,6 @@ def run_ring(header, netlist, folder, fallback, bands, taps, vdd, tag, extra=0.0
             stalled = log.is_file() and "timestep too small" in log.read_text().lower()
             if not stalled or step == RING_STEPS[-1]:
                 raise
-            log.replace(log.with_name(f"{tag}_stalled_{step}p.log"))
-    with RING_STEP_LOCK:
-        RING_STEP_PASSED[key] = max(step, RING_STEP_PASSED.get(key, step))
     t = result["time"]
     vreg = result["v(vreg)"]
     points = []
