@@ -44,6 +44,12 @@ SETTLE = 0.25          # skipped after each band or vreg step
 PERIODS = 1.3          # measured in each window
 MIDDLE_VREG = 0.50     # middle tap, where the band is chosen
 S_GUESS = 4.0          # per volt, only to place the operating-point steps
+# Least ring frequency over guess_ghz() at the middle tap, so that the band
+# run can stop once a band must be at 3.0 GHz. Over the eight bands the band
+# runs read at least 1.109 (tt), 0.953 (ss) and 1.243 (ff) of the guess
+# (transistor ring, CI run of 07:06 UTC, 23 December 2026). A corner that is
+# not listed runs all eight bands.
+REACH = {"tt": 1.10, "ss": 0.95, "ff": 1.20}
 POINT_STEP = 0.015     # V either side of the estimated 3.0 GHz vreg
 # 100 steps a cycle at 3 GHz. From one settled state at tt, kick runs at
 # 1.6 ps read an ISF rms of 1.368 and 4.305 ps/fC (12 and 3 phases, ring
@@ -196,10 +202,14 @@ def window_frequency(result, mode, vreg, start, end):
     return 1 / float(np.mean(periods))
 
 
+def guess_ghz(band, vreg):
+    return (1.29 + 8.1 * (vreg - 0.40)) * (1 + 0.085 * band)
+
+
 def guess_ns(band, vreg, periods):
     # low guess of the ring frequency, only to size the windows; ss runs at
     # 0.8 of it at band 0
-    ghz = (1.29 + 8.1 * (vreg - 0.40)) * (1 + 0.085 * band) * 0.7
+    ghz = guess_ghz(band, vreg) * 0.7
     return periods / ghz
 
 
@@ -248,12 +258,25 @@ def with_lag(regulator, vreg):
 #  Band and operating point
 # ------------------------------------------------------------------------------
 
-def choose_band(header, netlist, folder, vdd, mode, regulator):
+def last_band(corner):
+    """The band after whose window the band run can stop, from a guess."""
+    reach = REACH.get(corner)
+    if reach is None:
+        return 7
+    return next((band for band in range(8)
+                 if reach * guess_ghz(band, MIDDLE_VREG) * 1e9 >= TARGET), 7)
+
+
+def choose_band(header, netlist, folder, vdd, mode, regulator, corner):
     """Band whose frequency at the middle tap lies nearest 3.0 GHz in ln f.
 
     The control logic's span check keeps the band with the most room on
     both sides of the target at the end taps, which is this band or its
     neighbour. One run at the middle tap costs a third of the end-tap runs.
+    The staircase climbs from band 0, and the frequency rises with the band,
+    so the bands above the first one at or above 3.0 GHz lie farther away.
+    The run stops at the end of last_band()'s window, and is run again up
+    to band 7 if no band it reached is at 3.0 GHz.
     """
     bands, windows, start = [], [], WAKE
     for band in range(8):
@@ -262,10 +285,18 @@ def choose_band(header, netlist, folder, vdd, mode, regulator):
         end = begin + guess_ns(band, MIDDLE_VREG, PERIODS)
         windows.append((begin, end))
         start = end
-    text = ring_deck(header, netlist, vdd, mode, bands, [(0.0, MIDDLE_VREG)],
-                     with_lag(regulator, MIDDLE_VREG), start)
-    result = run_ring(text, folder, f"bands_{mode}", start)
-    freq = [window_frequency(result, mode, MIDDLE_VREG, *w) for w in windows]
+
+    for last in dict.fromkeys((last_band(corner), 7)):
+        stop = windows[last][1]
+        text = ring_deck(header, netlist, vdd, mode, bands, [(0.0, MIDDLE_VREG)],
+                         with_lag(regulator, MIDDLE_VREG), stop)
+        result = run_ring(text, folder, f"bands_{mode}", stop)
+        freq = [window_frequency(result, mode, MIDDLE_VREG, *w) for w in windows[:last + 1]]
+        if any(high <= low for low, high in zip(freq, freq[1:])):
+            raise spice.SimulationError(f"{mode}-phase ring frequency does not rise with the "
+                                        f"band: {[round(f / 1e9, 4) for f in freq]} GHz")
+        if max(freq) >= TARGET:
+            break
     band = int(np.argmin([abs(math.log(f / TARGET)) for f in freq]))
     return band, freq
 
@@ -701,8 +732,8 @@ def choose_codes(filters, current, kvco):
     return trim, pump
 
 
-def mode_chain(header, netlist, folder, vdd, mode, regulator):
-    band, freq = choose_band(header, netlist, folder, vdd, mode, regulator)
+def mode_chain(header, netlist, folder, vdd, mode, regulator, corner):
+    band, freq = choose_band(header, netlist, folder, vdd, mode, regulator, corner)
     return operating_point(header, netlist, folder, vdd, mode, regulator, band, freq[band])
 
 
@@ -730,7 +761,8 @@ def main():
 
     # operating points and loop blocks, then the kicks
     with ThreadPoolExecutor(JOBS) as pool:
-        chains = {mode: pool.submit(mode_chain, header, netlist, folder, vdd, mode, regulator)
+        chains = {mode: pool.submit(mode_chain, header, netlist, folder, vdd, mode, regulator,
+                                    name)
                   for mode in MODES}
         filters = pool.submit(model.run_filter, header, netlist, folder, vdd)
         points = {mode: job.result() for mode, job in chains.items()}

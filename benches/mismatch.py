@@ -21,6 +21,12 @@ from measure import corner, spice, waves  # noqa: E402
 TARGET = 3.0e9         # Hz
 SEEDS = tuple(range(1, 11))
 SCAN_VREG = 0.50       # V, band scan
+# Least ring frequency over vco.hold()'s low guess at SCAN_VREG, so that the
+# scan can stop once a code must be at 3.0 GHz. Over the eight codes the drift
+# runs read at least 1.165 (tt), 1.264 (ss) and 1.291 (ff) of the guess
+# (transistor ring, CI run of 07:06 UTC, 23 December 2026). A corner that is
+# not listed scans all eight codes.
+SCAN_REACH = {"tt": 1.15, "ss": 1.20, "ff": 1.20}
 TUNE = (0.44, 0.50, 0.56)  # V, staircase on the chosen band
 TUNE_FIRST = 1.2       # ns, start of the first tuning window
 START = 5.0            # ns after time zero, the buffer bias has settled
@@ -125,10 +131,46 @@ def lag(header, netlist, vreg):
 #  Band and tap for 3.0 GHz
 # ------------------------------------------------------------------------------
 
-def scan(header, netlist, vdd):
-    """Frequency of every band code at SCAN_VREG, zero sigma, one run."""
+def scan(header, netlist, vdd, corner):
+    """Band code nearest TARGET in ln f at SCAN_VREG, zero sigma.
+
+    The deck is vco.drift()'s at the corner's temperature, stopped just
+    after the window of the last code that the guess needs, so its
+    frequencies are those of the full run. The frequency rises with the
+    code, so the codes above the first one at or above TARGET lie farther
+    away. If no code reached TARGET, the run is repeated over all eight.
+    """
     lag(header, netlist, SCAN_VREG)
-    return vco.drift(header, netlist, None, vdd)["f"]
+    windows = [(vco.DRIFT_FIRST, vco.DRIFT_FIRST + vco.hold(0, SCAN_VREG, vco.PERIODS))]
+    starts = [0.0]
+    for code in range(1, 8):
+        starts.append(windows[-1][1])
+        begin = starts[-1] + vco.DRIFT_PRESET + vco.DRIFT_SETTLE
+        windows.append((begin, begin + vco.hold(code, SCAN_VREG, vco.PERIODS)))
+    pulses = [(start, start + vco.DRIFT_PRESET) for start in starts[1:]]
+
+    reach = SCAN_REACH.get(corner)
+    last = 7 if reach is None else next(
+        (code for code in range(8) if reach * vco.PERIODS / vco.hold(code, SCAN_VREG, vco.PERIODS)
+         * 1e9 >= TARGET), 7)
+    for last in dict.fromkeys((last, 7)):
+        # The run stops where the full run's next code edge ends (vco.pwl
+        # rounds it to 1 ps), a time point of both runs. The last point of
+        # a run can differ from the full run's in the last bits, so it must
+        # lie after the first point past the window.
+        stop = windows[last][1]
+        if last < 7:
+            stop = float(f"{stop + 0.02:.3f}")
+        text = vco.deck(header, netlist, list(zip(starts, range(8))), [(0, SCAN_VREG)], stop,
+                        preset=pulses)
+        r = vco.simulate(text, "mm_scan", stop)
+        f = [vco.freq(r, begin, end, vdd) for begin, end in windows[:last + 1]]
+        if any(upper <= lower for lower, upper in zip(f, f[1:])):
+            raise spice.SimulationError("frequency does not rise with the band code: " + ", ".join(
+                f"{value / 1e9:.4f}" for value in f) + " GHz")
+        if max(f) >= TARGET:
+            break
+    return min(range(len(f)), key=lambda code: abs(math.log(f[code] / TARGET)))
 
 
 def tune(header, netlist, code, vdd):
@@ -285,8 +327,7 @@ def main():
     if args.code is not None and args.vreg is not None:
         code, vreg = args.code, args.vreg
     else:
-        f = scan(header, netlist, vdd)
-        code = min(range(8), key=lambda k: abs(math.log(f[k] / TARGET)))
+        code = scan(header, netlist, vdd, name)
         vreg = tune(header, netlist, code, vdd)
     figures["band_code"] = code
     figures["tap_v"] = vreg / 2
