@@ -40,9 +40,9 @@ RING_WAKE = 1.0        # from the preset release to the first level
 RING_LEVEL = 0.5       # each band window, 12-phase
 RING_LEVEL_3 = 0.65    # fallback, whose slowest band shows fewer edges
 RING_SETTLE = 0.15     # skipped after a tap step
-# Largest steps tried in turn. 5 ps stopped every run at the regulator input
-# with a time step too small, and 4 ps stopped the ff run 0.4 ns after the
-# preset release, where 3 ps went through.
+# Largest steps tried in turn. 5 ps stopped every run with a time step too
+# small, and at ff 4 ps stopped the 12-phase run 0.4 ns after the preset
+# release and 3 ps at 5.4 ns (model bench, 07:06 UTC CI run).
 RING_STEPS = (4, 3, 2)  # ps
 VIN_EDGE = 150e-12
 # The regulator input is a gate-only node, which stopped the -40 C run with a

@@ -23,3 +23,24 @@ The table below gives each bench's CPU time over its three corners in the run of
 | mismatch | 1570 | 1417 | KLU |
 
 Runs that did not hold their figures were left out: the whole-core run at 3 ps (stopped at ff, moved the tt errors by about 2.5 ps), the same run under error control (six times slower), warm starts of the mismatch seeds (moved seeds by 0.3 to 0.5 degrees), shorter staircase levels in the model bench (39 of 110 table entries over 0.3 %, the logic's codes changed) and shorter ripple and step windows in the supply bench (ripple figures at the level of the time-step noise). The divider decks, which run at a fixed 1 ps, took 43 to 54 % more CPU under the same error control with a 10 ps ceiling (divider_held and divider_n13 of the 07:06 run at tt, rerun alone at 07:58 UTC), because trtol 1 places steps under 1 ps at their clock edges, so they keep their fixed step.
+
+## 4. Devices that no figure reads
+
+A run's CPU is set by its device count as much as by its length, because ngspice evaluates every OSDI device at every Newton iteration whether it switches or not. In a 3 ns cut of the ff model_ring12 deck of the 07:06 run at a fixed 2 ps, the deck took 16.0 CPU-s as built, 13.4 without the divider (held in reset in that run), 13.5 without the four mode flops and 10.5 without both. The benches now leave out what none of their figures reads and keep its input gates as the load:
+
+| Runs | Left out | Load kept | Effect |
+|---|---|---|---|
+| model bench ring runs (and the loop bench's copy of them) | divider, held in reset | eight 2-fin next stages on clk, as in the vco bench | tuning tables within 0.03 %, codes unchanged at every N and corner, characterise() 10 to 18 % less CPU |
+| ldo and supply benches' regulated ring | mode flops, never read there | each flop's clock and data input devices | ring frequencies within 0.05 %, supply step pushing within 2.7 %, 12 to 16 % less CPU |
+
+The band searches of the jitter and mismatch benches now run the same decks as before but stop after the first band that a low frequency guess puts at or above 3.0 GHz, since the frequency rises with the band and no higher band can lie nearer. A run that reaches no band at 3.0 GHz is repeated over all eight. Every printed figure of both benches was identical at tt, ss and ff, and the searches took 37 (jitter) and 46 (mismatch) CPU-s less over the three corners in same-time reruns (11:00 to 11:40 UTC).
+
+The comparisons are same-time reruns of the unchanged and the changed bench (model bench at tt, ss and ff, 08:41 to 09:13 UTC; ldo at tt and supply at tt and ff, 08:45 to 09:00 UTC). The supply bench's ripple figures moved by more (pushing_1mhz 0.0307 to 0.0166 at tt), because the first 1 ns bin of each sine case carries a numerical offset of up to 0.0015 % that the old figure was made of; the bins after it agree within 0.00003 % (supply_ripple_noise).
+
+## 5. What did not help
+
+- KLU on the ff model_ring12 deck: 16.3 CPU-s against 16.0 for 3 ns.
+- The error control on a ring deck: with chgtol 1e-20 the ff model_ring12 deck took twice the CPU of the fixed 2 ps step at the default trtol, and 4.6 times at trtol 1.
+- A larger step at ff. The ff ring decks stop at 4 ps (0.8 ns) and at 3 ps (5.4 ns) with a time step too small. The trouble node that ngspice names (vin, icp0, div_rst) is only the first node in its list that fails, and changes with unrelated edits. The stop follows the fast nodes inside the phase buffers: with 1 fF in place of the 0.15 fF wire on every cell node, the ff deck ran at 4 ps, and 1 fF on the bench's own loads alone did not help. Gate tunnelling off, gmin, itl4, reltol, abstol, vntol, Gear integration, a 2 pF or a 10 Ohm regulator input changed only the time of the stop. The cell wire loads are the design's, so ff keeps its 2 ps step.
+- The loop settling deck's step (scratch runs on the settling decks of the 07:06 run, 08:15 to 09:30 UTC). Its 91600 points at tt have a median step of 0.34 ps, almost all at the reference edges and the PFD pulse (about 470 points a cycle). Gear at trtol 7 kept the static error (7.906 against 7.909 ps) in 22 % less CPU at tt but stopped at ss at 66 ns, chgtol 1e-18 took 16 % off at tt and 1e-17 stopped at 196 ns, and trapezoidal at trtol 3 with 1 fF on the bench's reference buffers ran at tt (7.924 ps, 40 % less CPU) and stopped at ss and ff. None of them holds at every corner.
+- Eight copies of one deck at once took 5 to 10 % more CPU each than one alone, so the load of a CI run explains little of the spread between runs.
