@@ -208,22 +208,22 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 07:06 UTC on 23 December 2026 (commit dad06dc, 8 cores, nothing else running), is given below. The divider bench prints none; its ngspice runs took 481 s of analysis time over the three corners. Each bench's time limit in signoff/guilloche.toml is at least three times its CPU time at its slowest corner on a machine 2.1 times slower, where a bench gets about one core of two.
+CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 12:03 UTC on 23 December 2026 (commit 653d5db, 8 cores), is given below. The divider bench prints none; its ngspice runs took about 160 s of analysis time a corner in the run of 07:06 UTC.
 
 | Bench | tt (s) | ss (s) | ff (s) | Time limit (min) |
 |---|---|---|---|---|
-| vco | 466 | 422 | 475 | 80 |
-| mismatch | 443 | 428 | 546 | 65 |
-| jitter | 197 | 172 | 192 | 45 |
-| ldo | 156 | 150 | 204 | 40 |
-| supply | 376 | 342 | 502 (2 ps steps) | 65 |
-| pump | 69 | 58 | 83 | 30 |
+| vco | 364 | 327 | 372 | 80 |
+| mismatch | 339 | 328 | 398 | 65 |
+| jitter | 130 | 128 | 129 | 45 |
+| ldo | 105 | 98 | 135 | 40 |
+| supply | 246 | 233 | 337 (2 ps steps) | 65 |
+| pump | 60 | 49 | 74 | 30 |
 | divider | not printed | not printed | not printed | 20 |
-| model (characterisation, model run) | 498 (466, 32) | 380 (344, 36) | 577 (551, 26) | 75 |
-| loop (characterisation, settling run, run in lock) | 1005 (161, 362, 482) | 851 (178, 227, 446) | 1047 (332, 201, 513) | 150 |
-| logic (once, no corner) | 108 | | | 35 |
+| model (characterisation, model run) | 301 (276, 25) | 234 (209, 25) | 360 (336, 24) | 75 |
+| loop (characterisation, settling run, run in lock) | 786 (126, 284, 376) | 649 (111, 187, 351) | 780 (207, 171, 403) | 150 |
+| logic (once, no corner) | 82 | | | 35 |
 
-That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 1658 s of wall time and 170.1 CPU minutes (10172 s user, 35 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME). That is still over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). The run of 06:22 UTC (commit 0280d86, the same tree but for the mode flop runts, which the vco bench ran in four runs of its own and the mismatch bench now reads from its seeds) took 184.3 CPU minutes and gave the same figure for every other row. The run of 03:26 UTC (commit a8e688b) took 229.3 and the run of 02:48 UTC 180.8 for the same figures, so the CPU time of one tree moves by about a quarter from run to run on this host. Against the 03:26 run the jitter bench took 52 % less (561 against 1169 s), the pump bench 62 % less, the vco bench 34 % less, the loop bench 28 % less (its settling run under error control) and the LDO bench 30 % less, where the host's speed accounts for part of each: the unchanged supply bench took 5 % less. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. On two cores 2.1 times slower the whole of CI would take about three hours (170.1 CPU minutes times 2.1, over two cores), past the 120 minutes within which a run lands, an estimate from the CPU time that was not run.
+That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 1224 s of wall time and 123.8 CPU minutes (7409 s user, 21 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME), under the 160 CPU minutes allowed. The run of 07:06 UTC (commit dad06dc) took 170.1 CPU minutes. Most of that drop is the host, whose speed moves by a quarter or more from run to run: same-time reruns of the changed benches against the unchanged ones gave 10 to 18 % less for the model bench's characterisation (its ring runs leave out the divider, which is held in reset there, and keep its clk load), 12 to 16 % less for the ldo and supply benches (their regulated ring keeps only the mode flops' input devices, since neither reads the mode word) and 37 and 46 CPU-s less over three corners for the jitter and mismatch band searches, which now stop after the first band at 3.0 GHz (doc/failures/ci-cpu-time.md). Of 1787 printed figures, 254 moved, and none changed the outcome of a row: the model and loop figures by 0.4 % at most, the vco, jitter and mismatch figures not at all, the ldo drift and error figures (microvolts, below the solver's tolerance on vreg, ldo_ring_window) and the supply bench's ripple figures (supply_ripple_noise) by more. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. On two cores 2.1 times slower the present CI would take about 130 minutes (123.8 CPU minutes times 2.1, over two cores), still past the 120 minutes within which a run lands, an estimate from the CPU time that was not run.
 
 `make margins` reruns every bench at every corner with the wire loads doubled and writes doc/margins.md; it is not part of CI. Its last run, from 18:50 to 19:19 UTC on 22 December 2026 on commit 6e0367b, ran the doubled loads of every bench at every corner (the logic bench has no netlist and runs once) and read the single loads from the CI run of 18:24 UTC. Every run finished. One row that holds at 0.15 fF fails at 0.3 fF: the vctrl clamp at ff reads 320.2 mV against 320 mV (doc/failures/pump-clamp-wire-load.md). The rows that fail at both loads are those in signoff/pending. An earlier run of the divider bench alone found the PFD overlap at 68.3 ps at ss with doubled loads, which led to the reworked PFD (doc/failures/div-pfd-wire-load.md). It has not been run again since the fallback load, the buffers' hold device and the bench fixes of 23 December, so its figures at both loads belong to commit 6e0367b.
 

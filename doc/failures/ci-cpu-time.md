@@ -2,7 +2,7 @@
 
 ## 1. What failed
 
-.ci/run must stay under 160 CPU minutes. The clean-clone runs of 23 December 2026 on this 8-core host took 180.8 (02:48 UTC) and 229.3 (03:26 UTC) CPU minutes with the same figures, 184.3 (06:22 UTC) and 170.1 (07:06 UTC) after the changes below.
+.ci/run must stay under 160 CPU minutes. The clean-clone runs of 23 December 2026 on this 8-core host took 180.8 (02:48 UTC) and 229.3 (03:26 UTC) CPU minutes with the same figures, 184.3 (06:22 UTC) and 170.1 (07:06 UTC) after the changes of section 3, and 123.8 (12:03 UTC, commit 653d5db) after those of section 4, of which same-time reruns credit the changes with about a tenth and the host with the rest.
 
 ## 2. Cause
 
@@ -44,3 +44,7 @@ The comparisons are same-time reruns of the unchanged and the changed bench (mod
 - A larger step at ff. The ff ring decks stop at 4 ps (0.8 ns) and at 3 ps (5.4 ns) with a time step too small. The trouble node that ngspice names (vin, icp0, div_rst) is only the first node in its list that fails, and changes with unrelated edits. The stop follows the fast nodes inside the phase buffers: with 1 fF in place of the 0.15 fF wire on every cell node, the ff deck ran at 4 ps, and 1 fF on the bench's own loads alone did not help. Gate tunnelling off, gmin, itl4, reltol, abstol, vntol, Gear integration, a 2 pF or a 10 Ohm regulator input changed only the time of the stop. The cell wire loads are the design's, so ff keeps its 2 ps step.
 - The loop settling deck's step (scratch runs on the settling decks of the 07:06 run, 08:15 to 09:30 UTC). Its 91600 points at tt have a median step of 0.34 ps, almost all at the reference edges and the PFD pulse (about 470 points a cycle). Gear at trtol 7 kept the static error (7.906 against 7.909 ps) in 22 % less CPU at tt but stopped at ss at 66 ns, chgtol 1e-18 took 16 % off at tt and 1e-17 stopped at 196 ns, and trapezoidal at trtol 3 with 1 fF on the bench's reference buffers ran at tt (7.924 ps, 40 % less CPU) and stopped at ss and ff. None of them holds at every corner.
 - Eight copies of one deck at once took 5 to 10 % more CPU each than one alone, so the load of a CI run explains little of the spread between runs.
+
+## 6. Not taken
+
+In the vco bench's two fallback runs, which never read the mode word, the mode flops' input devices alone took 5 to 10 % off the bench with every figure within 0.1 % but freed_plate_mv at ff (1.55 to 1.61 uV). The change came after the CI run of 12:03 UTC and is not in the tree. In the model bench's fallback ring run the same stand-in moved the ff run from a 3 ps to a 2 ps step (a stop at 7.7 ns), so it cost CPU and was left out.
