@@ -64,7 +64,7 @@ The pump, filter, set-voltage ladder, divider and phase detector are measured on
 The calibrated loop is measured in the real-number model fitted at each corner (model bench, fits written by its own block runs), with the control logic in Icarus. Bandwidth and peaking are those of the linear loop at the codes that the logic chose for each N.
 
 | Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Cold lock, worst of N = 8 to 13 (ns) | 1144 | 1252 | 1128 | at most 1500 |
 | Cold lock in fallback, N = 12 (ns) | 1142 | 1194 | 1146 | at most 1500 |
 | Relock after a step of N within the band, worst of 12 to 13 and back, 12 down to 8 and back (ns) | 328 | 400 | 320 | at most 500 (250 stretch) |
@@ -83,7 +83,7 @@ The transistor loop (loop bench, settling run and run started in lock) locks fro
 The random jitter is estimated by the jitter bench from charge kicks on the regulated ring (impulse sensitivity) and .noise of the ring devices, the regulator, its input path, the filter and the pump, shaped by the linear loop at the codes the gain and filter trims would choose and integrated from 100 kHz to 125 MHz at 3.0 GHz. These are estimates from simulated sensitivities and device noise. The reference path carries the plan's 0.8 ps instead of a simulated figure (signoff/pending jitter_reference_path).
 
 | Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Random jitter, 12-phase (ps, estimate) | 4.46 | 4.87 | 3.79 | at most 5 |
 | Random jitter, 3-phase fallback (ps, estimate) | 4.90 | 5.65 | 4.37 | at most 10 |
 | Shares in the 12-phase mode: ring, vreg (regulator, filter, input path), pump (ps) | 1.68, 3.99 (2.82, 2.56, 0.95), 0.69 | 2.28, 4.14 (3.19, 2.18, 1.04), 0.90 | 1.39, 3.42 (2.10, 2.57, 0.73), 0.34 |  |
@@ -152,7 +152,7 @@ The control logic (rtl/, top guilloche_ctrl, synthesisable SystemVerilog, one mo
 The registers below are 8 bits wide, at 4-bit addresses, in the ref domain. While calibrating, every write but one to STATUS is refused, with a sticky status bit, and changes nothing.
 
 | Address | Name | Access | Reset | Bits |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 0x0 | N | rw | 12 | [3:0] N, 8 to 13; other values refused |
 | 0x1 | CONTROL | rw | 0 | [0] restart, [1] band override, [2] pump override, [3] trim override |
 | 0x2 to 0x4 | BAND_OVR, ICP_OVR, CTRIM_OVR | rw | 0 | [2:0] override values |
@@ -208,20 +208,21 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 12:03 UTC on 23 December 2026 (commit 653d5db, 8 cores), is given below. The divider bench prints none; its ngspice runs took about 160 s of analysis time a corner in the run of 07:06 UTC.
+CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 12:03 UTC on 23 December 2026 (commit 653d5db, 8 cores), is given below. The divider bench prints none; its ngspice runs took about 160 s of analysis time a corner in the run of 07:06 UTC, which the last column uses. The last column is each bench's slowest corner times 2.1 with one core to itself, an estimate that was not run; every time limit is at least three times it.
 
-| Bench | tt (s) | ss (s) | ff (s) | Time limit (min) |
-|---|---|---|---|---|
-| vco | 364 | 327 | 372 | 80 |
-| mismatch | 339 | 328 | 398 | 65 |
-| jitter | 130 | 128 | 129 | 45 |
-| ldo | 105 | 98 | 135 | 40 |
-| supply | 246 | 233 | 337 (2 ps steps) | 65 |
-| pump | 60 | 49 | 74 | 30 |
-| divider | not printed | not printed | not printed | 20 |
-| model (characterisation, model run) | 301 (276, 25) | 234 (209, 25) | 360 (336, 24) | 75 |
-| loop (characterisation, settling run, run in lock) | 786 (126, 284, 376) | 649 (111, 187, 351) | 780 (207, 171, 403) | 150 |
-| logic (once, no corner) | 82 | | | 35 |
+| Bench | tt (s) | ss (s) | ff (s) | Time limit (min) | Slowest corner on 2 cores at half speed (min) |
+|---|---|---|---|---|---|
+| vco | 364 | 327 | 372 | 80 | 13 |
+| mismatch | 339 | 328 | 398 | 65 | 14 |
+| jitter | 130 | 128 | 129 | 45 | 5 |
+| ldo | 105 | 98 | 135 | 40 | 5 |
+| supply | 246 | 233 | 337 (2 ps steps) | 65 | 12 |
+| pump | 60 | 49 | 74 | 30 | 3 |
+| divider | not printed | not printed | not printed | 20 | 6 |
+| model (characterisation, model run) | 301 (276, 25) | 234 (209, 25) | 360 (336, 24) | 75 | 13 |
+| loop (characterisation, settling run, run in lock) | 786 (126, 284, 376) | 649 (111, 187, 351) | 780 (207, 171, 403) | 150 | 28 |
+| logic (once, no corner) | 82 | | | 35 | 3 |
+| whole of .ci/run | 123.8 CPU minutes | | | | about 130 (estimate) |
 
 That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec items met, every failing item in signoff/pending), in 1224 s of wall time and 123.8 CPU minutes (7409 s user, 21 s system, /usr/bin/time around .ci/run in a fresh clone with an empty HOME), under the 160 CPU minutes allowed. The run of 07:06 UTC (commit dad06dc) took 170.1 CPU minutes. Most of that drop is the host, whose speed moves by a quarter or more from run to run: same-time reruns of the changed benches against the unchanged ones gave 10 to 18 % less for the model bench's characterisation (its ring runs leave out the divider, which is held in reset there, and keep its clk load), 12 to 16 % less for the ldo and supply benches (their regulated ring keeps only the mode flops' input devices, since neither reads the mode word) and 37 and 46 CPU-s less over three corners for the jitter and mismatch band searches, which now stop after the first band at 3.0 GHz (doc/failures/ci-cpu-time.md). Of 1787 printed figures, 254 moved, and none changed the outcome of a row: the model and loop figures by 0.4 % at most, the vco, jitter and mismatch figures not at all, the ldo drift and error figures (microvolts, below the solver's tolerance on vreg, ldo_ring_window) and the supply bench's ripple figures (supply_ripple_noise) by more. A run of commit af59cba held to two cores (taskset, 01:07 to 02:37 UTC) took 90 minutes of wall time and 179.7 CPU minutes. On two cores 2.1 times slower the present CI would take about 130 minutes (123.8 CPU minutes times 2.1, over two cores), still past the 120 minutes within which a run lands, an estimate from the CPU time that was not run.
 
