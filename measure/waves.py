@@ -297,6 +297,45 @@ def fundamental_deg(t, y, start, stop, hz):
     return float(_wrap360(math.degrees(math.atan2(-c, s))))
 
 
+def cycle_lags_deg(reference, edges):
+    """Lag of a signal in each reference cycle, in [0, 360).
+
+    Cycle k runs from reference edge k to edge k + 1, and its lag is that
+    of the first signal edge inside it against the cycle's own length. A
+    cycle that holds no edge of the signal reads inf, so that it fails
+    any tolerance placed on it.
+    """
+    ref = _edges(reference, "reference", 2)
+    edges = _edges(edges, "edges")
+    index = np.searchsorted(edges, ref[:-1], side="left")
+    later = edges[np.minimum(index, edges.size - 1)]
+    inside = (index < edges.size) & (later < ref[1:])
+    lags = np.full(ref.size - 1, np.inf)
+    lags[inside] = _wrap360(360.0 * (later[inside] - ref[:-1][inside]) / np.diff(ref)[inside])
+    return lags
+
+
+def settled_from(good, least=1):
+    """Index of the first entry of the final run of true entries.
+
+    good holds one truth value a cycle. The final run must end with the
+    last entry and hold at least least entries, or ValueError is raised.
+    """
+    if good is None or len(good) == 0:
+        raise ValueError("good is missing or empty")
+    good = np.asarray(good)
+    if good.ndim != 1 or good.dtype != bool:
+        raise ValueError("good must be a one-dimensional sequence of truth values")
+    least = int(least)
+    if least < 1:
+        raise ValueError("least must be at least 1")
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if bad.size else 0
+    if good.size - first < least:
+        raise ValueError(f"the final run holds {good.size - first} entries, {least} needed")
+    return int(first)
+
+
 # ------------------------------------------------------------------------------
 #  Phase error and lock
 # ------------------------------------------------------------------------------

@@ -580,3 +580,51 @@ def test_power_garbled():
         with pytest.raises(ValueError):
             waves.power(t, bad, 0.7, 0.0, 1e-9)
     assert math.isfinite(waves.power(t, i, 0.7, 0.1e-9, 0.9e-9))
+
+
+# ------------------------------------------------------------------------------
+#  cycle_lags_deg and settled_from
+# ------------------------------------------------------------------------------
+
+def test_cycle_lags_use_each_cycle_length():
+    reference = [0.0, 1.0, 3.0, 4.0]
+    edges = [0.25, 1.5, 3.75]
+    assert waves.cycle_lags_deg(reference, edges) == pytest.approx([90.0, 90.0, 270.0])
+
+
+def test_cycle_lags_missing_edge_is_inf():
+    lags = waves.cycle_lags_deg([0.0, 1.0, 2.0, 3.0], [0.5, 2.25])
+    assert lags[0] == pytest.approx(180.0)
+    assert math.isinf(lags[1])
+    assert lags[2] == pytest.approx(90.0)
+
+
+def test_cycle_lags_take_first_edge_in_cycle():
+    assert waves.cycle_lags_deg([0.0, 1.0], [0.1, 0.6]) == pytest.approx([36.0])
+    assert waves.cycle_lags_deg([0.0, 1.0], [0.6, 0.9]) == pytest.approx([216.0])
+
+
+@pytest.mark.parametrize("reference, edges", [(None, [0.5]), ([0.0], [0.5]), ([0.0, 1.0], []),
+                                               ([1.0, 0.0], [0.5]), ([0.0, float("nan")], [0.5])])
+def test_cycle_lags_garbled(reference, edges):
+    with pytest.raises(ValueError):
+        waves.cycle_lags_deg(reference, edges)
+
+
+def test_settled_from_is_start_of_final_run():
+    assert waves.settled_from([False, True, False, True, True, True], 3) == 3
+    assert waves.settled_from([True, True, True], 3) == 0
+    assert waves.settled_from([True, False, False, True], 1) == 3
+
+
+def test_settled_from_needs_final_run():
+    with pytest.raises(ValueError):
+        waves.settled_from([True, True, True, False])
+    with pytest.raises(ValueError):
+        waves.settled_from([False, True, True], 3)
+
+
+@pytest.mark.parametrize("good", [None, [], [1, 0, 1], [[True, False]]])
+def test_settled_from_garbled(good):
+    with pytest.raises(ValueError):
+        waves.settled_from(good)
