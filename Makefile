@@ -7,7 +7,7 @@ CONFIG  := signoff/guilloche.toml
 CORNER  ?= tt
 RECORD  := doc/records
 
-.PHONY: all setup test lock loop model logic vco pump divider ldo supply mismatch jitter \
+.PHONY: all setup test lock loop model logic vco pump divider ldo supply mismatch jitter switch \
         supply-full margins plots signoff clean
 
 all: test
@@ -35,7 +35,7 @@ test: setup
 lock: setup
 	$(PYTHON) benches/loop.py --full --corner $(CORNER)
 
-loop model vco pump divider ldo supply mismatch jitter: setup
+loop model vco pump divider ldo supply mismatch jitter switch: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: setup

@@ -150,10 +150,12 @@ def switch(r, vdd):
     idle = np.array([max(float(np.max(r[f"v({name})"][(t >= ref[k]) & (t <= ref[k + 1])]))
                          for name in IDLE) for k in range(ref.size - 1)])
     good = (errors <= STEP_TOLERANCE) & (idle <= IDLE_LIMIT)
+    # A ring that has not settled SETTLED cycles before fallback falls reads
+    # one cycle more than the window holds, a lower bound on its count.
     try:
         first = waves.settled_from(good.tolist(), SETTLED)
-    except ValueError as error:
-        raise spice.SimulationError(f"ring A does not settle in fallback: {error}") from None
+    except ValueError:
+        first = good.size
 
     late = ref[-SETTLED - 1:]
     begin, end = late[0] * 1e9, late[-1] * 1e9 + 0.5
@@ -162,7 +164,7 @@ def switch(r, vdd):
     outputs = waves.phases_deg({name: vco.edges(r, name, begin - 0.2, end, vdd)
                                 for name in RING_A}, "ph00")
     level = max(float(np.max(r[f"v({name})"][(t >= late[0]) & (t <= late[-1])])) for name in IDLE)
-    return {"cycles": first + 1,
+    return {"cycles": first + 1, "settled": first < good.size,
             "step": max(step_error(nodes["a2"], 120.0), step_error(nodes["a1"], 240.0)),
             "output_step": max(step_error(outputs["ph04"], 120.0),
                                step_error(outputs["ph08"], 240.0)),
@@ -238,6 +240,10 @@ def main():
     print("note: ring A cycles after the fallback edge, worst step error (deg) and nine "
           "outputs' highest level (V): " + ", ".join(
               f"{k + 1}: {e:.1f} / {i:.3f}" for k, (e, i) in enumerate(fall["per_cycle"])))
+    if not fall["settled"]:
+        print(f"note: ring A did not hold its pattern for {SETTLED} cycles before fallback fell; "
+              f"fallback_cycles = {fall['cycles']} is one more than the window's "
+              f"{fall['cycles'] - 1} cycles")
     print(f"note: trace for the datasheet plot in {trace}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
