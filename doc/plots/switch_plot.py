@@ -40,9 +40,10 @@ def main():
     for key, label in (("fall_at", "fallback rises"), ("restart", "fallback falls"),
                        ("preset_at", "preset"), ("release", "release")):
         axis.axvline(data[key], color="0.6", linewidth=0.6, linestyle="--")
-        axis.text(data[key], len(rows) - 0.05, label, fontsize=6, rotation=90,
-                  va="top", ha="right", color="0.4")
+        axis.text(data[key] + 0.08, len(rows) - 0.1, label, fontsize=6, va="bottom",
+                  ha="left", color="0.4")
     axis.set_xlim(t[0], t[-1])
+    axis.set_ylim(-0.3, len(rows) + 0.3)
     axis.set_xlabel("time (ns)")
     axis.set_title("Switch into fallback from the 60 degree mode and restart (tt, schematic)",
                    fontsize=9)
