@@ -174,6 +174,10 @@ def main():
 
     failing = [case["name"] for case, result in zip(cases, results) if result["failures"]]
     print(f"failures = {sum(result['failures'] for result in results)}")
+    fallback_cases = [result for case, result in zip(cases, results)
+                      if case["name"].startswith(("fallback_", "dr41_"))]
+    if fallback_cases:
+        print(f"fallback_failures = {sum(result['failures'] for result in fallback_cases)}")
     print(f"cases = {len(cases)}")
     for name in failing:
         print(f"note: failing case {name}")
@@ -190,9 +194,20 @@ def main():
                   if key in result["figures"] and where(case["name"])]
         return pick(values) if values else None
 
+    # Paths into fallback: failures at the preset release, at the recheck
+    # after the search, in the gain step, and losses in lock timed from the
+    # last loss. The fallback figure is the worst of them.
+    paths = {
+        "fallback_preset_worst_ns": worst("cold_lock_ns", where=lambda n: re.match(r"fallback_n\d", n)),
+        "fallback_search_worst_ns": worst("cold_lock_ns", where=lambda n: n.startswith("fallback_search_")),
+        "fallback_gain_worst_ns": worst("cold_lock_ns", where=lambda n: n.startswith("fallback_gain_")),
+        "fallback_lock_worst_ns": worst("lock_after_loss_ns", where=lambda n: n.startswith("fallback_lock_")),
+    }
+    found = [value for value in paths.values() if value is not None]
     summary = {
         "cold_lock_worst_ns": worst("cold_lock_ns", where=lambda n: n.startswith("cold_")),
-        "cold_lock_fallback_worst_ns": worst("cold_lock_ns", where=lambda n: n.startswith("fallback_")),
+        "cold_lock_fallback_worst_ns": max(found) if found else None,
+        **paths,
         "cold_lock_flip_worst_ns": worst("cold_lock_ns", where=lambda n: n.startswith("dr19_")),
         "relock_dropout_worst_ns": worst("relock_dropout_ns"),
         "lock_low_worst_ns": worst("lock_low_ns"),

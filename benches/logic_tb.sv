@@ -736,6 +736,107 @@ module logic_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  //  Paths into fallback (DR-40, DR-41)
+  // ----------------------------------------------------------------------------
+  // The probe makes the ring lose its mode at the first band change after each
+  // preset release (search), at the first tap change of the gain step after
+  // each preset release (gain), or lose_delay after each lock (lock), up to
+  // lose_limit times and never in fallback.
+
+  localparam int LOSE_SEARCH = 1;
+  localparam int LOSE_GAIN   = 2;
+  localparam int LOSE_LOCK   = 3;
+  localparam int STEP_GAIN   = 2;
+
+  int  lose_kind  = 0;
+  int  lose_limit = 1000;
+  real lose_delay = 200.0;
+  int  losses     = 0;
+  real last_loss  = -1.0;
+  bit  lose_armed = 1'b0;
+
+  task automatic lose_mode();
+    lose_armed      = 1'b0;
+    core.wrong_mode = 1'b1;
+    losses++;
+    last_loss = $realtime;
+  endtask
+
+  function automatic bit may_lose();
+    return losses < lose_limit && preset_core === 1'b0 && fallback !== 1'b1;
+  endfunction
+
+  always @(negedge preset_core) lose_armed = 1'b1;
+
+  always @(band)
+    if (lose_kind == LOSE_SEARCH && lose_armed && may_lose())
+      lose_mode();
+
+  always @(vsel)
+    if (lose_kind == LOSE_GAIN && lose_armed && may_lose() && dut.seq.step == 2'(STEP_GAIN) &&
+        (dut.seq.state_code == 5'(ST_WIN_SET) || dut.seq.state_code == 5'(ST_WIN_RUN)))
+      lose_mode();
+
+  always @(posedge locked)
+    if (lose_kind == LOSE_LOCK) begin
+      #(lose_delay);
+      if (locked === 1'b1 && may_lose())
+        lose_mode();
+    end
+
+  // Fallback must come, with the path field reading path, and lock within the
+  // cold-lock limit of the reset or, for losses in lock, of the last loss.
+  task automatic case_fallback_path(int path);
+    real        taken;
+    real        start;
+    real        t;
+    logic [7:0] data;
+    wait (fallback === 1'b1 || $realtime > 8000.0);
+    check(fallback === 1'b1, $sformatf("no fallback after %0d losses", losses));
+    figure("losses", losses);
+    if (fallback !== 1'b1)
+      return;
+    figure("fallback_set_ns", $realtime - reset_release);
+    start = (path == LOSE_LOCK) ? last_loss : reset_release;
+    #(8.0);
+    wait_lock(start + COLD_LIMIT + 1000.0 - $realtime, t);
+    taken = (t < 0.0) ? -1.0 : $realtime - start;
+    check(t >= 0.0, "no lock in fallback");
+    if (t < 0.0)
+      return;
+    figure(path == LOSE_LOCK ? "lock_after_loss_ns" : "cold_lock_ns", taken);
+    check(taken <= COLD_LIMIT, $sformatf("lock in fallback %0.1f ns after the %s", taken,
+                                         path == LOSE_LOCK ? "last loss" : "reset"));
+    read_reg(4'h7, data);
+    figure("fallback_path", data[7:6]);
+    figure("failed_checks", data[5:4]);
+    check(data[7:6] == 2'(path), $sformatf("path field %0d, %0d expected", data[7:6], path));
+    #(20.0);
+    check_locked(N_START);
+    hold_lock(300.0);
+  endtask
+
+  // One loss in lock, then lock held: the count reads 1 and clears after the
+  // hold time, with no fallback.
+  task automatic case_fail_clear();
+    real        taken;
+    logic [7:0] data;
+    cold_lock(N_START, COLD_LIMIT, taken);
+    wait (losses == 1);
+    wait (locked === 1'b0);
+    reset_release = $realtime;
+    cold_lock(N_START, COLD_LIMIT, taken);
+    read_reg(4'h7, data);
+    figure("failed_checks_after_loss", data[5:4]);
+    check(data[5:4] == 2'd1, $sformatf("%0d failed checks after one loss in lock", data[5:4]));
+    #(4.0 * dut.CLEAR_CYCLES + 100.0);
+    read_reg(4'h7, data);
+    figure("failed_checks_after_hold", data[5:4]);
+    check(data[5:4] == 2'd0, $sformatf("%0d failed checks after lock held", data[5:4]));
+    check(fallback === 1'b0 && locked === 1'b1, "fallback or no lock after the hold");
+  endtask
+
+  // ----------------------------------------------------------------------------
   //  Refused writes
   // ----------------------------------------------------------------------------
 
@@ -924,6 +1025,14 @@ module logic_tb;
       core.dead_ring = 1'b1;
     if ($value$plusargs("fail_checks=%d", core.fail_checks)) ;
     if ($value$plusargs("runt_bit=%d", core.runt_bit)) ;
+    if ($value$plusargs("lose_limit=%d", lose_limit)) ;
+    if ($value$plusargs("lose_delay=%g", lose_delay)) ;
+    if ($test$plusargs("lose_search"))
+      lose_kind = LOSE_SEARCH;
+    else if ($test$plusargs("lose_gain"))
+      lose_kind = LOSE_GAIN;
+    else if ($test$plusargs("lose_lock"))
+      lose_kind = LOSE_LOCK;
 
     #(1.0);
     rst_n = 1'b0;
@@ -970,6 +1079,10 @@ module logic_tb;
       case_runt();
     else if ($test$plusargs("refused"))
       case_refused();
+    else if ($test$plusargs("fail_clear"))
+      case_fail_clear();
+    else if (lose_kind != 0)
+      case_fallback_path(lose_kind);
     else if ($test$plusargs("arithmetic"))
       case_arithmetic();
     else

@@ -18,7 +18,9 @@
 //                                  [5] refused busy, [6] margin short,
 //                                  [7] ref lost
 //  0x7   MODE       r       0x00   [3:0] mode word last taken,
-//                                  [5:4] failed mode checks
+//                                  [5:4] failed mode checks,
+//                                  [7:6] path into fallback (preset release,
+//                                  recheck after search, gain step, in lock)
 //  0x8   CODES      r       -      [2:0] band, [5:3] pump code in use
 //  0x9   TRIM       r       -      [2:0] trim code, [5:3] vsel in use
 //  0xA   PUMP_LOW   r       -      [2:0] interval 1, [5:3] interval 2 pump code
@@ -45,6 +47,7 @@ module ctrl_regs #(
   input  logic        ref_lost_set,
   input  logic [3:0]  word_taken,
   input  logic [1:0]  fail_count,
+  input  logic [1:0]  fallback_path,
   input  logic [2:0]  band,
   input  logic [2:0]  icp,
   input  logic [2:0]  ctrim,
@@ -148,7 +151,7 @@ module ctrl_regs #(
       ADDR_CTRIM_OVR: reg_rdata = {5'd0, ctrim_value};
       ADDR_MARGIN:    reg_rdata = margin;
       ADDR_STATUS:    reg_rdata = {sticky, fallback, cal_fail, calibrating, locked};
-      ADDR_MODE:      reg_rdata = {2'd0, fail_count, word_taken};
+      ADDR_MODE:      reg_rdata = {fallback_path, fail_count, word_taken};
       ADDR_CODES:     reg_rdata = {2'd0, icp, band};
       ADDR_TRIM:      reg_rdata = {2'd0, vsel, ctrim};
       ADDR_PUMP_LOW:  reg_rdata = {2'd0, pump_codes[5:3], pump_codes[2:0]};

@@ -24,6 +24,7 @@ module ctrl_seq #(
   parameter int         PULSE_CODE    = 4,
   parameter int         PULSE_LENGTH  = 16,
   parameter int         CTRIM_RESET   = 4,
+  parameter int         CLEAR_CYCLES  = 1024,
   parameter logic [3:0] WORD_WANTED   = 4'b1010
 ) (
   input  logic        clk,
@@ -72,6 +73,7 @@ module ctrl_seq #(
   output logic        ref_lost_set,
   output logic [3:0]  word_taken,
   output logic [1:0]  fail_count,
+  output logic [1:0]  fallback_path,
   output logic [11:0] pump_codes,
   output logic [4:0]  state_code
 );
@@ -111,8 +113,14 @@ module ctrl_seq #(
   localparam logic [3:0] TAG_TAP   = 4'd7;
   localparam logic [3:0] TAG_PULSE = 4'd12;
 
+  localparam logic [1:0] PATH_PRESET = 2'd0;
+  localparam logic [1:0] PATH_SEARCH = 2'd1;
+  localparam logic [1:0] PATH_GAIN   = 2'd2;
+  localparam logic [1:0] PATH_LOCK   = 2'd3;
+
   localparam int DRAIN_CYCLES  = 3;
   localparam int FALLBACK_WAIT = 2;
+  localparam int HELD_BITS     = $clog2(CLEAR_CYCLES + 1);
 
   state_t      state;
   logic [7:0]  k;
@@ -137,7 +145,18 @@ module ctrl_seq #(
   logic [2:0]  counted;
   logic        recheck_pending;
   logic        skip_check;
-  logic [7:0]  recheck_k;
+  logic        watching;
+  logic        watch_gain;
+  logic        watch_state;
+  logic        kept_valid;
+  logic        trials_valid;
+  logic        quick;
+  logic        resume_gain;
+  logic [2:0]  retry_code;
+  logic [1:0]  retry_path;
+  logic [2:0]  gain_vsel;
+  logic        retry_valid;
+  logic [HELD_BITS-1:0] held;
 
   logic [11:0] low_count  [3];
   logic [11:0] high_count [3];
@@ -319,7 +338,7 @@ module ctrl_seq #(
     middle_found = 1'b0;
     middle_reuse = '0;
     for (int i = 0; i < 3; i++)
-      if (trial_code[i] == best_code) begin
+      if (trials_valid && trial_code[i] == best_code) begin
         middle_found = 1'b1;
         middle_reuse = trial_count[i];
       end
@@ -406,8 +425,15 @@ module ctrl_seq #(
         next_vsel   = TAP_MIDDLE;
         next_pre    = 1'b1;
       end
-      ST_PRESET:
+      ST_PRESET: begin
         next_preset = 1'b1;
+        // A gain step repeated after a lost mode starts from the tap it
+        // started from before, so the retry makes the same tap change.
+        if (resume_gain) begin
+          next_band = kept;
+          next_vsel = gain_vsel;
+        end
+      end
       ST_CHECK:
         next_preset = 1'b0;
       ST_WIN_SET, ST_WIN_RUN, ST_WIN_DRAIN: begin
@@ -469,6 +495,15 @@ module ctrl_seq #(
   logic closed;
   logic cold_restart;
 
+  always_comb
+    case (state)
+      ST_WIN_SET, ST_WIN_RUN, ST_WIN_DRAIN, ST_SPAN_DECIDE, ST_GAIN_DECIDE, ST_RECOUNT_DECIDE,
+      ST_PULSE_PRE, ST_PULSE_OPEN, ST_PULSE_RUN, ST_PULSE_DRAIN, ST_TRIM, ST_CLOSE_PRE:
+        watch_state = 1'b1;
+      default:
+        watch_state = 1'b0;
+    endcase
+
   assign closed       = (state == ST_ACQ) || (state == ST_LOCKED);
   assign lock_enable  = closed;
   assign calibrating  = !closed && state != ST_FAIL;
@@ -482,16 +517,58 @@ module ctrl_seq #(
     state     <= ST_WIN_SET;
   endtask
 
-  // After a failed recheck the word is read again only at the recheck that
-  // follows the repeated search.
-  task automatic mode_failed(input logic recheck);
-    fail_count <= fail_count + 1'b1;
-    skip_check <= recheck;
-    searching  <= 1'b0;   // a search ended by a failed mode has no span check
-    if (32'(fail_count) + 1 >= FAIL_LIMIT)
-      fallback <= 1'b1;
+  // After a failed recheck the word is read again by the watch that follows
+  // the repeated step. A recheck that fails again in the same step (after the
+  // repeated search, or in the gain step at the same kept code) shows that the
+  // ring cannot hold its mode there, so fallback is taken at once.
+  task automatic mode_failed(input logic recheck, input logic [1:0] path);
+    fail_count      <= fail_count + 1'b1;
+    skip_check      <= recheck;
+    resume_gain     <= recheck && path == PATH_GAIN;
+    searching       <= 1'b0;   // a search ended by a failed mode has no span check
+    watching        <= 1'b0;
+    recheck_pending <= 1'b0;
+    if (recheck) begin
+      retry_code  <= kept;
+      retry_path  <= path;
+      retry_valid <= 1'b1;
+    end
+    if (32'(fail_count) + 1 >= FAIL_LIMIT ||
+        (recheck && retry_valid && retry_path == path && (path != PATH_GAIN || retry_code == kept))) begin
+      fallback      <= 1'b1;
+      fallback_path <= path;
+    end
     k     <= '0;
     state <= ST_PRESET;
+  endtask
+
+  task automatic begin_search();
+    sar_code   <= '0;
+    sar_bit    <= 2'd2;
+    kept_valid <= 1'b0;
+    start_step(STEP_SAR, tap_valid);
+  endtask
+
+  // Ring A alone runs within 8 % of the coupled ring at the same code, so the
+  // fallback starts from the 12-phase kept code with the recount and span
+  // check, and searches only if the target is outside that span.
+  task automatic begin_from_kept();
+    center       <= kept;
+    counted      <= 3'b010;
+    searching    <= 1'b1;
+    quick        <= 1'b1;
+    tap_valid    <= '0;
+    trials_valid <= 1'b0;
+    start_step(STEP_RECOUNT, 5'd0);
+  endtask
+
+  // The search and span were counted in the wanted mode, so a mode lost in
+  // the gain step repeats the gain step alone.
+  task automatic begin_gain_retry();
+    watching        <= 1'b1;
+    watch_gain      <= 1'b1;
+    recheck_pending <= 1'b1;
+    start_step(STEP_GAIN, tap_valid);
   endtask
 
   // A target outside the kept band runs the band search again, so the new
@@ -528,7 +605,18 @@ module ctrl_seq #(
       counted       <= 3'b010;
       recheck_pending <= 1'b0;
       skip_check    <= 1'b0;
-      recheck_k     <= '0;
+      watching      <= 1'b0;
+      watch_gain    <= 1'b0;
+      kept_valid    <= 1'b0;
+      trials_valid  <= 1'b0;
+      quick         <= 1'b0;
+      resume_gain   <= 1'b0;
+      retry_code    <= '0;
+      retry_path    <= PATH_PRESET;
+      gain_vsel     <= TAP_MIDDLE;
+      retry_valid   <= 1'b0;
+      held          <= '0;
+      fallback_path <= PATH_PRESET;
       for (int i = 0; i < 4; i++)
         stored_pump[i] <= 3'(ICP_RESET);
       for (int i = 0; i < 3; i++) begin
@@ -612,9 +700,27 @@ module ctrl_seq #(
         tap_valid     <= '0;
         recheck_pending <= 1'b0;
         skip_check    <= 1'b0;
+        watching      <= 1'b0;
+        kept_valid    <= 1'b0;
+        quick         <= 1'b0;
+        resume_gain   <= 1'b0;
+        retry_valid   <= 1'b0;
+        held          <= '0;
+        fallback_path <= PATH_PRESET;
         ldo_en        <= 1'b1;
       end else begin
         k <= k + 1'b1;
+
+        // Failure count cleared once lock has held
+        if (state == ST_LOCKED && !fallback) begin
+          if (held == HELD_BITS'(CLEAR_CYCLES - 1)) begin
+            fail_count  <= '0;
+            retry_valid <= 1'b0;
+          end else
+            held <= held + 1'b1;
+        end else
+          held <= '0;
+
         case (state)
 
           // Regulator up with the rings preset
@@ -634,21 +740,23 @@ module ctrl_seq #(
           ST_CHECK:
             if (fallback || skip_check) begin
               if (k == 8'(FALLBACK_WAIT - 1)) begin
-                skip_check <= 1'b0;
-                sar_code <= '0;
-                sar_bit  <= 2'd2;
-                start_step(STEP_SAR, tap_valid);
+                skip_check  <= 1'b0;
+                resume_gain <= 1'b0;
+                if (fallback && kept_valid)
+                  begin_from_kept();
+                else if (!fallback && resume_gain)
+                  begin_gain_retry();
+                else
+                  begin_search();
               end
             end else if (k >= 8'(MODE_WAIT) && word_stable) begin
               word_taken <= word;
-              if (word == WORD_WANTED) begin
-                sar_code <= '0;
-                sar_bit  <= 2'd2;
-                start_step(STEP_SAR, tap_valid);
-              end else
-                mode_failed(1'b0);
+              if (word == WORD_WANTED)
+                begin_search();
+              else
+                mode_failed(1'b0, PATH_PRESET);
             end else if (k == 8'(MODE_WAIT + MODE_READS))
-              mode_failed(1'b0);
+              mode_failed(1'b0, PATH_PRESET);
 
           // Count windows
           ST_WIN_SET: begin
@@ -687,13 +795,15 @@ module ctrl_seq #(
                     if (sar_bit == 2'd0) begin
                       center    <= sar_next;
                       kept      <= sar_next;
-                      searching <= 1'b1;
-                      counted   <= 3'b010;
-                      // An early recheck during the recount catches a mode
-                      // lost during the search before the span is judged;
-                      // the recheck at the kept code follows as before.
+                      searching    <= 1'b1;
+                      counted      <= 3'b010;
+                      trials_valid <= 1'b1;
+                      // The word is watched from here to the loop close, so
+                      // a mode lost during the search is caught in the first
+                      // cycle of the recount, before the span is judged.
+                      watching        <= !fallback;
+                      watch_gain      <= 1'b0;
                       recheck_pending <= !fallback;
-                      recheck_k       <= '0;
                       start_step(STEP_RECOUNT, tap_valid);
                     end else begin
                       sar_bit <= sar_bit - 2'd1;
@@ -714,6 +824,9 @@ module ctrl_seq #(
               cal_fail    <= 1'b1;
               fail_reason <= REASON_DEAD;
               state       <= ST_FAIL;
+            end else if (quick && best_score < 0) begin
+              quick <= 1'b0;
+              search_again();
             end else if (best_score < 0 && best_code == 3'd0 && target8 < low_count[best_slot]) begin
               cal_fail    <= 1'b1;
               fail_reason <= REASON_BELOW;
@@ -733,17 +846,19 @@ module ctrl_seq #(
                   tap_count[2] <= {middle_reuse[10:0], 1'b0};
               end
               tap_valid       <= reused;
+              gain_vsel       <= vsel;
+              quick           <= 1'b0;
+              kept_valid      <= !fallback;
+              watch_gain      <= 1'b1;
               recheck_pending <= !fallback;
-              recheck_k       <= '0;
               start_step(STEP_GAIN, reused);
             end
           end
 
           ST_GAIN_DECIDE:
-            if (recheck_pending) begin
-              recheck_pending <= 1'b0;
-              mode_failed(1'b1);
-            end else begin
+            if (recheck_pending)
+              mode_failed(1'b1, PATH_GAIN);
+            else begin
               k     <= '0;
               state <= ST_PULSE_PRE;
             end
@@ -800,8 +915,9 @@ module ctrl_seq #(
           // Loop close from the nearest tap
           ST_CLOSE_PRE:
             if (k >= 8'(CLOSE_PRE - 1)) begin
-              k     <= '0;
-              state <= ST_ACQ;
+              k        <= '0;
+              watching <= 1'b0;
+              state    <= ST_ACQ;
             end
 
           ST_ACQ, ST_LOCKED:
@@ -817,22 +933,27 @@ module ctrl_seq #(
                 state <= ST_CLOSE_PRE;
               else
                 search_again();
+            end else if (!fallback && word_stable && word != WORD_WANTED) begin
+              // A mode lost with the loop closed is a failed check like any
+              // other. It is judged ahead of the lock detector, because the
+              // unwanted mode also throws the loop out of its window.
+              word_taken <= word;
+              k          <= '0;
+              fail_count <= fail_count + 1'b1;
+              tap_valid  <= '0;
+              if (32'(fail_count) + 1 >= FAIL_LIMIT) begin
+                fallback      <= 1'b1;
+                fallback_path <= PATH_LOCK;
+              end
+              state <= ST_REG;
             end else if (state == ST_ACQ) begin
               if (locked)
                 state <= ST_LOCKED;
               else if (k == 8'(ACQ_LIMIT - 1))
                 start_step(STEP_RECOUNT, tap_valid);
-            end else begin
-              if (lost) begin
-                k     <= '0;
-                state <= ST_ACQ;
-              end else if (!fallback && word_stable && word != WORD_WANTED) begin
-                word_taken    <= word;
-                k             <= '0;
-                fail_count    <= '0;
-                tap_valid     <= '0;
-                state         <= ST_REG;
-              end
+            end else if (lost) begin
+              k     <= '0;
+              state <= ST_ACQ;
             end
 
           // Span of the code found, or recount after no lock
@@ -877,15 +998,12 @@ module ctrl_seq #(
             state <= ST_FAIL;
         endcase
 
-        // Mode recheck at the kept code, read during the first gain windows
-        if (recheck_pending && (state == ST_WIN_SET || state == ST_WIN_RUN || state == ST_WIN_DRAIN)) begin
-          recheck_k <= recheck_k + 1'b1;
-          if (recheck_k >= 8'(MODE_WAIT) && word_stable) begin
-            word_taken      <= word;
-            recheck_pending <= 1'b0;
-            if (word != WORD_WANTED)
-              mode_failed(1'b1);
-          end
+        // Mode watch from the search's end to the loop close
+        if (watching && watch_state && word_stable) begin
+          word_taken      <= word;
+          recheck_pending <= 1'b0;
+          if (word != WORD_WANTED)
+            mode_failed(1'b1, watch_gain ? PATH_GAIN : PATH_SEARCH);
         end
       end
     end

@@ -28,6 +28,7 @@ module guilloche_ctrl #(
   parameter int CTRIM_RESET    = 4,
   parameter int PULSE_CODE     = 4,   // middle code: at code 0 the integral step was 4 counts at ss
   parameter int PULSE_LENGTH   = 16,
+  parameter int CLEAR_CYCLES   = 1024,
   parameter logic [95:0] ICP_LAW = {12'd1388, 12'd1157, 12'd942, 12'd715,
                                     12'd499,  12'd415,  12'd337, 12'd256},
   parameter logic [95:0] R1_LAW  = {12'd1490, 12'd1392, 12'd1282, 12'd1184,
@@ -166,6 +167,7 @@ module guilloche_ctrl #(
   logic        ref_lost_set;
   logic [3:0]  word_taken;
   logic [1:0]  fail_count;
+  logic [1:0]  fallback_path;
   logic [11:0] pump_codes;
   logic [2:0]  fail_reason;
   logic [4:0]  state_code;
@@ -188,6 +190,7 @@ module guilloche_ctrl #(
     .ref_lost_set   (ref_lost_set),
     .word_taken     (word_taken),
     .fail_count     (fail_count),
+    .fallback_path  (fallback_path),
     .band           (band),
     .icp            (icp),
     .ctrim          (ctrim),
@@ -274,7 +277,8 @@ module guilloche_ctrl #(
     .ICP_RESET     (ICP_RESET),
     .PULSE_CODE    (PULSE_CODE),
     .PULSE_LENGTH  (PULSE_LENGTH),
-    .CTRIM_RESET   (CTRIM_RESET)
+    .CTRIM_RESET   (CTRIM_RESET),
+    .CLEAR_CYCLES  (CLEAR_CYCLES)
   ) seq (
     .clk          (ref_clk),
     .rst_n        (ref_rst_n),
@@ -317,6 +321,7 @@ module guilloche_ctrl #(
     .ref_lost_set (ref_lost_set),
     .word_taken   (word_taken),
     .fail_count   (fail_count),
+    .fallback_path(fallback_path),
     .pump_codes   (pump_codes),
     .state_code   (state_code)
   );
