@@ -791,7 +791,11 @@ module logic_tb;
     real        start;
     real        t;
     logic [7:0] data;
-    wait (fallback === 1'b1 || $realtime > 8000.0);
+    fork
+      wait (fallback === 1'b1);
+      #(12000.0);
+    join_any
+    disable fork;
     check(fallback === 1'b1, $sformatf("no fallback after %0d losses", losses));
     figure("losses", losses);
     if (fallback !== 1'b1)

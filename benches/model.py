@@ -1007,6 +1007,8 @@ def model_figures(fit):
     values = fitting.read_fit(fit)
     cases = {f"cold_n{n}": ("cold", dict(n=n)) for n in N_RANGE}
     cases["fallback"] = ("cold_fallback", dict(n=12))
+    for path in ("search", "gain", "lock"):
+        cases[f"fallback_{path}"] = (f"fallback_{path}", dict(n=12))
     cases["relock"] = ("relock_n", dict(**{"from": 12, "to": 13, "seq": 1}))
     cases["dropout"] = ("dropout", dict(n=12))
     cases["temp_ramp"] = ("temp_ramp", dict(n=12, start_c=-40))
@@ -1039,7 +1041,20 @@ def model_figures(fit):
         figures["cold_lock_worst_n"] = int(worst)
     if 12 in cold:
         figures["cold_lock_n12_ns"] = cold[12]["cold_lock_ns"]
-    take("fallback", lambda r: dict(cold_lock_fallback_ns=need(r, "cold_lock_fallback_ns")[0]))
+    # The fallback row takes the worst path into fallback: failures at the
+    # preset release, at the recheck after the search and in the gain step,
+    # timed from the cold start, and losses in lock, timed from the last loss.
+    paths = {
+        "fallback": ("cold_lock_fallback_ns", "cold_lock_fallback_preset_ns"),
+        "fallback_search": ("cold_lock_fallback_search_ns", "cold_lock_fallback_search_ns"),
+        "fallback_gain": ("cold_lock_fallback_gain_ns", "cold_lock_fallback_gain_ns"),
+        "fallback_lock": ("fallback_lock_after_loss_ns", "cold_lock_fallback_lock_ns"),
+    }
+    for case, (figure, shown) in paths.items():
+        take(case, lambda r, figure=figure, shown=shown: {shown: need(r, figure)[0]})
+    shown = [figures[name] for _, name in paths.values() if name in figures]
+    if len(shown) == len(paths):
+        figures["cold_lock_fallback_ns"] = max(shown)
 
     def relocks(r):
         # A step whose new N leaves the kept band runs the band search again

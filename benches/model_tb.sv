@@ -559,6 +559,87 @@ module model_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  //  Paths into fallback (DR-40, DR-41)
+  // ----------------------------------------------------------------------------
+  // The ring loses its mode at the first band change after each preset release
+  // (search), at the first tap change of the gain step after each preset
+  // release (gain), or 200 ns after each lock (lock), never in fallback.
+  // ST_WIN_SET and ST_WIN_RUN are state codes 3 and 4 of ctrl_seq.sv, and the
+  // gain step is step 2.
+
+  localparam int LOSE_SEARCH = 1;
+  localparam int LOSE_GAIN   = 2;
+  localparam int LOSE_LOCK   = 3;
+
+  int  lose_kind  = 0;
+  int  losses     = 0;
+  real last_loss  = -1.0;
+  bit  lose_armed = 1'b0;
+
+  task automatic lose_mode();
+    lose_armed      = 1'b0;
+    core.wrong_mode = 1'b1;
+    losses++;
+    last_loss = $realtime;
+  endtask
+
+  always @(negedge preset) lose_armed = 1'b1;
+
+  always @(band)
+    if (lose_kind == LOSE_SEARCH && lose_armed && preset === 1'b0 && fallback !== 1'b1)
+      lose_mode();
+
+  always @(vsel)
+    if (lose_kind == LOSE_GAIN && lose_armed && preset === 1'b0 && fallback !== 1'b1 &&
+        ctrl.seq.step == 2'd2 && (ctrl.seq.state_code == 5'd3 || ctrl.seq.state_code == 5'd4))
+      lose_mode();
+
+  always @(posedge locked)
+    if (lose_kind == LOSE_LOCK) begin
+      #(200.0);
+      if (locked === 1'b1 && fallback !== 1'b1)
+        lose_mode();
+    end
+
+  // Lock in fallback is timed from the reset, or from the last loss in lock
+  task automatic fallback_path(int kind, string name);
+    real        at;
+    real        start;
+    real        deadline;
+    logic [7:0] data;
+    lose_kind = kind;
+    start_ctrl();
+    cold_start = reset_release;
+    deadline = cold_start + 10000.0;
+    while (fallback !== 1'b1 && $realtime < deadline)
+      #(1.0);
+    if (fallback !== 1'b1) begin
+      error($sformatf("no fallback after %0d losses", losses));
+      return;
+    end
+    figure({name, "_set_ns"}, $realtime - cold_start);
+    $display("%s_losses = %0d", name, losses);
+    wait_lock(limit_us * 1000.0, at);
+    if (at < 0.0) begin
+      error($sformatf("no lock in fallback within %0d us", limit_us));
+      return;
+    end
+    start = (kind == LOSE_LOCK) ? last_loss : cold_start;
+    figure({name, "_ns"}, at - start);
+    reg_addr = 4'h7;
+    #(0.001);
+    data = reg_rdata;
+    $display("%s_path = %0d", name, data[7:6]);
+    $display("%s_failed_checks = %0d", name, data[5:4]);
+    if (data[7:6] != 2'(kind))
+      error($sformatf("path field %0d, %0d expected", data[7:6], kind));
+    #(settle * period + 1.0);
+    report_lock({name, "_"});
+    if (last_vco_hz > 0.0 && (last_vco_hz / (n_target * value("fref")) - 1.0) ** 2 > 1.0e-6)
+      error($sformatf("VCO at %0.5f GHz in fallback, not N fref", last_vco_hz * 1.0e-9));
+  endtask
+
+  // ----------------------------------------------------------------------------
   //  Step response without the control logic
   // ----------------------------------------------------------------------------
 
@@ -1038,6 +1119,9 @@ module model_tb;
     else if (scenario == "dropout")       dropout();
     else if (scenario == "temp_ramp")     temp_ramp();
     else if (scenario == "mode_flip")     mode_flip();
+    else if (scenario == "fallback_search") fallback_path(LOSE_SEARCH, "cold_lock_fallback_search");
+    else if (scenario == "fallback_gain")   fallback_path(LOSE_GAIN, "cold_lock_fallback_gain");
+    else if (scenario == "fallback_lock")   fallback_path(LOSE_LOCK, "fallback_lock_after_loss");
     else if (scenario == "step")          step();
     else if (scenario == "open")          open_loop();
     else if (scenario == "blocks")        blocks();
