@@ -147,7 +147,18 @@ The divider and the mode flops are clocked by a thirteenth buffer on a0, and eve
 
 ## 5. Control logic
 
-The control logic (rtl/, top guilloche_ctrl, synthesisable SystemVerilog, one module a file) runs on ref. After reset it raises the regulator on the middle tap, presets the rings and takes the mode word only after a two-flop synchroniser and three equal reads. Three failed checks set the fallback. A binary search over the band at the middle tap counts VCO cycles (four per cnt_clk edge plus the prescaler state) over windows of 8 reference cycles, and the span check keeps the code with the most room on both sides of the target at the end taps, more than the drift margin. The word is read again at the kept code, and a wrong word presets the rings and repeats the search. The word is also read during the recount that follows the search, so a mode lost during the search is caught before the span check. The kept band is counted at all five taps, and one pump-up pulse at pump code 4 from the lowest tap, made by raising cp_en with the divider held for 16 cycles aligned with the second of three count windows, gives the proportional and integral steps of the count. Their ratio sets the R1 trim and, with the tap counts, one pump code for each tap interval. The loop then closes from the tap nearest the target with that interval's pump code. Lock is 16 consecutive cycles with win high and loss of lock 4 cycles low. A watchdog in the fb and cnt_clk domains holds the pump and clears lock on the first missing reference edge, and a change of N loads the stored code of the new interval, or searches again when the target leaves the band's span or its margin.
+The control logic (rtl/, top guilloche_ctrl, synthesisable SystemVerilog, one module a file) runs on ref. After reset it raises the regulator on the middle tap, presets the rings and takes the mode word only after a two-flop synchroniser and three equal reads. A binary search over the band at the middle tap counts VCO cycles (four per cnt_clk edge plus the prescaler state) over windows of 8 reference cycles, and the span check keeps the code with the most room on both sides of the target at the end taps, more than the drift margin. The kept band is counted at all five taps, and one pump-up pulse at pump code 4 from the lowest tap, made by raising cp_en with the divider held for 16 cycles aligned with the second of three count windows, gives the proportional and integral steps of the count. Their ratio sets the R1 trim and, with the tap counts, one pump code for each tap interval. The loop then closes from the tap nearest the target with that interval's pump code. Lock is 16 consecutive cycles with win high and loss of lock 4 cycles low. A watchdog in the fb and cnt_clk domains holds the pump and clears lock on the first missing reference edge, and a change of N loads the stored code of the new interval, or searches again when the target leaves the band's span or its margin.
+
+The word is watched from the end of the band search until the loop closes, and again with the loop closed. A wrong word read in the first cycle of the recount, or at any time before the span decision, means that the search may have run in the wrong mode, so the rings are preset and the search is repeated. A wrong word in the gain step or the filter trim presets the rings at the tap from which the gain step started and repeats the gain step at the kept code. A wrong word with the loop closed restarts the cold sequence from the regulator step. Every one of these is a failed check. Fallback is set by three failed checks, or at once when a recheck fails again in the same step (after the repeated search, or in the gain step at the same kept code). The failure count is cleared only after lock has held for 1024 reference cycles (4.1 us), so a ring that keeps losing its mode in lock reaches fallback at its third loss. The fallback starts from the 12-phase kept code, where ring A alone runs within 8 % of the coupled ring, with the recount and span check only, and runs the band search only if the target lies outside that span or no kept code was read in the wanted mode. In fallback the word is masked.
+
+The paths into fallback were timed in the logic bench run of 20:12 UTC on 23 December 2026 (commit 315a653, fits in tests/cases/logic, model in Icarus), with a probe that makes the ring lose its mode at the first band change after every preset release, at the first tap change of the gain step after every preset release, or 200 ns after every lock. The table below gives the time to lock in fallback from the reset (from the last loss for losses in lock) at N = 12.
+
+| Path into fallback | MODE[7:6] | tt (ns) | ss (ns) | ff (ns) |
+|---|---|---|---|---|
+| Failed checks at the preset release | 0 | 1064 | 1192 | 1152 |
+| Recheck after the search | 1 | 1356 | 1440 | 1412 |
+| Gain step | 2 | 1328 | 1432 | 1412 |
+| Losses in lock, from the last loss | 3 | 956 | 1180 | 1172 |
 
 The registers below are 8 bits wide, at 4-bit addresses, in the ref domain. While calibrating, every write but one to STATUS is refused, with a sticky status bit, and changes nothing.
 
@@ -158,7 +169,7 @@ The registers below are 8 bits wide, at 4-bit addresses, in the ref domain. Whil
 | 0x2 to 0x4 | BAND_OVR, ICP_OVR, CTRIM_OVR | rw | 0 | [2:0] override values |
 | 0x5 | MARGIN | rw | 8 | drift margin, % of the target |
 | 0x6 | STATUS | r, write 1 to clear | 0 | [0] locked, [1] calibrating, [2] cal_fail, [3] fallback, [4] N refused, [5] write refused, [6] margin short, [7] reference lost |
-| 0x7 | MODE | r | 0 | [3:0] last word taken, [5:4] failed checks |
+| 0x7 | MODE | r | 0 | [3:0] last word taken, [5:4] failed checks (cleared after 1024 cycles of lock), [7:6] path into fallback (0 preset release, 1 recheck after the search, 2 gain step, 3 lost in lock), valid while STATUS[3] is set |
 | 0x8, 0x9 | CODES, TRIM | r | | band and pump in use; trim and tap in use |
 | 0xA, 0xB | PUMP_LOW, PUMP_HIGH | r | | stored pump codes of the four tap intervals |
 | 0xC | FAIL | r | 0 | [2:0] reason (below band 0, above band 7, gain not positive, dead ring), [7:3] sequencer state |
