@@ -652,6 +652,11 @@ module logic_tb;
   //  Mode flip during the search (DR-19) and runt (DR-27)
   // ----------------------------------------------------------------------------
 
+  logic search_started;
+
+  assign search_started = dut.seq.step == 2'd0 && dut.seq.sar_bit == 2'd2 &&
+                          (dut.seq.state_code == 5'(ST_WIN_SET) || dut.seq.state_code == 5'(ST_WIN_RUN));
+
   task automatic case_flip();
     real        taken;
     int         searches;
@@ -659,10 +664,12 @@ module logic_tb;
     wait (dut.seq.state_code == 5'(ST_WIN_RUN) && dut.seq.step == 2'd0);
     #(20.0);
     core.wrong_mode = 1'b1;
-    searches = 0;
+    // The search running at the flip is abandoned when the word is read, so
+    // searches are counted where they start.
+    searches = 1;
     fork
       forever begin
-        @(posedge dut.seq.searching);
+        @(posedge search_started);
         searches++;
       end
       cold_lock(N_START, COLD_LIMIT, taken);

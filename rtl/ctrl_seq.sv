@@ -542,10 +542,19 @@ module ctrl_seq #(
     state <= ST_PRESET;
   endtask
 
+  // The word is read in every search window, so a search that has lost the
+  // mode is abandoned at once rather than finished in the wrong mode.
+  task automatic watch_search();
+    watching        <= !fallback;
+    watch_gain      <= 1'b0;
+    recheck_pending <= !fallback;
+  endtask
+
   task automatic begin_search();
     sar_code   <= '0;
     sar_bit    <= 2'd2;
     kept_valid <= 1'b0;
+    watch_search();
     start_step(STEP_SAR, tap_valid);
   endtask
 
@@ -577,6 +586,7 @@ module ctrl_seq #(
     tap_valid <= '0;
     sar_code  <= '0;
     sar_bit   <= 2'd2;
+    watch_search();
     start_step(STEP_SAR, 5'd0);
   endtask
 
@@ -798,11 +808,8 @@ module ctrl_seq #(
                       searching    <= 1'b1;
                       counted      <= 3'b010;
                       trials_valid <= 1'b1;
-                      // The word is watched from here to the loop close, so
-                      // a mode lost during the search is caught in the first
-                      // cycle of the recount, before the span is judged.
-                      watching        <= !fallback;
-                      watch_gain      <= 1'b0;
+                      // A word read again after the search, so a mode lost
+                      // in its last window is caught before the span is judged
                       recheck_pending <= !fallback;
                       start_step(STEP_RECOUNT, tap_valid);
                     end else begin
@@ -998,7 +1005,7 @@ module ctrl_seq #(
             state <= ST_FAIL;
         endcase
 
-        // Mode watch from the search's end to the loop close
+        // Mode watch from the search to the loop close
         if (watching && watch_state && word_stable) begin
           word_taken      <= word;
           recheck_pending <= 1'b0;
