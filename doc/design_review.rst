@@ -13,7 +13,7 @@ fix as built, the covering test or run, and whether that test exists in this
 tree today. DR-15 to DR-19 came from a second reading of the plan, and DR-20 to
 DR-28 from a review of the first closed loop as built, with runs of the ring
 under mismatch. DR-29 to DR-32 came from the mismatch, jitter and doubled-load
-runs.
+runs, and DR-40 and DR-41 from a review of the fallback mode as built.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -138,7 +138,7 @@ runs.
      - serious
      - After a failed recheck the rings are preset again and the band search is repeated before the gain trim.
      - logic bench cases dr19 (tt, ss); model bench mode_flip at every corner.
-     - yes. The recheck is also read during the recount after the search, so a flip during the search no longer fails the span check (doc/failures/logic-mode-flip-span.md): model bench 1326 ns tt, 1314 ns ss, 1290 ns ff.
+     - yes. The word is read in every search window and in the first cycle of the recount, so a flip during the search abandons that search at once (doc/failures/logic-mode-flip-span.md, doc/failures/logic-fallback-paths.md): model bench 1226 ns tt, 1138 ns ss (20:48 to 20:56 UTC on 23 December 2026, ff not rerun).
    * - DR-20
      - The first regulator could not regulate at the ring's real load: its amplifier output stopped at its tail, so at light load vreg sat 18 % (tt) to 45 % (ss) above twice its input.
      - serious
@@ -217,3 +217,15 @@ runs.
      - A dummy phase buffer sits on every node but a0 and every phase output carries the same gate load, in the core and in the vco bench deck.
      - mismatch bench zero_sigma_deg 0.44 / 1.22 / 0.16 degrees (CI runs of 03:26 and 06:22 UTC on 23 December 2026); read in a window where the buffers' bias still settles, and about 0.14 degrees at tt from 9.3 ns on (listed as mismatch_window).
      - yes
+   * - DR-40
+     - Cold lock into fallback took 1580 / 1660 / 1636 ns at N = 12 when the ring lost its mode at the first band change of every search, because each failed recheck cost a whole search and the fallback searched again from code 0, and 2136 ns at tt when the mode was lost in the gain step. The row's figure came from the preset-release path alone.
+     - serious
+     - The word is watched from the start of the search to the loop close. A recheck that fails again in the same step sets fallback at once, a mode lost in the gain step repeats only the gain step, and the fallback starts from the 12-phase kept code with the recount and span check. model.cold_lock_fallback_ns is the worst of four paths.
+     - logic bench cases fallback_search, fallback_gain and fallback_lock at tt, ss and ff, row logic_fallback_paths; model bench cases fallback_search, fallback_gain and fallback_lock at every corner.
+     - yes. Logic bench worst 1244 ns (search) and 1432 ns (gain step) at ss; model bench 1434 ns tt and 1458 ns ss on the gain path (doc/failures/logic-fallback-paths.md).
+   * - DR-41
+     - A wrong word in lock cleared the failure count and restarted calibration, so a ring that lost its mode 200 ns after every lock cycled forever without fallback (8 locks and 8 losses in 12 us).
+     - serious
+     - A wrong word with the loop closed counts as a failed check, and the count is cleared only after 1024 reference cycles of lock. MODE[7:6] reads the path into fallback.
+     - logic bench cases fallback_lock at tt, ss and ff and dr41_count_clear; planted fault logic_fail_count_cleared against row logic_fallback_paths.
+     - yes. Fallback at the third loss and lock 956 / 1180 / 1172 ns after it (logic bench).

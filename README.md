@@ -66,17 +66,26 @@ The calibrated loop is measured in the real-number model fitted at each corner (
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | Cold lock, worst of N = 8 to 13 (ns) | 1144 | 1252 | 1128 | at most 1500 |
-| Cold lock in fallback, N = 12 (ns) | 1142 | 1194 | 1146 | at most 1500 |
+| Cold lock in fallback, worst of the four paths, N = 12 (ns) | 1434 | 1458 | not rerun | at most 1500 |
 | Relock after a step of N within the band, worst of 12 to 13 and back, 12 down to 8 and back (ns) | 328 | 400 | 320 | at most 500 (250 stretch) |
 | Relock after 1 us of missing reference (ns) | 192 | 200 | 196 | at most 500 |
 | Bandwidth over N = 8 to 13 (MHz) | 10.90 to 15.18 | 10.83 to 13.76 | 10.28 to 10.75 | 7 to 16 |
 | Peaking over N (dB) | 1.86 | 1.69 | 1.83 | at most 2 |
 | Temperature ramp -40 to 125 C in lock | held | held | held | held (project row) |
-| Cold lock with the mode flipped during the search (ns) | 1294 | 1222 | 1230 | at most 1500 (project row) |
+| Cold lock with the mode flipped during the search (ns) | 1226 | 1138 | not rerun | at most 1500 (project row) |
+
+The two cold-lock rows in fallback and after a mode flip come from model bench runs at tt and ss from 20:48 to 20:56 UTC on 23 December 2026 (commit e520b74), after the sequencer's paths into fallback were reworked, and ff has not been run since. The fallback figure is the worst of four paths, each printed under its own name, as the table below gives. The CI run of 07:06 UTC measured the preset-release path alone (1142 / 1194 / 1146 ns).
+
+| Path into fallback (model bench, ns) | tt | ss |
+|---|---|---|
+| Failed checks at the preset release (cold_lock_fallback_preset_ns) | 1142 | 1194 |
+| Recheck during or after the search (cold_lock_fallback_search_ns) | 1194 | 1246 |
+| Gain step (cold_lock_fallback_gain_ns) | 1434 | 1458 |
+| Losses in lock, from the last loss (cold_lock_fallback_lock_ns) | 1024 | 1200 |
 
 The highest bandwidth, 15.18 MHz at tt, is 0.8 MHz under the limit, because the pump codes step by 1.27 to 1.43 (signoff/pending bandwidth_margin).
 
-The logic bench (54 cases, fits written by the model bench at 06:55 to 07:00 and kept in tests/cases/logic) gives 8 failing cases, all DR-3 loop-gain checks at 21.7 to 24.3 % against a 20 % bar, from the pump code step of 1.43 between codes 3 and 4 (signoff/pending pump_code_range). Reset test: unknown_outputs 0; Yosys (coarse synthesis, where latches are inferred): no latch and no combinational loop.
+The logic bench (67 cases, fits written by the model bench at 06:55 to 07:00 and kept in tests/cases/logic; run of 20:47 UTC on 23 December 2026, commit e520b74, 130 CPU-s) gives 8 failing cases, all DR-3 loop-gain checks at 21.7 to 24.3 % against a 20 % bar, from the pump code step of 1.43 between codes 3 and 4 (signoff/pending pump_code_range). Its 17 cases into fallback and the count-clear case all pass (fallback_failures 0, section 5). Reset test: unknown_outputs 0; Yosys (coarse synthesis, where latches are inferred): no latch and no combinational loop.
 
 The transistor loop (loop bench, settling run and run started in lock) locks from the logic's codes at tt, ss and ff: static phase error 8.1, 11.9 and 16.7 ps, model_error_pct 67.9, 110.6 and 39.9 %, power 1.10, 0.95 and 1.42 mW. In fallback the whole core on transistors locked at tt, ss and ff in 205, 181 and 221 ns with 0.8, 15.5 and 10.3 ps of static error and 0.74, 0.61 and 0.97 mW (section 7).
 
@@ -149,14 +158,14 @@ The divider and the mode flops are clocked by a thirteenth buffer on a0, and eve
 
 The control logic (rtl/, top guilloche_ctrl, synthesisable SystemVerilog, one module a file) runs on ref. After reset it raises the regulator on the middle tap, presets the rings and takes the mode word only after a two-flop synchroniser and three equal reads. A binary search over the band at the middle tap counts VCO cycles (four per cnt_clk edge plus the prescaler state) over windows of 8 reference cycles, and the span check keeps the code with the most room on both sides of the target at the end taps, more than the drift margin. The kept band is counted at all five taps, and one pump-up pulse at pump code 4 from the lowest tap, made by raising cp_en with the divider held for 16 cycles aligned with the second of three count windows, gives the proportional and integral steps of the count. Their ratio sets the R1 trim and, with the tap counts, one pump code for each tap interval. The loop then closes from the tap nearest the target with that interval's pump code. Lock is 16 consecutive cycles with win high and loss of lock 4 cycles low. A watchdog in the fb and cnt_clk domains holds the pump and clears lock on the first missing reference edge, and a change of N loads the stored code of the new interval, or searches again when the target leaves the band's span or its margin.
 
-The word is watched from the end of the band search until the loop closes, and again with the loop closed. A wrong word read in the first cycle of the recount, or at any time before the span decision, means that the search may have run in the wrong mode, so the rings are preset and the search is repeated. A wrong word in the gain step or the filter trim presets the rings at the tap from which the gain step started and repeats the gain step at the kept code. A wrong word with the loop closed restarts the cold sequence from the regulator step. Every one of these is a failed check. Fallback is set by three failed checks, or at once when a recheck fails again in the same step (after the repeated search, or in the gain step at the same kept code). The failure count is cleared only after lock has held for 1024 reference cycles (4.1 us), so a ring that keeps losing its mode in lock reaches fallback at its third loss. The fallback starts from the 12-phase kept code, where ring A alone runs within 8 % of the coupled ring, with the recount and span check only, and runs the band search only if the target lies outside that span or no kept code was read in the wanted mode. In fallback the word is masked.
+The word is watched from the start of the band search until the loop closes, and again with the loop closed. A wrong word read during the search, in the first cycle of the recount or at any time before the span decision means that the search may have run in the wrong mode, so the search is abandoned, the rings are preset and the search is repeated. A wrong word in the gain step or the filter trim presets the rings at the tap from which the gain step started and repeats the gain step at the kept code. A wrong word with the loop closed restarts the cold sequence from the regulator step. Every one of these is a failed check. Fallback is set by three failed checks, or at once when a recheck fails again in the same step (after the repeated search, or in the gain step at the same kept code). The failure count is cleared only after lock has held for 1024 reference cycles (4.1 us), so a ring that keeps losing its mode in lock reaches fallback at its third loss. The fallback starts from the 12-phase kept code, where ring A alone runs within 8 % of the coupled ring, with the recount and span check only, and runs the band search only if the target lies outside that span or no kept code was read in the wanted mode. In fallback the word is masked.
 
-The paths into fallback were timed in the logic bench run of 20:12 UTC on 23 December 2026 (commit 315a653, fits in tests/cases/logic, model in Icarus), with a probe that makes the ring lose its mode at the first band change after every preset release, at the first tap change of the gain step after every preset release, or 200 ns after every lock. The table below gives the time to lock in fallback from the reset (from the last loss for losses in lock) at N = 12.
+The paths into fallback were timed in the logic bench run of 20:47 UTC on 23 December 2026 (commit e520b74, fits in tests/cases/logic, model in Icarus), with a probe that makes the ring lose its mode at the first band change after every preset release, at the first tap change of the gain step after every preset release, or 200 ns after every lock. The table below gives the time to lock in fallback from the reset (from the last loss for losses in lock) at N = 12.
 
 | Path into fallback | MODE[7:6] | tt (ns) | ss (ns) | ff (ns) |
 |---|---|---|---|---|
 | Failed checks at the preset release | 0 | 1064 | 1192 | 1152 |
-| Recheck after the search | 1 | 1356 | 1440 | 1412 |
+| Recheck during or after the search | 1 | 1116 | 1244 | 1204 |
 | Gain step | 2 | 1328 | 1432 | 1412 |
 | Losses in lock, from the last loss | 3 | 956 | 1180 | 1172 |
 
@@ -169,7 +178,7 @@ The registers below are 8 bits wide, at 4-bit addresses, in the ref domain. Whil
 | 0x2 to 0x4 | BAND_OVR, ICP_OVR, CTRIM_OVR | rw | 0 | [2:0] override values |
 | 0x5 | MARGIN | rw | 8 | drift margin, % of the target |
 | 0x6 | STATUS | r, write 1 to clear | 0 | [0] locked, [1] calibrating, [2] cal_fail, [3] fallback, [4] N refused, [5] write refused, [6] margin short, [7] reference lost |
-| 0x7 | MODE | r | 0 | [3:0] last word taken, [5:4] failed checks (cleared after 1024 cycles of lock), [7:6] path into fallback (0 preset release, 1 recheck after the search, 2 gain step, 3 lost in lock), valid while STATUS[3] is set |
+| 0x7 | MODE | r | 0 | [3:0] last word taken, [5:4] failed checks (cleared after 1024 cycles of lock), [7:6] path into fallback (0 preset release, 1 recheck during or after the search, 2 gain step, 3 lost in lock), valid while STATUS[3] is set |
 | 0x8, 0x9 | CODES, TRIM | r | | band and pump in use; trim and tap in use |
 | 0xA, 0xB | PUMP_LOW, PUMP_HIGH | r | | stored pump codes of the four tap intervals |
 | 0xC | FAIL | r | 0 | [2:0] reason (below band 0, above band 7, gain not positive, dead ring), [7:3] sequencer state |

@@ -18,14 +18,18 @@ Each failed recheck preset the rings, skipped the next check and repeated the wh
 
 ## 3. Fix
 
-The word is watched from the end of the search until the loop closes, and the first read is taken in the first cycle of the recount, so a search run in the wrong mode is rejected without waiting for a recount window. A recheck that fails again in the same step sets fallback at once. A mode lost in the gain step presets the rings at the tap from which that step started and repeats only the gain step, because the search and span were read in the wanted mode. Fallback starts from the 12-phase kept code with the recount and span check, and searches only when the target is outside that span or no kept code was read in the wanted mode. A wrong word with the loop closed counts as a failed check, and the count is cleared after 1024 reference cycles of lock. MODE[7:6] reads the path taken.
+The word is watched from the start of the band search until the loop closes, so a search that has lost the mode is abandoned at the window that shows it, and a mode lost in the search's last window is caught in the first cycle of the recount. A recheck that fails again in the same step sets fallback at once. A mode lost in the gain step presets the rings at the tap from which that step started and repeats only the gain step, because the search and span were read in the wanted mode. Fallback starts from the 12-phase kept code with the recount and span check, and searches only when the target is outside that span or no kept code was read in the wanted mode. A wrong word with the loop closed counts as a failed check, and the count is cleared after 1024 reference cycles of lock. MODE[7:6] reads the path taken.
 
-After the repair the logic bench run of 20:12 UTC on 23 December 2026 (commit 315a653) gives the figures below, with the preset-release path unchanged (1064 / 1192 / 1152 ns), and 1404 ns (search), 1288 ns (gain step) and 940 ns (losses in lock) at tt and N = 8.
+After the repair the logic bench run of 20:47 UTC on 23 December 2026 (commit e520b74) gives the figures below, with the preset-release path unchanged (1064 / 1192 / 1152 ns), and 1200 ns (search), 1288 ns (gain step) and 940 ns (losses in lock) at tt and N = 8.
 
 | Path | tt (ns) | ss (ns) | ff (ns) |
 |---|---|---|---|
-| Recheck after the search | 1356 | 1440 | 1412 |
+| Recheck during or after the search | 1116 | 1244 | 1204 |
 | Gain step | 1328 | 1432 | 1412 |
 | Losses in lock, from the last loss | 956 | 1180 | 1172 |
 
-The search path keeps 60 ns of margin at ss. Two full searches in the wrong mode and a fallback search from code 0 remain on that path, because no kept code was read in the wanted mode. Skipping the span check when the fallback's starting code already had the drift margin was tried and dropped, since it saved the span windows but lengthened the acquisition (1424 ns at tt, 1508 ns at ss on the gain path). Repeating the gain step from the tap at which the mode was lost, rather than from its starting tap, gave 1420 / 1500 / 1488 ns on the gain path, because the retry counted a whole window before the next tap change.
+The gain step is now the slowest path, with 68 ns of margin at ss in the logic bench. After the second loss the fallback still runs the recount, the span check, three gain windows (the middle tap of ring A is not counted by the recount), the filter trim and the acquisition, about 950 ns at ss.
+
+Three steps were tried on the way. Reading the word only from the first cycle of the recount, with the search always finished, gave 1356 / 1440 / 1412 ns on the search path. Skipping the span check when the fallback's starting code already had the drift margin saved the span windows but lengthened the acquisition (1424 ns at tt, 1508 ns at ss on the gain path), so it was dropped. Repeating the gain step from the tap at which the mode was lost, rather than from its starting tap, gave 1420 / 1500 / 1488 ns on the gain path, because the retry counted a whole window before the next tap change.
+
+The logic bench's case for DR-19 counted finished searches. The first search is now abandoned when the flip is read, so the case counts searches where they start, and still requires two of them and one failed check.
