@@ -250,4 +250,4 @@ That run of .ci/run passed, with its sign-off ending SIGNOFF OPEN (44 of 50 spec
 
 ## 9. Open items
 
-signoff/pending lists every row of the specification that is not yet met, with its best figure and reason, and every part and planted fault that is not built yet. doc/design_review.rst keeps the design review's findings with their covering tests, and doc/failures/ holds a short note on each design failure met so far.
+signoff/pending lists every row of the specification that is not yet met, with its best figure and reason, and every part and planted fault that is not built yet. One planted fault is built: tests/faults/logic_fail_count_cleared.patch brings back the clearing of the failure count by a mode lost in lock, and row logic_fallback_paths catches it (logic bench on a patched copy at 21:17 UTC on 23 December 2026: fallback_failures 5, against 0 without it). doc/design_review.rst keeps the design review's findings with their covering tests, and doc/failures/ holds a short note on each design failure met so far.
