@@ -7,8 +7,11 @@ CONFIG  := signoff/guilloche.toml
 CORNER  ?= tt
 RECORD  := doc/records
 
+CROSSINGS := slow-cold fast-hot slow-rc-low fast-rc-high
+
 .PHONY: all setup test lock loop model logic vco pump divider ldo supply mismatch jitter \
-        supply-full margins plots signoff clean
+        supply-full margins crossings crossings-summary $(addprefix crossing-,$(CROSSINGS)) \
+        plots signoff clean
 
 all: test
 
@@ -52,6 +55,19 @@ supply-full: setup
 MARGIN_JOBS ?= 2
 margins: setup
 	$(PYTHON) benches/margins.py --jobs $(MARGIN_JOBS) $(MARGIN_ARGS)
+
+# vco, ldo, pump and model benches at the corner crossings, one bench at a time
+# per crossing and CROSSING_CORES ngspice runs at once; each run is recorded in
+# doc/records/crossings/ and the rows in doc/records/crossings.md
+CROSSING_CORES ?= 3
+crossings: setup
+	$(PYTHON) benches/crossings.py --cores $(CROSSING_CORES)
+
+$(addprefix crossing-,$(CROSSINGS)): crossing-%: setup
+	$(PYTHON) benches/crossings.py --cores $(CROSSING_CORES) $*
+
+crossings-summary:
+	$(PYTHON) benches/crossings.py --summary
 
 # ------------------------------------------------------------------------------
 #  Datasheet plots from the last sign-off run

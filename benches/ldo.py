@@ -37,9 +37,17 @@ CLAMP = 0.4            # clamp at the start of each later level
 SETTLE = 0.3           # skipped after a clamp lets go
 STEP = 3               # ps, print step of the ring runs
 FINER_STEP = 2         # ps, after a time step too small
-# At ff both regulated runs stopped with a time step too small at 3 ps once
-# the clamps let go, and ran again at 2 ps, so ff starts them at 2 ps.
-FIRST_STEP = {"ff": FINER_STEP}
+# The regulated runs take their step from the fastest ring period that the
+# load run measured, 60 steps a cycle in whole picoseconds and at most STEP.
+# At 3 ps a ring near 6 GHz stopped with a time step too small once the
+# clamps let go, and ran again at 2 ps.
+STEPS_PER_CYCLE = 60
+
+
+def ring_step(points):
+    """Print step (ps) of a regulated run from the load run's frequencies."""
+    period_ps = 1e12 / max(point[3] for point in points)
+    return max(1, min(STEP, int(period_ps / STEPS_PER_CYCLE)))
 
 # ------------------------------------------------------------------------------
 #  Regulator transients (tap step, load step, turn-on)
@@ -347,17 +355,17 @@ def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP):
               f".tran {step}p {stop}n uic",
               ".save v(vreg) v(vin) v(ph00)", ".end", ""]
     text = "\n".join(lines)
+    # one write, since the two regulated runs print from their own threads
+    sys.stdout.write(f"note: the {name} regulated run steps at {step} ps\n")
     # a run stopped with a time step too small goes again at 2 ps
     folder = spice.run_folder(f"ldo/{stamp}/reg_{name}")
     try:
         result = spice.run(text, folder, "reg", stop=stop * 1e-9)
-    except spice.SimulationError:
-        log = folder / "reg.log"
-        if step == FINER_STEP or not (log.is_file()
-                                      and "timestep too small" in log.read_text(errors="replace").lower()):
+    except spice.SimulationError as error:
+        if step <= FINER_STEP or not spice.stalled(error):
             raise
-        print(f"note: the {name} regulated run stopped with a time step too small at {step} ps "
-              f"and ran again at {FINER_STEP} ps")
+        sys.stdout.write(f"note: the {name} regulated run stopped with a time step too small "
+                         f"at {step} ps and ran again at {FINER_STEP} ps\n")
         text = text.replace(f".tran {step}p ", f".tran {FINER_STEP}p ")
         result = spice.run(text, spice.run_folder(f"ldo/{stamp}/reg_{name}"), "reg",
                            stop=stop * 1e-9)
@@ -415,7 +423,7 @@ def main():
     with ThreadPoolExecutor(jobs) as pool:
         regulated = dict(zip(RINGS, pool.map(
             lambda n: ring_regulated(header, netlist, args.ldo, vdd, n, states[n], stamp,
-                                     FIRST_STEP.get(corner, STEP)), RINGS)))
+                                     ring_step(found[n])), RINGS)))
 
     worst = {}
     for name in RINGS:

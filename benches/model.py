@@ -191,7 +191,9 @@ def run_supply(header, netlist, folder, vdd, taps):
              "xbias ldo_en ibias_cp ibias_ldo vdd vss bias",
              "xldo vin vreg ldo_en vdd vss ibias_ldo ldo",
              ".ends model_supply_core",
-             f"Vdd vdd 0 {vdd:.6g}", f"Ven ldo_en 0 {vdd:.6g}", f"Vvin vin 0 {taps[0]:.6g}"]
+             f"Vdd vdd 0 {vdd:.6g}", f"Ven ldo_en_s 0 {vdd:.6g}",
+             f"Ren ldo_en_s ldo_en {SOURCE_OHMS}", "Cw_ldo_en ldo_en 0 {cwire}",
+             f"Vvin vin 0 {taps[0]:.6g}"]
     for index, load in enumerate(SUPPLY_LOADS):
         name = "xcore" if index == 0 else f"xload{index}"
         lines += [f"{name} vin vreg{index} ldo_en vdd 0 model_supply_core",
@@ -344,9 +346,21 @@ def run_ring(header, netlist, folder, fallback, bands, taps, vdd, tag, extra=0.0
 VSET_FIRST = 40e-9     # precharge from 0 V at the first tap
 VSET_LEVEL = 6e-9      # each later tap
 VSET_TRIM = 7          # largest C1, the slowest precharge
-# The supply and inputs ramp over 0.5 ns and every input carries 20 fF, because
-# with 0.1 ns ramps the ff run stopped at vsel0 with a time step too small.
-VSET_RAMP = 0.5e-9
+VSET_RAMP = 0.5e-9     # supply and static inputs
+
+# vsel0 carries about 200 fF of select gates (two 1200-fin devices of the
+# precharge tree), so through 1 kOhm it rises over some 200 ps and the code-0
+# decode behind it switches within a few picoseconds. With ngspice's default
+# chgtol of 1e-14 C the error control never cuts the step, and at ff with the
+# passives at +20 % a 20 ps step across that switching failed to converge at
+# vsel0 (doc/failures/crossing-code-input-step.md). The error control is
+# switched on, and the largest step is the fastest source edge of the deck.
+CONTROLLED = ".options method=trap chgtol=1e-20 trtol=1"
+
+
+def edge_step(*edges):
+    """Largest time step of a deck under error control: its fastest source edge."""
+    return min(edges)
 
 
 def vset_deck(header, netlist, vdd):
@@ -367,6 +381,10 @@ def vset_deck(header, netlist, vdd):
         statics[f"icp{bit}"] = 0.0
     for name, value in statics.items():
         lines.append(f"V{name} {name}_s 0 PWL(0 0 {VSET_RAMP:g} {value:.6g})")
+    # Each input keeps 20 fF for its route from the control logic. Taken off,
+    # the select edges reach the tree sooner and the taps read up to 0.04 mV
+    # lower 6 ns later (vset deck, tt, 20:40 UTC), enough to move the codes
+    # that the logic chooses on the fit.
     for name in [f"vsel{bit}" for bit in range(3)] + list(statics):
         lines += [f"R{name} {name}_s {name} {SOURCE_OHMS}", f"Cw_{name} {name} 0 {{cwire}}",
                   f"Cin_{name} {name} 0 {VIN_CAP:g}"]
@@ -376,8 +394,8 @@ def vset_deck(header, netlist, vdd):
               "xpump up upb dn dnb icp0 icp1 icp2 cp_en vctrl ibias_cp vdd 0 charge_pump",
               "xldo vin vreg ldo_en vdd 0 ibias_ldo ldo",
               "Rload vreg 0 {1k*rscale}",
-              ".options method=trap",
-              f".tran 10p {stop:.12g} 0 20p uic",
+              CONTROLLED,
+              f".tran 10p {stop:.12g} 0 {edge_step(EDGE, VSET_RAMP):.4g} uic",
               ".save v(vin) v(vctrl) v(vint)", ".end", ""]
     return "\n".join(lines), starts, stop
 

@@ -47,10 +47,18 @@ Cup    up    0    {cwire}
 Cupb   upb   0    {cwire}
 Cdn    dn    0    {cwire}
 Cdnb   dnb   0    {cwire}
-Ven    en    0    {vdd}
-Vb0    b0    0    {vdd*b0}
-Vb1    b1    0    {vdd*b1}
-Vb2    b2    0    {vdd*b2}
+Ven    ens   0    {vdd}
+Vb0    b0s   0    {vdd*b0}
+Vb1    b1s   0    {vdd*b1}
+Vb2    b2s   0    {vdd*b2}
+Ren    ens   en   1k
+Rb0    b0s   b0   1k
+Rb1    b1s   b1   1k
+Rb2    b2s   b2   1k
+Cen    en    0    {cwire}
+Cb0    b0    0    {cwire}
+Cb1    b1    0    {cwire}
+Cb2    b2    0    {cwire}
 
 xpump  up upb dn dnb b0 b1 b2 en out icp vdd 0 charge_pump
 

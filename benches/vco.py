@@ -88,7 +88,9 @@ LDO_START = """* regulator operating point
 .param vtsigma=0
 Vdd  vdd  0 {{vdd}}
 Vin  vin  0 {vin}
-Ven  en   0 {{vdd}}
+Ven  sen  0 {{vdd}}
+Ren  sen  en 1k
+Cw_en en  0 {{cwire}}
 Xbias en ibias_cp ibias_ldo vdd 0 bias
 Ncp  ibias_cp ibias_cp vdd vdd pmos_lvt nfin=11 l=40n delvtrand={{agauss(0,vtsigma,1)}}
 Xldo vin vreg en vdd 0 ibias_ldo ldo
@@ -190,7 +192,7 @@ def simulate(text, name, stop_ns):
     try:
         return spice.run(text, spice.run_folder(name), stop=stop_ns * 1e-9)
     except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
+        if not spice.stalled(error):
             raise
     finer = re.sub(r"^\.tran \d+p ", ".tran 2p ", text, flags=re.M)
     return spice.run(finer, spice.run_folder(name), stop=stop_ns * 1e-9)

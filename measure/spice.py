@@ -13,7 +13,19 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, log="", returncode=None):
+        super().__init__(message)
+        self.log = log
+        self.returncode = returncode
+
+
+def stalled(error):
+    """True when a failed run stopped on a time step too small.
+
+    The whole log is read, because ngspice can exit with code 1 after that
+    message and leave only its closing banner at the tail.
+    """
+    return isinstance(error, SimulationError) and "timestep too small" in error.log.lower()
 
 
 # ------------------------------------------------------------------------------
@@ -109,12 +121,17 @@ def run(deck, folder, name="run", stop=None):
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     log += done.stdout
     if done.returncode != 0:
-        raise SimulationError(f"{deck_path}: ngspice exit {done.returncode}\n{tail(log)}")
+        first = next((line.strip() for line in log.splitlines()
+                      if any(word in line.lower() for word in FATAL)
+                      and "warning" not in line.lower()), "")
+        raise SimulationError(f"{deck_path}: ngspice exit {done.returncode}"
+                              + (f": {first}" if first else "") + f"\n{tail(log)}",
+                              log, done.returncode)
     for line in log.lower().splitlines():
         if any(word in line for word in FATAL) and "warning" not in line:
-            raise SimulationError(f"{deck_path}: {line.strip()}\n{tail(log)}")
+            raise SimulationError(f"{deck_path}: {line.strip()}\n{tail(log)}", log, 0)
     if not raw_path.exists():
-        raise SimulationError(f"{deck_path}: no raw file written\n{tail(log)}")
+        raise SimulationError(f"{deck_path}: no raw file written\n{tail(log)}", log, 0)
 
     plots = read_raw(raw_path)
     if stop is not None:
@@ -123,7 +140,8 @@ def run(deck, folder, name="run", stop=None):
             raise SimulationError(f"{deck_path}: no transient plot")
         reached = tran[-1]["time"][-1]
         if reached < stop * (1 - 1e-6):
-            raise SimulationError(f"{deck_path}: stopped at {reached:.4g} s of {stop:.4g} s")
+            raise SimulationError(f"{deck_path}: stopped at {reached:.4g} s of {stop:.4g} s",
+                                  log, 0)
     return Result(plots, log)
 
 

@@ -212,3 +212,26 @@ def test_mismatch_only_keeps_every_draw():
 def test_mismatch_only_garbled_group():
     with pytest.raises(ValueError):
         spice.mismatch_only(DRAWN, [":Nr"])
+
+
+# ------------------------------------------------------------------------------
+#  Failed runs
+# ------------------------------------------------------------------------------
+
+def test_failed_run_keeps_exit_code_and_whole_log(tmp_path):
+    deck = DIVIDER.replace(".op", ".include nokit_missing.sp\n.op")
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.run(deck, tmp_path, "missing")
+    assert caught.value.returncode != 0
+    assert "nokit_missing.sp" in caught.value.log
+    assert not spice.stalled(caught.value)
+
+
+def test_stalled_reads_the_whole_log():
+    banner = "\n".join(f"closing banner line {k}" for k in range(40))
+    log = "doAnalyses: TRAN:  Timestep too small; time = 7.04e-10\n" + banner
+    error = spice.SimulationError(f"run.sp: ngspice exit 1\n{spice.tail(log)}", log, 1)
+    assert "too small" not in str(error).lower()
+    assert spice.stalled(error)
+    assert not spice.stalled(spice.SimulationError("run.sp: stopped at 1e-9 s of 2e-9 s"))
+    assert not spice.stalled(ValueError("timestep too small"))
