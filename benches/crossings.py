@@ -63,6 +63,40 @@ def commit():
     return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+def write_record(path, head, printed, output):
+    """Header, error lines, the bench's printed output and signoff's output."""
+    errors = [line for line in printed + output
+              if any(word in line.lower() for word in ERROR_WORDS) and not FIGURE.match(line)]
+    lines = head + ["", "## errors"] + (errors or ["none"])
+    lines += ["", "## bench output"] + printed + ["", "## signoff output"] + output
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sections(path):
+    """Header lines and the named sections of a record."""
+    head, parts, name = [], {}, None
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("## "):
+            name = line[3:].strip()
+            parts[name] = []
+        elif name is None:
+            head.append(line)
+        else:
+            parts[name].append(line)
+    for name in parts:
+        while parts[name] and not parts[name][-1]:
+            parts[name].pop()
+    while head and not head[-1]:
+        head.pop()
+    return head, parts
+
+
+def refresh(path):
+    """Error lines of a record taken again from its own outputs."""
+    head, parts = sections(path)
+    write_record(path, head, parts.get("bench output", []), parts.get("signoff output", []))
+
+
 def run_one(crossing, bench, lock):
     args = command(crossing, bench)
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
@@ -80,8 +114,6 @@ def run_one(crossing, bench, lock):
     # is taken from its message; a run with no command log has none
     found = re.search(rf"the command of bench {bench} exited with (-?\d+)", output)
     bench_exit = int(found.group(1)) if found else (0 if logs and printed.strip() else None)
-    errors = [line for line in (printed + "\n" + output).splitlines()
-              if any(word in line.lower() for word in ERROR_WORDS)]
     lines = [f"# crossing {crossing} ({CROSSINGS[crossing]['about']}), bench {bench}",
              f"# command: {' '.join(args)}",
              f"# started {started} on commit {commit()}",
@@ -90,11 +122,9 @@ def run_one(crossing, bench, lock):
              f"# cpu_s {cpu:.1f}"]
     if not logs:
         lines.append("# no command.log was written")
-    lines += ["", "## errors"] + (errors or ["none"])
-    lines += ["", "## bench output"] + printed.rstrip("\n").splitlines()
-    lines += ["", "## signoff output"] + output.rstrip("\n").splitlines()
     RECORDS.mkdir(parents=True, exist_ok=True)
-    (RECORDS / f"{crossing}-{bench}.txt").write_text("\n".join(lines) + "\n")
+    write_record(RECORDS / f"{crossing}-{bench}.txt", lines, printed.rstrip("\n").splitlines(),
+                 output.rstrip("\n").splitlines())
     with lock:
         print(f"{time.strftime('%H:%M:%S')} {crossing} {bench}: exit {process.returncode}, "
               f"{cpu:.0f} CPU-s", flush=True)
@@ -193,6 +223,8 @@ def judge(row, record):
 
 
 def summary(crossings):
+    for path in sorted(RECORDS.glob("*.txt")):
+        refresh(path)
     records = {(c, b): read_record(RECORDS / f"{c}-{b}.txt") for c in crossings for b in BENCHES}
     table = rows()
     lines = ["# Block benches at the corner crossings", "",

@@ -33,6 +33,10 @@ FIRST = 2.5            # end of the first level of the load run
 LEVEL = 1.4            # each later level of the load run
 HOLD = 1.6             # clamps of the regulator run let go
 LEVEL_LDO = 2.1        # each level of the regulator run
+# A ring too slow for two whole periods in a level (ring A alone in band 0
+# at 1.1 to 1.7 GHz at the slow crossings) runs again with every level twice
+# as long, so that the corners keep their own timing.
+STRETCH = 2
 CLAMP = 0.4            # clamp at the start of each later level
 SETTLE = 0.3           # skipped after a clamp lets go
 STEP = 3               # ps, print step of the ring runs
@@ -137,10 +141,28 @@ def mean(t, y, start, end):
     return float(np.trapezoid(y[pick], t[pick]) / (t[pick][-1] - t[pick][0]))
 
 
-def ring_currents(header, netlist, name, vdd, stamp):
+def too_slow(error):
+    return isinstance(error, spice.SimulationError) and "fewer than two ring edges" in str(error)
+
+
+def stretched(run, name, *args):
+    """A ring run, once more with levels STRETCH times as long if the ring is too slow."""
+    try:
+        return run(*args)
+    except spice.SimulationError as error:
+        if not too_slow(error):
+            raise
+        kind = "load" if run is ring_currents else "regulated"
+        sys.stdout.write(f"note: the {name} {kind} run held fewer than two periods in a "
+                         f"level and ran again with levels {STRETCH} times as long\n")
+        return run(*args, stretch=STRETCH)
+
+
+def ring_currents(header, netlist, name, vdd, stamp, stretch=1):
     """Mean current and frequency of the ring at vreg = 2 x each tap."""
-    starts = [0] + [FIRST + LEVEL * k for k in range(len(TAPS) - 1)]
-    stop = starts[-1] + LEVEL
+    first_end, level = FIRST * stretch, LEVEL * stretch
+    starts = [0] + [first_end + level * k for k in range(len(TAPS) - 1)]
+    stop = starts[-1] + level
     deck = "\n".join([
         f"* ring load {name}", includes(header, netlist),
         f"Vdd vdd 0 {vdd}",
@@ -156,7 +178,7 @@ def ring_currents(header, netlist, name, vdd, stamp):
     out = []
     for k, start in enumerate(starts):
         begin = (start + SETTLE if k else 1.0) * 1e-9
-        first, last = whole_cycles(t, edges, begin, (start + (LEVEL if k else FIRST)) * 1e-9)
+        first, last = whole_cycles(t, edges, begin, (start + (level if k else first_end)) * 1e-9)
         count = np.count_nonzero((edges >= first) & (edges <= last)) - 1
         out.append((mean(t, result["v(vring)"], first, last), -mean(t, result["i(vsup)"], first, last),
                     count / (last - first)))
@@ -322,7 +344,7 @@ def shutdown(context):
 CLAMPED = ("vreg", "xldo.o1", "xldo.oz", "xldo.gate")
 
 
-def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP):
+def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP, stretch=1):
     """Regulator and ring through the five taps.
 
     Each level starts from the regulator's operating point with the ring's
@@ -332,8 +354,9 @@ def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP):
     longer than a ring run can afford, and the hold leaves only the error of
     the equivalent load to settle.
     """
-    starts = [0] + [HOLD + 0.1 + LEVEL_LDO * (k + 1) for k in range(len(TAPS) - 1)]
-    ends = starts[1:] + [starts[-1] + LEVEL_LDO]
+    level = LEVEL_LDO * stretch
+    starts = [0] + [HOLD + 0.1 + level * (k + 1) for k in range(len(TAPS) - 1)]
+    ends = starts[1:] + [starts[-1] + level]
     stop = ends[-1]
     hold = [f"0 1 {HOLD}n 1 {HOLD + 0.1}n 0"]
     for start in starts[1:]:
@@ -409,7 +432,8 @@ def main():
 
     # ring load at each tap
     with ThreadPoolExecutor(jobs) as pool:
-        found = dict(zip(RINGS, pool.map(lambda n: ring_currents(header, netlist, n, vdd, stamp), RINGS)))
+        found = dict(zip(RINGS, pool.map(
+            lambda n: stretched(ring_currents, n, header, netlist, n, vdd, stamp), RINGS)))
 
     # regulator operating points with the equivalent loads
     states = {}
@@ -422,8 +446,8 @@ def main():
     # regulator with the real ring
     with ThreadPoolExecutor(jobs) as pool:
         regulated = dict(zip(RINGS, pool.map(
-            lambda n: ring_regulated(header, netlist, args.ldo, vdd, n, states[n], stamp,
-                                     ring_step(found[n])), RINGS)))
+            lambda n: stretched(ring_regulated, n, header, netlist, args.ldo, vdd, n, states[n],
+                                stamp, ring_step(found[n])), RINGS)))
 
     worst = {}
     for name in RINGS:

@@ -310,10 +310,8 @@ def run_ring(header, netlist, folder, fallback, bands, taps, vdd, tag, extra=0.0
         try:
             result = spice.run(text, Path(folder) / tag, tag, stop=stop)
             break
-        except spice.SimulationError:
-            log = Path(folder) / tag / f"{tag}.log"
-            stalled = log.is_file() and "timestep too small" in log.read_text().lower()
-            if not stalled or step == RING_STEPS[-1]:
+        except spice.SimulationError as error:
+            if not spice.stalled(error) or step == RING_STEPS[-1]:
                 raise
     t = result["time"]
     vreg = result["v(vreg)"]
