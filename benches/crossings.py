@@ -58,7 +58,9 @@ def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True)
     name = done.stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # only the files that a bench run reads count as a change
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                            "benches", "measure", "spice", "signoff", "model", "rtl"], cwd=ROOT,
                            stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True)
     return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
@@ -240,12 +242,14 @@ def summary(crossings):
         arguments = f"--corner {setting['corner']} " + " ".join(f"--at {a}" for a in setting["at"])
         lines.append(f"| {name} | {setting['about']} | `{arguments}` |")
 
+    lines += ["", "Each record in doc/records/crossings/ names its command, commit, exit codes and "
+              "CPU time. A miss or a stopped run is written up in doc/failures/crossing-*.md."]
     lines += ["", "## 2. Rows", "",
               "Every specification and project row of these benches is given below against its "
               "limit. A run that exits non-zero or prints no figure for a row fails that row. "
               "Stretch rows gate nothing and are marked.", "",
-              "| Row | Figure | Limit | " + " | ".join(crossings) + " |",
-              "|---|---|---|" + "---|" * len(crossings)]
+              "| Row | Kind | Figure | Limit | " + " | ".join(crossings) + " |",
+              "|---|---|---|---|" + "---|" * len(crossings)]
     failed = {name: 0 for name in crossings}
     for row in table:
         cells = []
@@ -255,7 +259,8 @@ def summary(crossings):
                 failed[name] += 1
             cells.append(text)
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {label} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + " |")
+        lines.append(f"| {label} | {row['source']} | {row['figure']} | {limit_text(row)} | "
+                     + " | ".join(cells) + " |")
     lines += ["", "The count of failed rows that gate (stretch rows left out) is given below.", "",
               "| Crossing | Failed rows | Verdict |", "|---|---|---|"]
     for name in crossings:

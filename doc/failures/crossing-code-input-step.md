@@ -36,10 +36,16 @@ The bench runs before the change are from commit b304eeb, the runs after from th
 | Bench and corner | Before (CPU-s) | After (CPU-s) | What moved |
 |---|---|---|---|
 | model, ff with passives at +20 % | 52, stopped at 0.70 ns | 515 | runs through |
-| model, tt | 349 | 378 | see below |
+| model, tt | 349 | 378 and 387 | see section 5 |
 | vco, tt | 442 | 424 | none of 174 figures |
-| ldo, tt | 129 | 121 | none of 137 figures |
+| ldo, tt | 129 | 121 and 163 | none of 137 figures, also after the stretched rerun of crossing-slow-cold.md was added |
 | ldo, ff | 160 | 151 | the light ring now steps at 3 ps and ran through: 9 of 137 figures moved, light_vin300_error_pct 0.0240 to 0.0246 % and light_vin300_drift_mv -0.113 to -0.117 mV (microvolts), ldo_error_pct unchanged |
 | pump, tt | 76 | 75 | 14 of 72 figures, by 0.002 % at most, except idn_iup_mismatch_pct 1.804 to 1.794 % |
 
-The model run at tt after the change above was made without the 20 fF on the inputs, and its codes moved as section 3 gives. The run with the 20 fF kept is in section 5.
+The first model run at tt after the change was made without the 20 fF on the inputs, and its codes moved as section 3 gives. The second is the final deck, with the 20 fF kept.
+
+## 5. Model bench at tt with the final deck
+
+Against the run before the change, 141 of the 176 values of the fit file moved, by 0.10 % at most (ldo_tau), the ring tables by 0.05 % at most and the taps by 7 uV at most, inside the 0.4 % that the README gives for the model figures. Of the 43 printed figures, the rows bw_min_mhz, bw_max_mhz, peaking_db, cold_lock_ns, relock_n_ns, relock_dropout_ns and mode_flip_cold_lock_ns moved by 0.02 % at most or not at all. Two figures that follow a discrete choice of the logic moved more: at N = 13 the gain trim took another pump code (bw_n13_mhz 11.68 to 13.95 MHz, under bw_max_mhz), and cold_lock_fallback_ns went from 1142 to 1174 ns, against 1500 ns. temp_ramp_phase_error_max_ps, which no row reads, went from 12.8 to 9.6 ps.
+
+The crossing records whose header reads "with uncommitted changes" ran while the working tree held the crossing script, the documents and, from 20:47 UTC, the model bench's stalled-run check written as a call to spice.stalled (the same whole-log test as before) ahead of commit 8e5491d.

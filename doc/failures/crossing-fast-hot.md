@@ -1,6 +1,6 @@
 # Crossing fast-hot: band bottoms, pump clamp and two bench stops
 
-The crossing is the ff corner at 125 C and 0.665 V (`--corner ff --at temp=125 --at vdd=0.665`), with the passives at the ff corner's -20 %. All four benches miss a row or stop here. The records are doc/records/crossings/fast-hot-*.txt from the runs of 20:42 to 20:55 UTC on 23 December 2026 (commit 65711a4, schematic).
+The crossing is the ff corner at 125 C and 0.665 V (`--corner ff --at temp=125 --at vdd=0.665`), with the passives at the ff corner's -20 %. All four benches miss a row or stop here. The records are doc/records/crossings/fast-hot-*.txt from the runs of 20:42 to 20:55 UTC on 23 December 2026 (commit 65711a4, schematic) and of the ldo bench at 21:21 UTC (commit 8e5491d).
 
 ## 1. vco bench: lowest band above 2.0 GHz
 
@@ -34,7 +34,7 @@ The clamp must stay above 0.30 V and below 320 mV (vctrl_clamp) at every corner.
 
 ### What failed
 
-The ldo bench stopped with "highest band spans 3.26-5.41 GHz, not 3.0 GHz". The accuracy figures had been printed (ldo_error_pct 0.69 %), but a bench that exits non-zero gives no figure, so ldo_accuracy fails at this crossing.
+The ldo bench stopped with "highest band spans 3.26-5.41 GHz, not 3.0 GHz". The accuracy figures had been printed (ldo_error_pct 0.69 %, the same in the rerun on commit 8e5491d), but a bench that exits non-zero gives no figure, so ldo_accuracy fails at this crossing.
 
 ### Cause
 
