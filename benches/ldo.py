@@ -33,13 +33,25 @@ FIRST = 2.5            # end of the first level of the load run
 LEVEL = 1.4            # each later level of the load run
 HOLD = 1.6             # clamps of the regulator run let go
 LEVEL_LDO = 2.1        # each level of the regulator run
+# A ring too slow for two whole periods in a level (ring A alone in band 0
+# at 1.1 to 1.7 GHz at the slow crossings) runs again with every level twice
+# as long, so that the corners keep their own timing.
+STRETCH = 2
 CLAMP = 0.4            # clamp at the start of each later level
 SETTLE = 0.3           # skipped after a clamp lets go
 STEP = 3               # ps, print step of the ring runs
 FINER_STEP = 2         # ps, after a time step too small
-# At ff both regulated runs stopped with a time step too small at 3 ps once
-# the clamps let go, and ran again at 2 ps, so ff starts them at 2 ps.
-FIRST_STEP = {"ff": FINER_STEP}
+# The regulated runs take their step from the fastest ring period that the
+# load run measured, 60 steps a cycle in whole picoseconds and at most STEP.
+# At 3 ps a ring near 6 GHz stopped with a time step too small once the
+# clamps let go, and ran again at 2 ps.
+STEPS_PER_CYCLE = 60
+
+
+def ring_step(points):
+    """Print step (ps) of a regulated run from the load run's frequencies."""
+    period_ps = 1e12 / max(point[3] for point in points)
+    return max(1, min(STEP, int(period_ps / STEPS_PER_CYCLE)))
 
 # ------------------------------------------------------------------------------
 #  Regulator transients (tap step, load step, turn-on)
@@ -129,10 +141,28 @@ def mean(t, y, start, end):
     return float(np.trapezoid(y[pick], t[pick]) / (t[pick][-1] - t[pick][0]))
 
 
-def ring_currents(header, netlist, name, vdd, stamp):
+def too_slow(error):
+    return isinstance(error, spice.SimulationError) and "fewer than two ring edges" in str(error)
+
+
+def stretched(run, name, *args):
+    """A ring run, once more with levels STRETCH times as long if the ring is too slow."""
+    try:
+        return run(*args)
+    except spice.SimulationError as error:
+        if not too_slow(error):
+            raise
+        kind = "load" if run is ring_currents else "regulated"
+        sys.stdout.write(f"note: the {name} {kind} run held fewer than two periods in a "
+                         f"level and ran again with levels {STRETCH} times as long\n")
+        return run(*args, stretch=STRETCH)
+
+
+def ring_currents(header, netlist, name, vdd, stamp, stretch=1):
     """Mean current and frequency of the ring at vreg = 2 x each tap."""
-    starts = [0] + [FIRST + LEVEL * k for k in range(len(TAPS) - 1)]
-    stop = starts[-1] + LEVEL
+    first_end, level = FIRST * stretch, LEVEL * stretch
+    starts = [0] + [first_end + level * k for k in range(len(TAPS) - 1)]
+    stop = starts[-1] + level
     deck = "\n".join([
         f"* ring load {name}", includes(header, netlist),
         f"Vdd vdd 0 {vdd}",
@@ -148,7 +178,7 @@ def ring_currents(header, netlist, name, vdd, stamp):
     out = []
     for k, start in enumerate(starts):
         begin = (start + SETTLE if k else 1.0) * 1e-9
-        first, last = whole_cycles(t, edges, begin, (start + (LEVEL if k else FIRST)) * 1e-9)
+        first, last = whole_cycles(t, edges, begin, (start + (level if k else first_end)) * 1e-9)
         count = np.count_nonzero((edges >= first) & (edges <= last)) - 1
         out.append((mean(t, result["v(vring)"], first, last), -mean(t, result["i(vsup)"], first, last),
                     count / (last - first)))
@@ -314,7 +344,7 @@ def shutdown(context):
 CLAMPED = ("vreg", "xldo.o1", "xldo.oz", "xldo.gate")
 
 
-def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP):
+def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP, stretch=1):
     """Regulator and ring through the five taps.
 
     Each level starts from the regulator's operating point with the ring's
@@ -324,8 +354,9 @@ def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP):
     longer than a ring run can afford, and the hold leaves only the error of
     the equivalent load to settle.
     """
-    starts = [0] + [HOLD + 0.1 + LEVEL_LDO * (k + 1) for k in range(len(TAPS) - 1)]
-    ends = starts[1:] + [starts[-1] + LEVEL_LDO]
+    level = LEVEL_LDO * stretch
+    starts = [0] + [HOLD + 0.1 + level * (k + 1) for k in range(len(TAPS) - 1)]
+    ends = starts[1:] + [starts[-1] + level]
     stop = ends[-1]
     hold = [f"0 1 {HOLD}n 1 {HOLD + 0.1}n 0"]
     for start in starts[1:]:
@@ -347,17 +378,17 @@ def ring_regulated(header, netlist, ldo, vdd, name, states, stamp, step=STEP):
               f".tran {step}p {stop}n uic",
               ".save v(vreg) v(vin) v(ph00)", ".end", ""]
     text = "\n".join(lines)
+    # one write, since the two regulated runs print from their own threads
+    sys.stdout.write(f"note: the {name} regulated run steps at {step} ps\n")
     # a run stopped with a time step too small goes again at 2 ps
     folder = spice.run_folder(f"ldo/{stamp}/reg_{name}")
     try:
         result = spice.run(text, folder, "reg", stop=stop * 1e-9)
-    except spice.SimulationError:
-        log = folder / "reg.log"
-        if step == FINER_STEP or not (log.is_file()
-                                      and "timestep too small" in log.read_text(errors="replace").lower()):
+    except spice.SimulationError as error:
+        if step <= FINER_STEP or not spice.stalled(error):
             raise
-        print(f"note: the {name} regulated run stopped with a time step too small at {step} ps "
-              f"and ran again at {FINER_STEP} ps")
+        sys.stdout.write(f"note: the {name} regulated run stopped with a time step too small "
+                         f"at {step} ps and ran again at {FINER_STEP} ps\n")
         text = text.replace(f".tran {step}p ", f".tran {FINER_STEP}p ")
         result = spice.run(text, spice.run_folder(f"ldo/{stamp}/reg_{name}"), "reg",
                            stop=stop * 1e-9)
@@ -401,7 +432,8 @@ def main():
 
     # ring load at each tap
     with ThreadPoolExecutor(jobs) as pool:
-        found = dict(zip(RINGS, pool.map(lambda n: ring_currents(header, netlist, n, vdd, stamp), RINGS)))
+        found = dict(zip(RINGS, pool.map(
+            lambda n: stretched(ring_currents, n, header, netlist, n, vdd, stamp), RINGS)))
 
     # regulator operating points with the equivalent loads
     states = {}
@@ -414,8 +446,8 @@ def main():
     # regulator with the real ring
     with ThreadPoolExecutor(jobs) as pool:
         regulated = dict(zip(RINGS, pool.map(
-            lambda n: ring_regulated(header, netlist, args.ldo, vdd, n, states[n], stamp,
-                                     FIRST_STEP.get(corner, STEP)), RINGS)))
+            lambda n: stretched(ring_regulated, n, header, netlist, args.ldo, vdd, n, states[n],
+                                stamp, ring_step(found[n])), RINGS)))
 
     worst = {}
     for name in RINGS:
