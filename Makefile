@@ -8,7 +8,7 @@ CORNER  ?= tt
 RECORD  := doc/records
 
 .PHONY: all setup test lock loop model logic vco pump divider ldo supply mismatch jitter \
-        supply-full margins plots signoff clean
+        supply-full power margins plots signoff clean
 
 all: test
 
@@ -45,6 +45,15 @@ logic: setup
 supply-full: setup
 	@mkdir -p $(RECORD)
 	$(PYTHON) benches/supply.py --full --corner $(CORNER) | tee $(RECORD)/supply-full-$(CORNER).txt
+
+# supply power of each core block near lock at 3.0 GHz in both modes, kept
+# under build/power (not part of CI); pipefail keeps a failed run failed
+# through tee
+power: SHELL := /bin/bash
+power: .SHELLFLAGS := -o pipefail -c
+power: setup
+	@mkdir -p build/power/$(CORNER)
+	$(PYTHON) benches/power.py --corner $(CORNER) | tee build/power/$(CORNER)/power.txt
 
 # every bench at every corner with cwire at 0.15 fF and at 0.3 fF, written to
 # doc/margins.md (MARGIN_JOBS benches at once; MARGIN_ARGS="--nominal
