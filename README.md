@@ -206,6 +206,7 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | `python3 benches/loop.py --full --fallback --corner C` | the whole transistor loop in fallback from the logic's fallback codes |
 | `make margins` | every bench at every corner with cwire at 0.15 and 0.3 fF, written to doc/margins.md |
 | `make supply-full` | the supply bench with whole ripple periods, recorded under doc/records |
+| `make power` | the supply power of each block of the core near lock at 3.0 GHz, in the 12-phase mode and in fallback (record doc/records/power-tt.txt) |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
 CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. The CPU time of each bench at each corner, as the benches print it in the clean-clone run of .ci/run at 12:03 UTC on 23 December 2026 (commit 653d5db, 8 cores), is given below. The divider bench prints none; its ngspice runs took about 160 s of analysis time a corner in the run of 07:06 UTC, which the last column uses. The last column is each bench's slowest corner times 2.1 with one core to itself, an estimate that was not run; every time limit is at least three times it.
