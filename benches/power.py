@@ -88,9 +88,11 @@ def source_name(pin, owner):
 def split_core():
     """guilloche_core with every supply pin fed through a 0 V source of its own.
 
-    Returns the text of guilloche_core_split and the names of its sources,
-    keyed by (pin, owner). Owners are instance names, or a load group for
-    the core's own load gates.
+    The copy is generated at run time and written under build/ only, and
+    spice/guilloche_core.sp, the product netlist, is left unchanged. Returns
+    the text of guilloche_core_split and the names of its sources, keyed by
+    (pin, owner). Owners are instance names, or a load group for the core's
+    own load gates.
     """
     body, ports = spice.subckt_lines(ROOT / "spice" / "guilloche_core.sp")
     lines, sources = [], {}
