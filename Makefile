@@ -7,8 +7,8 @@ CONFIG  := signoff/guilloche.toml
 CORNER  ?= tt
 RECORD  := doc/records
 
-.PHONY: all setup test lock loop model logic vco pump divider ldo supply mismatch jitter \
-        supply-full margins plots signoff clean
+.PHONY: all setup test lock loop model logic flow vco pump divider ldo supply mismatch jitter \
+        supply-full margins plots routed-plot signoff clean
 
 all: test
 
@@ -18,8 +18,11 @@ all: test
 setup:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
-	@for tool in ngspice iverilog vvp yosys signoff; do \
+	@for tool in ngspice iverilog vvp yosys openroad klayout make signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is needed"; exit 1; }; done
+	@test -f "$$FLOW_HOME/Makefile" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
+	@"$${PYTHON_EXE:-python3}" -c "import klayout.lay" 2>/dev/null || \
+	  { echo "PYTHON_EXE needs the klayout module"; exit 1; }
 
 # ------------------------------------------------------------------------------
 #  Unit tests of the measurement code
@@ -41,6 +44,10 @@ loop model vco pump divider ldo supply mismatch jitter: setup
 logic: setup
 	signoff sim $(CONFIG) logic
 
+# stock OpenROAD flow on the control logic, in build/flow
+flow: setup
+	signoff sim $(CONFIG) flow
+
 # full ripple periods of the supply bench, recorded under doc/records
 supply-full: setup
 	@mkdir -p $(RECORD)
@@ -58,6 +65,10 @@ margins: setup
 # ------------------------------------------------------------------------------
 plots: setup
 	$(PYTHON) doc/plots/plots.py build/signoff/guilloche
+
+# routed logic from the last flow run
+routed-plot: setup
+	"$${PYTHON_EXE:-python3}" doc/plots/routed_plot.py build/flow
 
 # ------------------------------------------------------------------------------
 #  Whole sign-off

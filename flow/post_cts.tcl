@@ -1,0 +1,13 @@
+# ==============================================================================
+#  post_cts.tcl  bounded timing repair after the clock tree
+# ==============================================================================
+
+# Setup repair is capped, since the trim unit's single-cycle arithmetic misses
+# the slow corner by over 3 ns and the flow's own repair spent more than ten
+# minutes on it for a tenth of a nanosecond. Hold is repaired in full.
+estimate_parasitics -placement
+repair_timing -setup -setup_margin $::env(SETUP_SLACK_MARGIN) \
+  -max_iterations 100 -skip_last_gasp -verbose
+repair_timing -hold -hold_margin $::env(HOLD_SLACK_MARGIN) -verbose
+detailed_placement
+check_placement -verbose
