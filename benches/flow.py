@@ -33,8 +33,34 @@ read_spef $::env(STA_SPEF)
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 report_units
+
+# Unannotated drivers are counted only where their net has a load
+with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
+set unannotated 0
+set loaded 0
+foreach line [split $annotation "\n"] {
+  set name [string trim $line]
+  if {$name eq "" || [string match "Found *" $name]} {
+    continue
+  }
+  incr unannotated
+  set pin [get_pins -quiet $name]
+  if {$pin eq ""} {
+    set pin [get_pins -quiet [string map {[ \\[ ] \\]} $name]]
+  }
+  if {$pin eq ""} {
+    incr loaded
+    continue
+  }
+  set net [get_nets -quiet -of_objects $pin]
+  if {$net ne "" && ([llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0
+                     || [llength [get_ports -quiet -of_objects $net]] > 0)} {
+    incr loaded
+  }
+}
 puts "annotation begin"
-report_parasitic_annotation
+puts "unannotated drivers $unannotated"
+puts "unannotated loaded drivers $loaded"
 puts "annotation end"
 puts "setup begin"
 report_worst_slack -max -digits 4
@@ -62,7 +88,7 @@ def make_variable(name):
                f"print-{name}"]
     environment = dict(os.environ, GUILLOCHE_ROOT=str(ROOT))
     result = subprocess.run(command, cwd=WORK, capture_output=True, text=True, env=environment)
-    match = re.search(rf"^{name}\s*=\s*(.*)$", result.stdout, re.M)
+    match = re.search(rf"^{name}\s*[:=]\s*(.*)$", result.stdout, re.M)
     if result.returncode or not match or not match.group(1).split():
         raise BenchError(f"the flow gives no {name}")
     files = match.group(1).split()
@@ -90,14 +116,16 @@ def route_violations():
     return listed
 
 
-def cell_count():
-    report = WORK / "reports" / DESIGN / "synth_stat.txt"
-    if not report.is_file():
-        return None
-    counts = re.findall(r"^\s*(\d+)\s+[\d.]+\s+cells\s*$|Number of cells:\s+(\d+)",
-                        report.read_text(), re.M)
-    values = [int(a or b) for a, b in counts]
-    return values[-1] if values else None
+def cell_counts():
+    metrics = WORK / "logs" / DESIGN / "6_report.json"
+    if not metrics.is_file():
+        raise BenchError(f"missing {metrics}")
+    try:
+        data = json.loads(metrics.read_text())
+        return (int(data["finish__design__instance__count__stdcell"]),
+                int(data["finish__design__instance__count__class:sequential_cell"]))
+    except (ValueError, KeyError) as error:
+        raise BenchError(f"{metrics} holds no cell count ({error})")
 
 
 # ------------------------------------------------------------------------------
@@ -113,7 +141,7 @@ def section(text, name):
 
 def worst_slack_ns(text, name):
     body = section(text, name)
-    match = re.search(r"^worst slack\s+(-?\d+(?:\.\d+)?)\s*$", body, re.M)
+    match = re.search(r"^worst slack(?: max| min)?\s+(-?\d+(?:\.\d+)?)\s*$", body, re.M)
     if not match:
         raise BenchError(f"unparsed {name} slack: {body.strip()!r}")
     return float(match.group(1)) * 1e-3
@@ -145,11 +173,12 @@ def time_corner(corner, libs, folder):
         raise BenchError(f"the {corner} corner's time unit is not 1ps, see {log}")
 
     annotation = section(text, "annotation")
-    unannotated = re.search(r"Not annotated\s+(\d+)|(\d+)\s+unannotated", annotation, re.I)
-    if not re.search(r"annotated", annotation, re.I):
-        raise BenchError(f"no parasitic annotation report at the {corner} corner")
-    if unannotated and int(unannotated.group(1) or unannotated.group(2)):
-        raise BenchError(f"nets without parasitics at the {corner} corner, see {log}")
+    loaded = re.search(r"^unannotated loaded drivers (\d+)$", annotation, re.M)
+    if not loaded:
+        raise BenchError(f"no parasitic annotation count at the {corner} corner, see {log}")
+    if int(loaded.group(1)):
+        raise BenchError(f"{loaded.group(1)} loaded nets without parasitics at the "
+                         f"{corner} corner, see {log}")
 
     return worst_slack_ns(text, "setup"), worst_slack_ns(text, "hold")
 
@@ -181,15 +210,15 @@ def main():
     slack = {}
     for corner, variable in CORNERS.items():
         slack[corner] = time_corner(corner, make_variable(variable), folder)
-    cells = cell_count()
+    cells, flops = cell_counts()
 
     print(f"route_violations = {violations}")
     for corner, (setup, hold) in slack.items():
         print(f"slack_{corner}_ns = {min(setup, hold):.4f}")
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
-    if cells is not None:
-        print(f"cells = {cells}")
+    print(f"cells = {cells}")
+    print(f"flops = {flops}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {wall:.1f}")

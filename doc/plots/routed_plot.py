@@ -16,6 +16,8 @@ import klayout.lay as lay
 HERE = Path(__file__).resolve().parent
 DESIGN = "asap7/guilloche_ctrl/base"
 SIZE = 640
+# Routing layers M2 to M7 in the platform's layer map, with their fill colours
+ROUTING = {20: 0x3070ff, 30: 0xff3030, 40: 0x30d030, 50: 0xffc020, 60: 0xd040ff, 70: 0x40e0e0}
 
 
 def main():
@@ -31,19 +33,23 @@ def main():
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layers))
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
 
-    # Cell interiors are dropped, so that the routing above them reads
+    # Routing only, since M1 fills every cell row
     for layer in view.each_layer():
-        if layer.source_layer in (1, 2, 7, 9, 10, 11, 12, 13, 88, 98, 99, 100, 235):
-            layer.visible = False
+        shown = layer.source_layer in ROUTING and layer.source_datatype == 0
+        layer.visible = shown
+        if shown:
+            layer.fill_color = ROUTING[layer.source_layer]
+            layer.frame_color = ROUTING[layer.source_layer]
+            layer.dither_pattern = 0
 
     target = HERE / "routed_logic.png"
-    view.save_image_with_options(str(target), SIZE, SIZE, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(str(target), SIZE, SIZE, 0, 1, 0, view.box(), False)
     print(f"wrote {target} ({target.stat().st_size // 1024} kB)")
 
 
