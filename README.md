@@ -163,6 +163,19 @@ The registers below are 8 bits wide, at 4-bit addresses, in the ref domain. Whil
 | 0xA, 0xB | PUMP_LOW, PUMP_HIGH | r | | stored pump codes of the four tap intervals |
 | 0xC | FAIL | r | 0 | [2:0] reason (below band 0, above band 7, gain not positive, dead ring), [7:3] sequencer state |
 
+### 5.1 Routed logic
+
+The control logic is taken through the stock OpenROAD flow on asap7 by flow/run.sh (settings in flow/config.mk, constraints in flow/constraints.sdc), in build/flow. The flow bench then counts the detailed router's violations from its final report and times the routed design with its extracted parasitics at the slow (SS, 0.63 V, 100 C) and the fast (FF, 0.77 V, 25 C) Liberty corner, one corner a session, with 5 % early and late derates. The clocks are given in the table below.
+
+| Clock | Port | Period (ps) | Source of the period |
+|---|---|---|---|
+| ref | ref_clk | 4000 | 250 MHz reference |
+| cnt_clk | cnt_clk | 632 | fvco/4 at 6.322 GHz, the VCO bench's highest frequency at ff (fallback) |
+| fb | fb | 1265 | fvco/8 at 6.322 GHz, free running before lock |
+| fb_lock | fb | 4000 | fb in lock, in phase with ref, timed once the tree is built |
+
+ref and cnt_clk, and fb and the other clocks, are asynchronous groups, since they meet through two-flop synchronisers. fb_lock is timed against ref, because the watchdog samples ref_gray on the falling edge of fb through one flop. The run of 20:51 to 21:26 UTC on 23 December 2026 (commit c716c71, 2 cores) took 35.1 minutes of wall time and 65.2 CPU minutes and placed 23,241 cells (659 flops). The router left no violation. The slow corner misses setup by 3.507 ns on the trim unit's single-cycle arithmetic (doc/failures/flow-trim-slow-corner.md), and the fast corner holds with 0.157 ns of setup and 0.020 ns of hold slack. doc/plots/routed_logic.png shows the routing layers of that run's GDS. No LVS is run on the routed logic, because no row reads one.
+
 ## 6. Real-number model
 
 model/ holds one real-number model a block (ring, mode flops, regulator, set-voltage ladder, pump, filter, PFD, lock window, divider) under the top guilloche_core_model, which has the core's control and clock ports. The ring integrates its phase at a frequency interpolated in ln f over the fitted vreg grid of its band and mode, and between the cold, nominal and hot tables in temperature. The regulator is its fitted line with a first-order lag, the filter is integrated exactly between pump events, and the PFD, window and divider carry their fitted delays. The models assert codes in range, vctrl inside 0.15 to 0.35 V while the pump runs, and no unknown on a port after reset.
@@ -195,13 +208,14 @@ The first runs on the reworked buffers (00:32 to 01:27 UTC, commit 87543ce) also
 
 ## 8. Running
 
-The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, Python 3.11 with NumPy, pytest and matplotlib, and the sign-off command `signoff`, which the project uses to judge the figures against the specification's rows. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME and KLayout's Python module (for the flow bench and its plot), Python 3.11 with NumPy, pytest and matplotlib, and the sign-off command `signoff`, which the project uses to judge the figures against the specification's rows. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make test` | the unit tests of the measurement code |
 | `make vco`, `make ldo`, `make supply`, `make pump`, `make divider`, `make model`, `make loop`, `make mismatch`, `make jitter` | one bench at one corner (CORNER=tt by default) |
 | `make logic` | the logic bench (no corners) |
+| `make flow` | the stock OpenROAD flow on the control logic and its corner timing (no corners, in build/flow) |
 | `make lock` | the whole transistor loop from the logic's codes at one corner, in one run |
 | `python3 benches/loop.py --full --fallback --corner C` | the whole transistor loop in fallback from the logic's fallback codes |
 | `make margins` | every bench at every corner with cwire at 0.15 and 0.3 fF, written to doc/margins.md |

@@ -2,7 +2,7 @@
 
 ## 1. What failed
 
-The routed control logic (flow bench on commit c716c71 with the bench fixes that followed, run of 20:51 to 21:26 UTC on 23 December 2026) misses setup at the slow corner by 3.507 ns, with the 5 % derate, so flow_slack_slow reads -3.507 ns. Hold holds there (0.064 ns), and the fast corner holds both (setup 0.157 ns, hold 0.020 ns). Fifteen endpoints fail, all of them bits of the pump code register in ctrl_trim.sv.
+The routed control logic (flow/run.sh on commit c716c71, run of 20:51 to 21:26 UTC on 23 December 2026, timed by benches/flow.py --reuse after it) misses setup at the slow corner by 3.507 ns, with the 5 % derate, so flow_slack_slow reads -3.507 ns. Hold holds there (0.064 ns), and the fast corner holds both (setup 0.157 ns, hold 0.020 ns). Fifteen endpoints fail, all of them bits of the pump code register in ctrl_trim.sv.
 
 ## 2. Cause
 
