@@ -3,8 +3,8 @@
 # ==============================================================================
 
 # Setup repair is capped, since the trim unit's single-cycle arithmetic misses
-# the slow corner by over 3 ns and the flow's own repair spent more than ten
-# minutes on it for a tenth of a nanosecond. Hold is repaired in full.
+# the slow corner by over 3 ns, and the flow's own repair after the tree had
+# gained 0.04 ns in seven minutes when it was stopped. Hold is repaired in full.
 estimate_parasitics -placement
 repair_timing -setup -setup_margin $::env(SETUP_SLACK_MARGIN) \
   -max_iterations 100 -skip_last_gasp -verbose

@@ -10,4 +10,4 @@ The pass that ran was the generic abc of Yosys's own synth script, not the flow'
 
 ## 3. Fix
 
-flow/config.mk sets SYNTH_ARGS = -noabc, so the generic pass is skipped and only the flow's own abc mapping runs, and ABC_CLOCK_PERIOD_IN_PS = 4000, since the SDC's periods are Tcl variables that the flow's own scan for a period does not read. Synthesis then took under three minutes.
+flow/config.mk sets SYNTH_ARGS = -noabc, so the generic pass is skipped and only the flow's own abc mapping runs, and ABC_CLOCK_PERIOD_IN_PS = 4000, since the SDC's periods are Tcl variables that the flow's own scan for a period does not read. Synthesis then took 54 s.
