@@ -9,9 +9,9 @@ RECORD  := doc/records
 
 CROSSINGS := slow-cold fast-hot slow-rc-low fast-rc-high
 
-.PHONY: all setup test lock loop model logic vco pump divider ldo supply mismatch jitter switch \
+.PHONY: all setup test lock loop model logic flow vco pump divider ldo supply mismatch jitter switch \
         supply-full power margins crossings crossings-summary $(addprefix crossing-,$(CROSSINGS)) \
-        plots signoff clean
+        plots routed-plot signoff clean
 
 all: test
 
@@ -21,8 +21,11 @@ all: test
 setup:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
-	@for tool in ngspice iverilog vvp yosys signoff; do \
+	@for tool in ngspice iverilog vvp yosys openroad klayout make signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is needed"; exit 1; }; done
+	@test -f "$$FLOW_HOME/Makefile" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
+	@"$${PYTHON_EXE:-python3}" -c "import klayout.lay" 2>/dev/null || \
+	  { echo "PYTHON_EXE needs the klayout module"; exit 1; }
 
 # ------------------------------------------------------------------------------
 #  Unit tests of the measurement code
@@ -43,6 +46,10 @@ loop model vco pump divider ldo supply mismatch jitter switch: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic
+
+# stock OpenROAD flow on the control logic, in build/flow
+flow: setup
+	signoff sim $(CONFIG) flow
 
 # full ripple periods of the supply bench, recorded under doc/records
 supply-full: setup
@@ -83,6 +90,10 @@ crossings-summary:
 # ------------------------------------------------------------------------------
 plots: setup
 	$(PYTHON) doc/plots/plots.py build/signoff/guilloche
+
+# routed logic from the last flow run
+routed-plot: setup
+	"$${PYTHON_EXE:-python3}" doc/plots/routed_plot.py build/flow
 
 # ------------------------------------------------------------------------------
 #  Whole sign-off
