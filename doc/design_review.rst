@@ -13,7 +13,7 @@ fix as built, the covering test or run, and whether that test exists in this
 tree today. DR-15 to DR-19 came from a second reading of the plan, and DR-20 to
 DR-28 from a review of the first closed loop as built, with runs of the ring
 under mismatch. DR-29 to DR-32 came from the mismatch, jitter and doubled-load
-runs, and DR-40 and DR-41 from a review of the fallback mode as built.
+runs, DR-39 from the crossing runs, and DR-40 to DR-42 from a review of the fallback mode as built.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -217,6 +217,12 @@ runs, and DR-40 and DR-41 from a review of the fallback mode as built.
      - A dummy phase buffer sits on every node but a0 and every phase output carries the same gate load, in the core and in the vco bench deck.
      - mismatch bench zero_sigma_deg 0.44 / 1.22 / 0.16 degrees (CI runs of 03:26 and 06:22 UTC on 23 December 2026); read in a window where the buffers' bias still settles, and about 0.14 degrees at tt from 9.3 ns on (listed as mismatch_window).
      - yes
+   * - DR-39
+     - The model bench at ff with the passives at +20 % stopped in its first block run, the set-voltage ladder's transient ending with a time step too small at 0.70 ns on a code input, so that crossing could not be measured; the VCO bench's retry at 2 ps read only the tail of the log and missed the error when ngspice exited with code 1.
+     - moderate
+     - vsel0 carries about 200 fF of select gates and rose through 1 kOhm while the default charge tolerance held the step at 20 ps, so Newton failed at the code-0 decode. The ladder deck runs under error control (chgtol 1e-20, trtol 1) with its largest step set by its fastest source edge, the pump pulse codes and enables are driven through 1 kOhm with wire load, the regulated ring's step follows the ring period measured in the same bench, and the retries read the whole log and ngspice's exit code (doc/failures/crossing-code-input-step.md).
+     - make crossings: the model bench runs through at ff with the passives at +20 % (494 CPU-s); the misses that remain at the crossings are recorded in doc/records/crossings.md and listed in signoff/pending.
+     - yes
    * - DR-40
      - Cold lock into fallback took 1580 / 1660 / 1636 ns at N = 12 when the ring lost its mode at the first band change of every search, because each failed recheck cost a whole search and the fallback searched again from code 0, and 2136 ns at tt when the mode was lost in the gain step. The row's figure came from the preset-release path alone.
      - serious
@@ -229,3 +235,9 @@ runs, and DR-40 and DR-41 from a review of the fallback mode as built.
      - A wrong word with the loop closed counts as a failed check, and the count is cleared only after 1024 reference cycles of lock. MODE[7:6] reads the path into fallback.
      - logic bench cases fallback_lock at tt, ss and ff and dr41_count_clear; planted fault logic_fail_count_cleared against row logic_fallback_paths.
      - yes. Fallback at the third loss and lock 956 / 1180 / 1172 ns after it (logic bench).
+   * - DR-42
+     - No transistor run switched the ring into or out of fallback, so the isolation switches opening on a running ring, the hold devices engaging, ring A's restart into three phases and the return to the 12-phase word were shown only in the model.
+     - moderate
+     - The switch bench starts the coupled ring in the 60 degree mode, raises fallback while it runs, and then restarts it in the logic's order (fallback low, preset one reference period later), through the regulator on the schematic at every corner.
+     - switch bench at tt, ss and ff (project rows switch_*): ring A settled within 2 / 2 / 1 cycles against 8, steps within 0.28 degrees on the nodes and 1.81 degrees on ph00, ph04 and ph08, held outputs under 1 mV, restart word 1010 with 12 phases at 330 degrees; planted fault ring_switch_phase (an isolation switch on the wrong phase of fallback) fails the step row at every corner.
+     - yes
