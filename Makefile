@@ -8,7 +8,7 @@ CORNER  ?= tt
 RECORD  := doc/records
 
 .PHONY: all setup test lock loop model logic vco pump divider ldo supply mismatch jitter switch \
-        supply-full margins plots signoff clean
+        supply-full mismatch-fallback margins plots signoff clean
 
 all: test
 
@@ -45,6 +45,15 @@ logic: setup
 supply-full: setup
 	@mkdir -p $(RECORD)
 	$(PYTHON) benches/supply.py --full --corner $(CORNER) | tee $(RECORD)/supply-full-$(CORNER).txt
+
+# fallback phase spacing under mismatch (ring A alone, seeds 1 to 10), recorded
+# under doc/records and not run by CI
+MISMATCH_JOBS ?= 2
+mismatch-fallback: setup
+	$(PYTHON) doc/records/record.py --output $(RECORD)/mismatch-fallback-$(CORNER).txt \
+	  --title "ring A phase spacing under mismatch at $(CORNER)" \
+	  --seeds "1 to 10 and zero sigma, delvtrand of 15 mV sigma on every transistor" \
+	  -- $(PYTHON) benches/mismatch.py --fallback --corner $(CORNER) --jobs $(MISMATCH_JOBS)
 
 # every bench at every corner with cwire at 0.15 fF and at 0.3 fF, written to
 # doc/margins.md (MARGIN_JOBS benches at once; MARGIN_ARGS="--nominal

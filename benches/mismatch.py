@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-#  mismatch.py  phase spacing of the twelve outputs under mismatch
+#  mismatch.py  phase spacing under mismatch, either mode
 # ==============================================================================
 
 import argparse
@@ -40,6 +40,11 @@ SWEEP = 0.08           # V of tap either side of the zero-sigma tap
 SWEEP_STEP = 0.0005    # V
 
 OUTPUTS = sorted(vco.CHAIN, key=lambda node: vco.PHASE[node])
+
+# fallback: ring A alone, ph00, ph04 and ph08 at 120 degree steps
+RING_A = ("a0", "a2", "a1")
+HELD = tuple(sorted(vco.PHASE[node] for node in vco.CHAIN if node not in RING_A))
+SUPPLY_UP = 0.1        # ns, end of the supply ramp
 
 
 # ------------------------------------------------------------------------------
@@ -131,7 +136,13 @@ def lag(header, netlist, vreg):
 #  Band and tap for 3.0 GHz
 # ------------------------------------------------------------------------------
 
-def scan(header, netlist, vdd, corner):
+def ring_freq(r, begin, end, vdd, fallback):
+    if fallback:
+        return vco.freq(r, begin, end, vdd, vco.FALL_PHASES, 2)
+    return vco.freq(r, begin, end, vdd)
+
+
+def scan(header, netlist, vdd, corner, fallback=False):
     """Band code nearest TARGET in ln f at SCAN_VREG, zero sigma.
 
     The deck is vco.drift()'s at the corner's temperature, stopped just
@@ -139,14 +150,16 @@ def scan(header, netlist, vdd, corner):
     frequencies are those of the full run. The frequency rises with the
     code, so the codes above the first one at or above TARGET lie farther
     away. If no code reached TARGET, the run is repeated over all eight.
+    In fallback ring A runs alone and each window holds vco.FALL_PERIODS.
     """
     lag(header, netlist, SCAN_VREG)
-    windows = [(vco.DRIFT_FIRST, vco.DRIFT_FIRST + vco.hold(0, SCAN_VREG, vco.PERIODS))]
+    periods = vco.FALL_PERIODS if fallback else vco.PERIODS
+    windows = [(vco.DRIFT_FIRST, vco.DRIFT_FIRST + vco.hold(0, SCAN_VREG, periods))]
     starts = [0.0]
     for code in range(1, 8):
         starts.append(windows[-1][1])
         begin = starts[-1] + vco.DRIFT_PRESET + vco.DRIFT_SETTLE
-        windows.append((begin, begin + vco.hold(code, SCAN_VREG, vco.PERIODS)))
+        windows.append((begin, begin + vco.hold(code, SCAN_VREG, periods)))
     pulses = [(start, start + vco.DRIFT_PRESET) for start in starts[1:]]
 
     reach = SCAN_REACH.get(corner)
@@ -162,9 +175,9 @@ def scan(header, netlist, vdd, corner):
         if last < 7:
             stop = float(f"{stop + 0.02:.3f}")
         text = vco.deck(header, netlist, list(zip(starts, range(8))), [(0, SCAN_VREG)], stop,
-                        preset=pulses)
-        r = vco.simulate(text, "mm_scan", stop)
-        f = [vco.freq(r, begin, end, vdd) for begin, end in windows[:last + 1]]
+                        preset=pulses, fallback=int(fallback))
+        r = vco.simulate(text, "mm3_scan" if fallback else "mm_scan", stop)
+        f = [ring_freq(r, begin, end, vdd, fallback) for begin, end in windows[:last + 1]]
         if any(upper <= lower for lower, upper in zip(f, f[1:])):
             raise spice.SimulationError("frequency does not rise with the band code: " + ", ".join(
                 f"{value / 1e9:.4f}" for value in f) + " GHz")
@@ -173,22 +186,24 @@ def scan(header, netlist, vdd, corner):
     return min(range(len(f)), key=lambda code: abs(math.log(f[code] / TARGET)))
 
 
-def tune(header, netlist, code, vdd):
+def tune(header, netlist, code, vdd, fallback=False):
     """vreg that gives TARGET on code, from a zero-sigma vreg staircase."""
     lag(header, netlist, TUNE[0])
+    periods = vco.FALL_PERIODS if fallback else vco.PERIODS
     windows, starts = [], [0.0]
     begin = TUNE_FIRST
     for index, vreg in enumerate(TUNE):
         if index:
             starts.append(windows[-1][1])
             begin = starts[-1] + vco.SETTLE
-        windows.append((begin, begin + vco.hold(code, vreg, vco.PERIODS)))
+        windows.append((begin, begin + vco.hold(code, vreg, periods)))
     stop = windows[-1][1]
-    text = vco.deck(header, netlist, [(0, code)], list(zip(starts, TUNE)), stop)
-    r = vco.simulate(klu(text), f"mm_tune_code{code}", stop)
+    text = vco.deck(header, netlist, [(0, code)], list(zip(starts, TUNE)), stop,
+                    fallback=int(fallback))
+    r = vco.simulate(klu(text), f"{'mm3' if fallback else 'mm'}_tune_code{code}", stop)
     # Fitted against the set vreg, not the measured one, so that the seed
     # runs see the same load error of the regulator.
-    f = [vco.freq(r, begin, end, vdd) for begin, end in windows]
+    f = [ring_freq(r, begin, end, vdd, fallback) for begin, end in windows]
     fit = np.polyfit(TUNE, np.log(f), 2)
     roots = np.roots(fit - np.array([0, 0, math.log(TARGET)]))
     roots = [x.real for x in roots if abs(x.imag) < 1e-9 and 0.38 <= x.real <= 0.62]
@@ -207,8 +222,8 @@ def edges_in(r, name, level, edge, start, stop):
     return times[(times >= start * 1e-9) & (times <= stop * 1e-9)]
 
 
-def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
-    """One run at code and vreg; every figure of the seed, zero sigma for None.
+def seed_sim(header, netlist, code, vreg, seed, include, tag, target, fallback=0):
+    """One run at code and vreg, zero sigma for seed None; run, stop and tap.
 
     A seed runs at its own tap, found from its regulator's sweep against the
     zero-sigma vreg target.
@@ -221,8 +236,13 @@ def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
         vreg = 2 * tap
     nodes = " ".join(f"v({node})" for node in vco.CHAIN)
     text = vco.deck(header, netlist, [(0, code)], [(0, vreg)], stop, seed=seed,
-                    saves=f".save {nodes} i(vdda)")
-    r = vco.simulate(klu(include(text)), f"mm_{tag}_seed{seed}", stop)
+                    saves=f".save {nodes} i(vdda)", fallback=fallback)
+    return vco.simulate(klu(include(text)), f"mm_{tag}_seed{seed}", stop), stop, tap
+
+
+def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
+    """Every figure of one seed in the 12-phase mode, zero sigma for None."""
+    r, stop, tap = seed_sim(header, netlist, code, vreg, seed, include, tag, target)
 
     out = {"f": vco.freq(r, START, stop, vdd), "word": vco.word(r, stop - 0.01, vdd),
            "vreg": vco.mean(r, "v(vreg)", START, stop), "tap": tap,
@@ -282,6 +302,98 @@ def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
     return out
 
 
+def fallback_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
+    """Every figure of one seed in fallback, zero sigma for None."""
+    r, stop, tap = seed_sim(header, netlist, code, vreg, seed, include, tag, target, fallback=1)
+    out = {"f": ring_freq(r, START, stop, vdd, True), "vreg": vco.mean(r, "v(vreg)", START, stop),
+           "tap": tap, "vreg_early": vco.mean(r, "v(vreg)", START, (START + stop) / 2),
+           "vreg_late": vco.mean(r, "v(vreg)", (START + stop) / 2, stop)}
+
+    # buffered outputs of ring A, both edges
+    for edge in ("rise", "fall"):
+        found = {node: edges_in(r, vco.PHASE[node], vdd / 2, edge, START, stop) for node in RING_A}
+        phase = waves.phases_deg(found, "a0")
+        ordered = [phase[node] for node in RING_A]
+        out[f"{edge}_error"] = waves.spacing_error_deg(ordered, 120.0)
+        out[f"{edge}_rms"] = waves.phase_rms_deg(ordered, 120.0)
+        if edge == "rise":
+            out["distinct"] = waves.distinct_phases(ordered)
+
+    # ring nodes at their own mean and buffer delay, as in seed_run
+    whole = START + math.floor((stop - START) * 1e-9 * out["f"]) / out["f"] * 1e9
+    level = {node: vco.mean(r, f"v({node})", START, whole) for node in RING_A}
+    found = {node: edges_in(r, node, level[node], "rise", START, stop) for node in RING_A}
+    reference = found["a0"]
+    ring = waves.phases_deg(found, reference)
+    ring = [ring[node] for node in RING_A]
+    buffered = {node: edges_in(r, vco.PHASE[node], vdd / 2, "rise", START, stop)
+                for node in RING_A}
+    through = waves.phases_deg(buffered, reference)
+    delay = [through[node] - ring[k] for k, node in enumerate(RING_A)]
+    grid = [120.0 * k + delay[k] for k in range(len(RING_A))]
+    out["ring_error"] = waves.spacing_error_deg(ring, 120.0)
+    out["ring_distinct"] = waves.distinct_phases(ring)
+    out["buffer_error"] = waves.spacing_error_deg(grid, 120.0)
+
+    # nine held outputs, in the window and from the end of the supply ramp
+    t = r["time"]
+    late = vco.window(r, START, stop)
+    early = t >= SUPPLY_UP * 1e-9
+    out["held"] = max(float(np.max(r[f"v({name})"][late])) for name in HELD)
+    out["held_start"] = max(float(np.max(r[f"v({name})"][early])) for name in HELD)
+
+    out["ring_mw"] = -vco.mean(r, "i(vdda)", START, stop) * vdd * 1e3
+    out["buffer_mw"] = -vco.mean(r, "i(vdd)", START, stop) * vdd * 1e3
+    return out
+
+
+def check_fallback(run, name):
+    if run["ring_distinct"] != 3:
+        raise spice.SimulationError(f"{name}: {run['ring_distinct']} distinct phases of ring A")
+    if abs(run["f"] / TARGET - 1) > 0.15:
+        raise spice.SimulationError(f"{name}: {run['f'] / 1e9:.3f} GHz, far from the target")
+
+
+def fallback_figures(zero, spread, runs):
+    """Figures of the fallback run, each named apart from the 12-phase ones."""
+    def worst(key):
+        return max(run[key] for run in spread)
+
+    def average(key):
+        return float(np.mean([run[key] for run in spread]))
+
+    def rms(key):
+        return float(np.sqrt(np.mean([run[key] ** 2 for run in spread])))
+
+    figures = {}
+    figures["f_3_ghz"] = zero["f"] / 1e9
+    figures["vreg_3_v"] = zero["vreg"]
+    figures["f_seed_min_3_ghz"] = min(run["f"] for run in spread) / 1e9
+    figures["f_seed_max_3_ghz"] = max(run["f"] for run in spread) / 1e9
+    figures["tap_seed_min_3_v"] = min(run["tap"] for run in spread)
+    figures["tap_seed_max_3_v"] = max(run["tap"] for run in spread)
+    figures["vreg_creep_3_mv"] = max(abs(run["vreg_late"] - run["vreg_early"]) for run in runs) * 1e3
+    figures["seeds"] = len(spread)
+    figures["phase_error_3_deg"] = worst("rise_error")
+    figures["phase_error_3_mean_deg"] = average("rise_error")
+    figures["phase_rms_3_deg"] = rms("rise_rms")
+    figures["falling_error_3_deg"] = worst("fall_error")
+    figures["falling_error_3_mean_deg"] = average("fall_error")
+    figures["falling_rms_3_deg"] = rms("fall_rms")
+    figures["ring_only_3_deg"] = worst("ring_error")
+    figures["ring_only_3_mean_deg"] = average("ring_error")
+    figures["buffers_only_3_deg"] = worst("buffer_error")
+    figures["buffers_only_3_mean_deg"] = average("buffer_error")
+    figures["zero_sigma_3_deg"] = zero["rise_error"]
+    figures["zero_sigma_3_falling_deg"] = zero["fall_error"]
+    figures["distinct_phases_3"] = min(run["distinct"] for run in runs)
+    figures["held_output_max_mv"] = max(run["held"] for run in runs) * 1e3
+    figures["held_output_start_max_mv"] = max(run["held_start"] for run in runs) * 1e3
+    figures["regulated_power_3_mw"] = zero["ring_mw"]
+    figures["buffer_power_3_mw"] = zero["buffer_mw"]
+    return figures
+
+
 def check(run, name):
     if run["word"] != vco.WORD:
         raise spice.SimulationError(f"{name}: mode word {run['word']:04b}, not {vco.WORD:04b}")
@@ -294,6 +406,34 @@ def check(run, name):
 # ------------------------------------------------------------------------------
 #  Main
 # ------------------------------------------------------------------------------
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+
+
+def fallback_main(header, netlist, code, vreg, seeds, vdd, include, tag, target, jobs, figures):
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        runs = [pool.submit(fallback_run, header, netlist, code, vreg, seed, vdd, include, tag,
+                            target) for seed in seeds]
+        runs = [job.result() for job in runs]
+    zero, spread = runs[0], runs[1:]
+    for seed, run in zip(seeds, runs):
+        check_fallback(run, f"seed {seed}")
+    if abs(zero["f"] / TARGET - 1) > TOLERANCE:
+        raise spice.SimulationError(f"zero sigma runs at {zero['f'] / 1e9:.3f} GHz in fallback")
+
+    figures.update(fallback_figures(zero, spread, runs))
+    figures["cpu_s"] = cpu_seconds()
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+    # judged after printing, as in the 12-phase run
+    if figures["distinct_phases_3"] != 3:
+        raise spice.SimulationError(f"{figures['distinct_phases_3']} distinct buffered phases "
+                                    "in fallback")
+
 
 def seed_list(text):
     seeds = []
@@ -314,6 +454,8 @@ def main():
     parser.add_argument("--code", type=int, help="band code, skips the search with --vreg")
     parser.add_argument("--vreg", type=float, help="vreg (twice the tap), skips the search")
     parser.add_argument("--start", type=float, default=START, help="ns, start of the measurement")
+    parser.add_argument("--fallback", action="store_true",
+                        help="ring A alone with fallback held high, ph00, ph04 and ph08")
     args = parser.parse_args()
     START = args.start
     header, netlist, name = corner.inputs(args.corner)
@@ -322,21 +464,27 @@ def main():
     keep = tuple(args.only.split(",")) if args.only else None
     tag = "all" if keep is None else "only_" + "_".join(
         part.replace(":", "-") for part in keep)
+    if args.fallback:
+        tag = "fallback_" + tag
 
     figures = {}
     if args.code is not None and args.vreg is not None:
         code, vreg = args.code, args.vreg
     else:
-        code = scan(header, netlist, vdd, name)
-        vreg = tune(header, netlist, code, vdd)
-    figures["band_code"] = code
-    figures["tap_v"] = vreg / 2
+        code = scan(header, netlist, vdd, name, args.fallback)
+        vreg = tune(header, netlist, code, vdd, args.fallback)
+    figures["band_code_3" if args.fallback else "band_code"] = code
+    figures["tap_3_v" if args.fallback else "tap_v"] = vreg / 2
     lag(header, netlist, vreg)
 
     seeds = (None,) + tuple(args.seeds)
     include = (lambda text: text) if keep is None else masked(netlist, keep, tag)
     taps, levels, _ = ldo_sweep(header, netlist, None, vreg / 2, include, tag)
     target = float(np.interp(vreg / 2, taps, levels))
+    if args.fallback:
+        fallback_main(header, netlist, code, vreg, seeds, vdd, include, tag, target, args.jobs,
+                      figures)
+        return
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
         jobs = [pool.submit(seed_run, header, netlist, code, vreg, seed, vdd, include, tag, target)
                 for seed in seeds]
