@@ -47,13 +47,17 @@ supply-full: setup
 	$(PYTHON) benches/supply.py --full --corner $(CORNER) | tee $(RECORD)/supply-full-$(CORNER).txt
 
 # fallback phase spacing under mismatch (ring A alone, seeds 1 to 10), recorded
-# under doc/records and not run by CI
-MISMATCH_JOBS ?= 2
+# under doc/records and not run by CI. MISMATCH_START moves the window (ns).
+MISMATCH_JOBS  ?= 2
+MISMATCH_START ?= 5
+MISMATCH_LATE  := $(if $(filter 5,$(MISMATCH_START)),,-start$(MISMATCH_START))
 mismatch-fallback: setup
-	$(PYTHON) doc/records/record.py --output $(RECORD)/mismatch-fallback-$(CORNER).txt \
-	  --title "ring A phase spacing under mismatch at $(CORNER)" \
+	$(PYTHON) doc/records/record.py \
+	  --output $(RECORD)/mismatch-fallback-$(CORNER)$(MISMATCH_LATE).txt \
+	  --title "ring A phase spacing under mismatch at $(CORNER)$(if $(MISMATCH_LATE), from $(MISMATCH_START) ns)" \
 	  --seeds "1 to 10 and zero sigma, delvtrand of 15 mV sigma on every transistor" \
-	  -- $(PYTHON) benches/mismatch.py --fallback --corner $(CORNER) --jobs $(MISMATCH_JOBS)
+	  -- $(PYTHON) benches/mismatch.py --fallback --corner $(CORNER) --jobs $(MISMATCH_JOBS) \
+	  $(if $(MISMATCH_LATE),--start $(MISMATCH_START))
 
 # every bench at every corner with cwire at 0.15 fF and at 0.3 fF, written to
 # doc/margins.md (MARGIN_JOBS benches at once; MARGIN_ARGS="--nominal
