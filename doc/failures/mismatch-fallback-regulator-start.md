@@ -23,4 +23,4 @@ Seed 8's vreg settles near 0.529 V against the 0.493 V of the zero-sigma target,
 
 ## 3. Fix
 
-Partly fixed. The window start is a make variable (MISMATCH_START, 5 ns by default), and runs from 15 ns are recorded beside the 5 ns ones as doc/records/mismatch-fallback-C-start15.txt. From 15 ns vreg_creep_3_mv falls to 1.5 mV at tt and 0.7 mV at ss, and the zero-sigma runs read 3.004 and 3.056 GHz, so the ss run completes. At tt the later window moved the worst rising error from 7.41 to 7.59 degrees and the worst falling error from 10.55 to 10.35 degrees, and the zero-sigma rising error from 0.56 to 0.05 degrees. Each such run costs about 2.4 times the CPU of a 5 ns run. The seed frequencies still spread over 2.86 to 3.42 GHz at tt and 2.86 to 3.34 GHz at ss, because each seed runs at the tap that gives the zero-sigma vreg and not at the one that gives 3.0 GHz. A sweep load that draws ring A's current, or a second transient a seed that trims its tap on the measured frequency, would remove most of that spread. Neither was tried.
+Partly fixed. The window start is a make variable (MISMATCH_START, 5 ns by default), and runs from 15 ns are recorded beside the 5 ns ones as doc/records/mismatch-fallback-C-start15.txt. From 15 ns vreg_creep_3_mv falls to 1.5 mV at tt, 0.7 mV at ss and 3.0 mV at ff, and the zero-sigma runs read 3.004 and 3.056 GHz, so the ss run completes. At tt the later window moved the worst rising error from 7.41 to 7.59 degrees and the worst falling error from 10.55 to 10.35 degrees, and the zero-sigma rising error from 0.56 to 0.05 degrees. Each such run costs about 2.4 times the CPU of a 5 ns run. The seed frequencies still spread over 2.86 to 3.42 GHz at tt and 2.86 to 3.34 GHz at ss, because each seed runs at the tap that gives the zero-sigma vreg and not at the one that gives 3.0 GHz. A sweep load that draws ring A's current, or a second transient a seed that trims its tap on the measured frequency, would remove most of that spread. Neither was tried.
