@@ -10,7 +10,7 @@ RECORD  := doc/records
 CROSSINGS := slow-cold fast-hot slow-rc-low fast-rc-high
 
 .PHONY: all setup test lock loop model logic flow vco pump divider ldo supply mismatch jitter switch \
-        supply-full power margins crossings crossings-summary $(addprefix crossing-,$(CROSSINGS)) \
+        supply-full power mismatch-fallback margins crossings crossings-summary $(addprefix crossing-,$(CROSSINGS)) \
         plots routed-plot signoff clean
 
 all: test
@@ -64,6 +64,19 @@ power: .SHELLFLAGS := -o pipefail -c
 power: setup
 	@mkdir -p build/power/$(CORNER)
 	$(PYTHON) benches/power.py --corner $(CORNER) | tee build/power/$(CORNER)/power.txt
+
+# fallback phase spacing under mismatch (ring A alone, seeds 1 to 10), recorded
+# under doc/records and not run by CI. MISMATCH_START moves the window (ns).
+MISMATCH_JOBS  ?= 2
+MISMATCH_START ?= 5
+MISMATCH_LATE  := $(if $(filter 5,$(MISMATCH_START)),,-start$(MISMATCH_START))
+mismatch-fallback: setup
+	$(PYTHON) doc/records/record.py \
+	  --output $(RECORD)/mismatch-fallback-$(CORNER)$(MISMATCH_LATE).txt \
+	  --title "ring A phase spacing under mismatch at $(CORNER)$(if $(MISMATCH_LATE), from $(MISMATCH_START) ns)" \
+	  --seeds "1 to 10 and zero sigma, delvtrand of 15 mV sigma on every transistor" \
+	  -- $(PYTHON) benches/mismatch.py --fallback --corner $(CORNER) --jobs $(MISMATCH_JOBS) \
+	  $(if $(MISMATCH_LATE),--start $(MISMATCH_START))
 
 # every bench at every corner with cwire at 0.15 fF and at 0.3 fF, written to
 # doc/margins.md (MARGIN_JOBS benches at once; MARGIN_ARGS="--nominal
