@@ -33,7 +33,8 @@ module ctrl_trim #(
   // ICP_LAW holds the pump current of each code over that of code 0, times
   // 256, and R1_LAW the zero resistor of each trim code (ohm). Threshold k is
   // the geometric midpoint of pump codes k and k+1, so a code is chosen
-  // nearest in ratio.
+  // nearest in ratio. Both laws must rise with the code, because both codes
+  // are found by a binary search over their thresholds.
 
   function automatic int root(input int value);
     int guess;
@@ -56,19 +57,73 @@ module ctrl_trim #(
     return int'(R1_LAW[12*code +: 12]);
   endfunction
 
-  // ----------------------------------------------------------------------------
-  //  Step counts
-  // ----------------------------------------------------------------------------
+  function automatic int bits(input longint value);
+    int width;
+    width = 1;
+    while ((value >> width) != 0)
+      width++;
+    return width;
+  endfunction
 
-  logic signed [13:0] gain     [4];
-  logic        [12:0] middle   [4];
-  logic signed [13:0] integral;
-  logic signed [15:0] double_p;
-  logic        [2:0]  index;
-  logic               busy;
+  // ----------------------------------------------------------------------------
+  //  Scale factors
+  // ----------------------------------------------------------------------------
+  // The filter trim keeps the code t whose 128 R(t) Pp lies nearest
+  // TAU_TARGET_Q8 R(CTRIM_MEASURE) I, the lowest code on a tie. With R rising
+  // this is the count of midpoints k for which 64 (R(k) + R(k+1)) Pp lies
+  // below the target, except that Pp = 0 ties every code and keeps code 0.
+  //
+  // A pump code k is passed when 256 Pp G_i R_kept thr(k) stays below
+  // RIGHT_SCALE M_i G_0. The powers of two common to both sides are taken
+  // out of RIGHT_SCALE.
 
+  localparam int     WINDOWS      = PULSE_LENGTH / 16;
+  localparam longint WANTED_SCALE = longint'(TAU_TARGET_Q8) * longint'(resistance(CTRIM_MEASURE));
+  localparam longint RIGHT_SCALE  = longint'(GAIN_TARGET_Q8) * longint'(resistance(CTRIM_MEASURE)) *
+                                    longint'(current(PULSE_CODE)) * longint'(WINDOWS);
+
+  function automatic int common_shift();
+    int shift;
+    shift = 0;
+    while (shift < 8 && ((RIGHT_SCALE >> shift) & 1) == 0)
+      shift++;
+    return shift;
+  endfunction
+
+  localparam int     RIGHT_SHIFT  = common_shift();
+  localparam int     LEFT_SHIFT   = 8 - RIGHT_SHIFT;
+  localparam longint RIGHT_FACTOR = RIGHT_SCALE >> RIGHT_SHIFT;
+
+  function automatic longint midpoint_sum(input int k);
+    return longint'(WINDOWS) * longint'(resistance(k) + resistance(k + 1));
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  //  Widths
+  // ----------------------------------------------------------------------------
+  // Every product is made by one of four shared multipliers of A_WIDTH by
+  // B_WIDTH bits.
+
+  localparam int R_WIDTH     = bits(longint'(resistance(7)));
+  localparam int T_WIDTH     = bits(longint'(threshold(6)));
+  localparam int WI_WIDTH    = bits(WANTED_SCALE) + 9;
+  localparam int CG_WIDTH    = bits(RIGHT_FACTOR) + 9;
+  localparam int Y_WIDTH     = CG_WIDTH + 10;
+  localparam int PR_WIDTH    = R_WIDTH + 9;
+  localparam int X_WIDTH     = PR_WIDTH + 9;
+  localparam int A_WIDTH     = (X_WIDTH > CG_WIDTH) ? X_WIDTH : CG_WIDTH;
+  localparam int B_WIDTH     = (T_WIDTH > R_WIDTH) ? T_WIDTH : R_WIDTH;
+  localparam int LANE_WIDTH  = A_WIDTH + B_WIDTH;
+  localparam int LEFT_WIDTH  = LANE_WIDTH + LEFT_SHIFT;
+  localparam int TRIM_WIDTH  = LANE_WIDTH + 6;
+
+  // ----------------------------------------------------------------------------
+  //  Operands
+  // ----------------------------------------------------------------------------
   // Operands saturate at 9 bits (511 counts in a 16-cycle window, 8 GHz),
-  // which no band reaches, and negative steps read as zero.
+  // which no band reaches, and negative steps read as zero. Count sums
+  // saturate at 10 bits.
+
   function automatic logic [8:0] short(input logic signed [15:0] value);
     if (value[15])
       return 9'd0;
@@ -79,72 +134,161 @@ module ctrl_trim #(
     return (value > 13'd1023) ? 10'd1023 : value[9:0];
   endfunction
 
-  // ----------------------------------------------------------------------------
-  //  Filter trim
-  // ----------------------------------------------------------------------------
-  // Pp / I is R1 C1 over the pulse window at the trim code in use during the
-  // pulse. The code chosen brings R1 C1 nearest TAU_TARGET_Q8 / 256 windows
-  // of 16 cycles (PULSE_LENGTH is a multiple of 16). R1 C2 and the
-  // regulator's lag carry part of the proportional step into the settled
-  // window, so Pp reads about 13 % short (11 % at tt, 19 % at ss on the
-  // fits); the target of 310 (77.5 ns read) stands for about 89 ns, a
-  // damping near 1 at the gain target.
-
-  // Constant factors are folded into one constant each, so that synthesis
-  // builds a single multiplier per product.
-  localparam logic [31:0] WANTED_SCALE = 32'(TAU_TARGET_Q8) * 32'(resistance(CTRIM_MEASURE));
-
-  function automatic logic [31:0] measured_scale(input int t);
-    return 32'd128 * 32'(resistance(t)) * 32'(PULSE_LENGTH / 16);
-  endfunction
-
-  logic [31:0] wanted;
-  logic [31:0] measured [8];
-  logic [31:0] error    [8];
-  logic [31:0] best_error;
-  logic [2:0]  best_code;
+  logic signed [15:0] gain_step [4];
+  logic signed [15:0] integral_step;
+  logic signed [15:0] proportional_step;
+  logic        [12:0] sum_step  [4];
+  logic               positive;
 
   always_comb begin
-    wanted     = WANTED_SCALE * 32'(short(16'(integral)));
-    best_error = '1;
-    best_code  = 3'(CTRIM_MEASURE);
-    for (int t = 0; t < 8; t++) begin
-      measured[t] = measured_scale(t) * 32'(short(double_p));
-      error[t]    = measured[t] > wanted ? measured[t] - wanted : wanted - measured[t];
-      if (error[t] < best_error) begin
-        best_error = error[t];
-        best_code  = 3'(t);
-      end
+    positive = 1'b1;
+    for (int i = 0; i < 4; i++) begin
+      gain_step[i] = $signed({4'b0000, taps[12*i+12 +: 12]}) - $signed({4'b0000, taps[12*i +: 12]});
+      sum_step[i]  = {1'b0, taps[12*i +: 12]} + {1'b0, taps[12*i+12 +: 12]};
+      positive     = positive && gain_step[i] > 0;
     end
+    integral_step     = $signed({4'b0000, settled}) - $signed({4'b0000, resting});
+    proportional_step = $signed({3'b000, pulsed, 1'b0}) - $signed({4'b0000, settled})
+                        - $signed({4'b0000, resting});
+    positive          = positive && integral_step > 0 && proportional_step > 0;
   end
 
   // ----------------------------------------------------------------------------
-  //  Pump code of one interval
+  //  Schedule
   // ----------------------------------------------------------------------------
-  // A code k is passed when 2 Pp G_i R_kept thr(k) 256 stays below the
-  // target times the interval's count sum M_i, G_1, R_pulse and the pulse
-  // code's current, since Pp was taken in interval 1 at the pulse's pump and
-  // trim codes over PULSE_LENGTH cycles, and M_i sums two 16-cycle counts.
+  // Phase 1 takes I times the target scale and the first two search steps
+  // of the filter trim, phase 2 its last step and the gain product
+  // RIGHT_FACTOR G_0. From phase 3 lane i forms the right side Y_i, then
+  // Pp G_i R_kept, then the three search steps of interval i. Lane 0 first
+  // forms Pp R_kept in phase 3 and so runs one phase behind the others,
+  // ending in phase 8.
 
-  localparam logic [55:0] RIGHT_SCALE = 56'(GAIN_TARGET_Q8) * 56'(resistance(CTRIM_MEASURE)) *
-                                         56'(current(PULSE_CODE)) * 56'(PULSE_LENGTH / 16);
+  localparam int LAST_PHASE = 8;
 
-  logic [29:0] product;
-  logic [55:0] left  [7];
-  logic [55:0] right;
-  logic [2:0]  code;
-  logic [2:0]  kept;
+  logic [3:0]            phase;
+  logic                  busy;
+  logic [8:0]            proportional;
+  logic [8:0]            integral;
+  logic [8:0]            gain      [4];
+  logic [9:0]            count_sum [4];
+  logic                  valid;
+  logic [WI_WIDTH-1:0]   wanted;
+  logic [2:0]            trim_code;
+  logic [CG_WIDTH-1:0]   right_gain;
+  logic [PR_WIDTH-1:0]   kept_product;
+  logic [Y_WIDTH-1:0]    right     [4];
+  logic [X_WIDTH-1:0]    left      [4];
+  logic [2:0]            code      [4];
+
+  logic [A_WIDTH-1:0]    lane_a    [4];
+  logic [B_WIDTH-1:0]    lane_b    [4];
+  logic [LANE_WIDTH-1:0] lane_y    [4];
+
+  function automatic logic [A_WIDTH-1:0] midpoint(input logic [2:0] k);
+    case (k)
+      3'd0:    return A_WIDTH'(midpoint_sum(0));
+      3'd1:    return A_WIDTH'(midpoint_sum(1));
+      3'd2:    return A_WIDTH'(midpoint_sum(2));
+      3'd3:    return A_WIDTH'(midpoint_sum(3));
+      3'd4:    return A_WIDTH'(midpoint_sum(4));
+      3'd5:    return A_WIDTH'(midpoint_sum(5));
+      default: return A_WIDTH'(midpoint_sum(6));
+    endcase
+  endfunction
+
+  function automatic logic [B_WIDTH-1:0] step_threshold(input logic [2:0] k);
+    case (k)
+      3'd0:    return B_WIDTH'(threshold(0));
+      3'd1:    return B_WIDTH'(threshold(1));
+      3'd2:    return B_WIDTH'(threshold(2));
+      3'd3:    return B_WIDTH'(threshold(3));
+      3'd4:    return B_WIDTH'(threshold(4));
+      3'd5:    return B_WIDTH'(threshold(5));
+      default: return B_WIDTH'(threshold(6));
+    endcase
+  endfunction
+
+  function automatic logic [B_WIDTH-1:0] kept_resistance(input logic [2:0] code_in);
+    case (code_in)
+      3'd0:    return B_WIDTH'(resistance(0));
+      3'd1:    return B_WIDTH'(resistance(1));
+      3'd2:    return B_WIDTH'(resistance(2));
+      3'd3:    return B_WIDTH'(resistance(3));
+      3'd4:    return B_WIDTH'(resistance(4));
+      3'd5:    return B_WIDTH'(resistance(5));
+      3'd6:    return B_WIDTH'(resistance(6));
+      default: return B_WIDTH'(resistance(7));
+    endcase
+  endfunction
+
+  // Search index of the step that decides code bit 2, 1 or 0
+  function automatic logic [2:0] probe(input logic [2:0] partial, input int level);
+    return partial + 3'((1 << level) - 1);
+  endfunction
+
+  logic [2:0] kept;
+  assign kept = (FILTER_TRIM != 0) ? trim_code : 3'(CTRIM_MEASURE);
+
+  // Lane phase, one behind for lane 0 from phase 4
+  function automatic logic [3:0] lane_phase(input int i, input logic [3:0] p);
+    return (i == 0 && p >= 4'd4) ? p - 4'd1 : p;
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  //  Lanes
+  // ----------------------------------------------------------------------------
 
   always_comb begin
-    kept    = (FILTER_TRIM != 0) ? best_code : 3'(CTRIM_MEASURE);
-    product = 30'(short(double_p)) * 30'(short(16'(gain[index[1:0]]))) * 30'(resistance(kept));
-    right   = RIGHT_SCALE * 56'(20'(wide(middle[index[1:0]])) * 20'(short(16'(gain[0]))));
-    code    = 3'd0;
-    for (int k = 0; k < 7; k++) begin
-      left[k] = 56'(product) * 56'(threshold(k)) * 56'd256;
-      if (left[k] < right)
-        code = 3'(k + 1);
+    for (int i = 0; i < 4; i++) begin
+      lane_a[i] = '0;
+      lane_b[i] = '0;
+      if (busy) begin
+        if (phase == 4'd1) begin
+          case (i)
+            0:       begin lane_a[i] = A_WIDTH'(WANTED_SCALE); lane_b[i] = B_WIDTH'(integral);     end
+            1:       begin lane_a[i] = midpoint(3'd3);         lane_b[i] = B_WIDTH'(proportional); end
+            2:       begin lane_a[i] = midpoint(3'd1);         lane_b[i] = B_WIDTH'(proportional); end
+            default: begin lane_a[i] = midpoint(3'd5);         lane_b[i] = B_WIDTH'(proportional); end
+          endcase
+        end else if (phase == 4'd2) begin
+          if (i == 0) begin
+            lane_a[i] = midpoint(probe(trim_code, 0));
+            lane_b[i] = B_WIDTH'(proportional);
+          end else if (i == 1) begin
+            lane_a[i] = A_WIDTH'(RIGHT_FACTOR);
+            lane_b[i] = B_WIDTH'(gain[0]);
+          end
+        end else if (i == 0 && phase == 4'd3) begin
+          lane_a[i] = A_WIDTH'(proportional);
+          lane_b[i] = kept_resistance(kept);
+        end else begin
+          case (lane_phase(i, phase))
+            4'd3:    begin lane_a[i] = A_WIDTH'(right_gain);   lane_b[i] = B_WIDTH'(count_sum[i]); end
+            4'd4:    begin lane_a[i] = A_WIDTH'(kept_product); lane_b[i] = B_WIDTH'(gain[i]);      end
+            4'd5:    begin lane_a[i] = A_WIDTH'(left[i]);      lane_b[i] = step_threshold(probe(code[i], 2)); end
+            4'd6:    begin lane_a[i] = A_WIDTH'(left[i]);      lane_b[i] = step_threshold(probe(code[i], 1)); end
+            4'd7:    begin lane_a[i] = A_WIDTH'(left[i]);      lane_b[i] = step_threshold(probe(code[i], 0)); end
+            default: ;
+          endcase
+        end
+      end
+      lane_y[i] = LANE_WIDTH'(lane_a[i]) * LANE_WIDTH'(lane_b[i]);
     end
+  end
+
+  // Search decisions
+  logic [WI_WIDTH-1:0] wanted_now;
+  logic                trim_below [4];
+  logic                pump_below [4];
+
+  assign wanted_now = WI_WIDTH'(lane_y[0]);
+
+  always_comb begin
+    trim_below[0] = (TRIM_WIDTH'(lane_y[0]) << 6) < TRIM_WIDTH'(wanted);
+    for (int i = 1; i < 4; i++)
+      trim_below[i] = (TRIM_WIDTH'(lane_y[i]) << 6) < TRIM_WIDTH'(wanted_now);
+    for (int i = 0; i < 4; i++)
+      pump_below[i] = (LEFT_WIDTH'(lane_y[i]) << LEFT_SHIFT) < LEFT_WIDTH'(right[i]);
   end
 
   // ----------------------------------------------------------------------------
@@ -154,42 +298,73 @@ module ctrl_trim #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       for (int i = 0; i < 4; i++) begin
-        gain[i]   <= '0;
-        middle[i] <= '0;
+        gain[i]      <= '0;
+        count_sum[i] <= '0;
+        right[i]     <= '0;
+        left[i]      <= '0;
+        code[i]      <= '0;
       end
-      integral <= '0;
-      double_p <= '0;
-      index    <= '0;
-      busy     <= 1'b0;
-      done     <= 1'b0;
-      ok       <= 1'b0;
-      pump     <= '0;
-      trim     <= 3'(CTRIM_MEASURE);
+      proportional <= '0;
+      integral     <= '0;
+      valid        <= 1'b0;
+      wanted       <= '0;
+      trim_code    <= '0;
+      right_gain   <= '0;
+      kept_product <= '0;
+      phase        <= '0;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      ok           <= 1'b0;
+      pump         <= '0;
+      trim         <= 3'(CTRIM_MEASURE);
     end else begin
       done <= 1'b0;
       if (start) begin
         for (int i = 0; i < 4; i++) begin
-          gain[i]   <= $signed({2'b00, taps[12*i+12 +: 12]}) - $signed({2'b00, taps[12*i +: 12]});
-          middle[i] <= {1'b0, taps[12*i +: 12]} + {1'b0, taps[12*i+12 +: 12]};
+          gain[i]      <= short(gain_step[i]);
+          count_sum[i] <= wide(sum_step[i]);
+          code[i]      <= '0;
         end
-        integral <= $signed({2'b00, settled}) - $signed({2'b00, resting});
-        double_p <= $signed({3'b000, pulsed, 1'b0}) - $signed({4'b0000, settled})
-                    - $signed({4'b0000, resting});
-        index    <= '0;
-        busy     <= 1'b1;
+        proportional <= short(proportional_step);
+        integral     <= short(integral_step);
+        valid        <= positive;
+        phase        <= 4'd1;
+        busy         <= 1'b1;
       end else if (busy) begin
-        pump[3*index[1:0] +: 3] <= code;
-        if (index == 3'd0) begin
-          trim <= best_code;
-          ok   <= !gain[0][13] && gain[0] != 0 && !gain[1][13] && gain[1] != 0 &&
-                  !gain[2][13] && gain[2] != 0 && !gain[3][13] && gain[3] != 0 &&
-                  !integral[13] && integral != 0 && !double_p[15] && double_p != 0;
+        phase <= phase + 4'd1;
+
+        // Filter trim
+        if (phase == 4'd1) begin
+          wanted    <= wanted_now;
+          trim_code <= {trim_below[1], trim_below[1] ? trim_below[3] : trim_below[2], 1'b0};
         end
-        if (index == 3'd3) begin
-          busy <= 1'b0;
-          done <= 1'b1;
+        if (phase == 4'd2) begin
+          if (proportional == '0)
+            trim_code <= '0;
+          else
+            trim_code[0] <= trim_below[0];
+          right_gain <= CG_WIDTH'(lane_y[1]);
         end
-        index <= index + 1'b1;
+        if (phase == 4'd3)
+          kept_product <= PR_WIDTH'(lane_y[0]);
+
+        // Pump code of each interval
+        for (int i = 0; i < 4; i++)
+          case (lane_phase(i, phase))
+            4'd3: if (i != 0 || phase != 4'd3) right[i] <= Y_WIDTH'(lane_y[i]);
+            4'd4: left[i] <= X_WIDTH'(lane_y[i]);
+            4'd5: code[i][2] <= pump_below[i];
+            4'd6: code[i][1] <= pump_below[i];
+            4'd7: pump[3*i +: 3] <= {code[i][2:1], pump_below[i]};
+            default: ;
+          endcase
+
+        if (phase == 4'(LAST_PHASE)) begin
+          trim  <= trim_code;
+          ok    <= valid;
+          busy  <= 1'b0;
+          done  <= 1'b1;
+        end
       end
     end
 
