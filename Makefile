@@ -9,7 +9,7 @@ RECORD  := doc/records
 
 CROSSINGS := slow-cold fast-hot slow-rc-low fast-rc-high
 
-.PHONY: all setup test lock loop model logic flow vco pump divider ldo supply mismatch jitter switch \
+.PHONY: all setup test trim-equivalence lock loop model logic flow vco pump divider ldo supply mismatch jitter switch \
         supply-full power margins crossings crossings-summary $(addprefix crossing-,$(CROSSINGS)) \
         plots routed-plot signoff clean
 
@@ -32,6 +32,10 @@ setup:
 # ------------------------------------------------------------------------------
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# trim unit against its single-cycle reference in Icarus
+trim-equivalence:
+	$(PYTHON) -m pytest -q tests/test_trim.py
 
 # ------------------------------------------------------------------------------
 #  Benches at one corner (CORNER=tt by default)
