@@ -176,14 +176,14 @@ The control logic (rtl/, top guilloche_ctrl, synthesisable SystemVerilog, one mo
 
 The word is watched from the start of the band search until the loop closes, and again with the loop closed. A wrong word read during the search, in the first cycle of the recount or at any time before the span decision means that the search may have run in the wrong mode, so the search is abandoned, the rings are preset and the search is repeated. A wrong word in the gain step or the filter trim presets the rings at the tap from which the gain step started and repeats the gain step at the kept code. A wrong word with the loop closed restarts the cold sequence from the regulator step. Every one of these is a failed check. Fallback is set by three failed checks, or at once when a recheck fails again in the same step (after the repeated search, or in the gain step at the same kept code). The failure count is cleared only after lock has held for 1024 reference cycles (4.1 us), so a ring that keeps losing its mode in lock reaches fallback at its third loss. The fallback starts from the 12-phase kept code, where ring A alone runs within 8 % of the coupled ring, with the recount and span check only, and runs the band search only if the target lies outside that span or no kept code was read in the wanted mode. In fallback the word is masked.
 
-The paths into fallback were timed in the logic bench run of 20:47 UTC on 23 December 2026 (commit e520b74, fits in tests/cases/logic, model in Icarus), with a probe that makes the ring lose its mode at the first band change after every preset release, at the first tap change of the gain step after every preset release, or 200 ns after every lock. The table below gives the time to lock in fallback from the reset (from the last loss for losses in lock) at N = 12.
+The paths into fallback were timed in the logic bench run of 22:18 to 22:19 UTC on 23 December 2026 (commit 667bf64, fits in tests/cases/logic, model in Icarus), with a probe that makes the ring lose its mode at the first band change after every preset release, at the first tap change of the gain step after every preset release, or 200 ns after every lock. The table below gives the time to lock in fallback from the reset (from the last loss for losses in lock) at N = 12.
 
 | Path into fallback | MODE[7:6] | tt (ns) | ss (ns) | ff (ns) |
 |---|---|---|---|---|
-| Failed checks at the preset release | 0 | 1064 | 1192 | 1152 |
-| Recheck during or after the search | 1 | 1116 | 1244 | 1204 |
-| Gain step | 2 | 1328 | 1432 | 1412 |
-| Losses in lock, from the last loss | 3 | 956 | 1180 | 1172 |
+| Failed checks at the preset release | 0 | 1120 | 1036 | 1164 |
+| Recheck during or after the search | 1 | 1172 | 1088 | 1216 |
+| Gain step | 2 | 1376 | 1284 | 1440 |
+| Losses in lock, from the last loss | 3 | 996 | 1032 | 1188 |
 
 The registers below are 8 bits wide, at 4-bit addresses, in the ref domain. While calibrating, every write but one to STATUS is refused, with a sticky status bit, and changes nothing.
 

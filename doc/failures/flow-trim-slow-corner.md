@@ -10,4 +10,20 @@ The worst path runs from trim_unit.double_p to trim_unit.pump in one ref cycle a
 
 ## 3. Fix
 
-Not fixed here, since the RTL is outside the flow's scope. The path needs at least two ref cycles. The trim code can be taken one cycle before the pump codes (best_code does not depend on index), or the unit can register product and right and step index every second cycle. A multicycle exception in the SDC would need such a change in the RTL first, because index steps every cycle now.
+The trim unit now runs over eight ref cycles after its start, with every product made by one of four shared multipliers of 30 by 11 bits and registered before the next phase. Each cycle holds one operand multiplexer, one product and one comparison of at most 48 bits. The filter trim is a binary search over the seven midpoints of the rising R1 law, with two steps taken together in the first phase (64 (R(k) + R(k+1)) Pp against TAU_TARGET_Q8 R(4) I) and the last in the second. A zero Pp keeps code 0, as the nearest-error search did. Each pump code is a binary search over the seven thresholds, three phases an interval, and the factor 256 is folded into the right-hand side (RIGHT_SCALE carries 2^5, so the left side is shifted by 3 only). The schedule is given in the table below.
+
+| Phase | Lane 0 | Lanes 1 to 3 |
+|---|---|---|
+| 1 | I times the target scale | first two trim search steps |
+| 2 | last trim search step | RIGHT_FACTOR G_0 (lane 1) |
+| 3 | Pp R_kept | right side Y_i |
+| 4 | right side Y_0 | Pp G_i R_kept |
+| 5 | Pp G_0 R_kept | pump search, bit 2 |
+| 6, 7 | pump search, bits 2 and 1 | pump search, bits 1 and 0 |
+| 8 | pump search, bit 0, done | |
+
+done now comes 9 ref cycles after the start is sampled, against 5 before, so the gain step path into fallback grows by at most 16 ns. The outputs at done match the previous RTL bit for bit on 21,705 vectors (20,000 random and ramp vectors, saturation and zero or negative steps of every operand, the trim midpoints and a restart while busy), in tests/test_trim.py against the copy in tests/cases/trim.
+
+Yosys (read_slang, synth -flatten, no Liberty) gives 10,786 generic cells for the new unit (482 flops) against 13,370 for the previous one. The four multipliers take about 7,400 of them. The aim of 4,000 was not reached: the searches need 12 products of 29 by 11 bits and the right and left sides 8 more, so with done allowed at most 6 cycles later at least three such multipliers must work in parallel.
+
+FLOW_RESULT
