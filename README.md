@@ -210,7 +210,7 @@ The control logic is taken through the stock OpenROAD flow on asap7 by flow/run.
 | fb | fb | 1265 | fvco/8 at 6.322 GHz, free running before lock |
 | fb_lock | fb | 4000 | fb in lock, in phase with ref, timed once the tree is built |
 
-ref and cnt_clk, and fb and the other clocks, are asynchronous groups, since they meet through two-flop synchronisers. fb_lock is timed against ref, because the watchdog samples ref_gray on the falling edge of fb through one flop. The run of 22:19 to 22:46 UTC on 23 December 2026 (commit bc8f958, 2 cores) took 26.0 minutes of wall time and 46.9 CPU minutes and placed 16,859 cells (1,010 flops). The router left no violation. The slow corner misses setup by 0.073 ns on the read of STATUS[0], from the watchdog's hold_fb flop (fb_lock, falling edge) through locked and the register read multiplexer to reg_rdata[0] (doc/failures/flow-status-read-slow-corner.md). The trim unit's worst path there has 1.054 ns of slack. The fast corner holds with 0.170 ns of setup and 0.013 ns of hold slack. doc/plots/routed_logic.png shows the routing layers of that run's GDS. The planted fault tests/faults/layout_route_iterations.patch stops the detailed router after iteration 1, and its run in a scratch copy (21:29 to 21:59 UTC) left 394 violations, which flow_routing catches. No LVS is run on the routed logic, because no row reads one.
+ref and cnt_clk, and fb and the other clocks, are asynchronous groups, since they meet through two-flop synchronisers. fb_lock is timed against ref, because the watchdog samples ref_gray on the falling edge of fb through one flop. The run of 22:19 to 22:46 UTC on 23 December 2026 (commit 667bf64, 2 cores) took 26.0 minutes of wall time and 46.9 CPU minutes and placed 16,859 cells (1,010 flops). The router left no violation. The slow corner misses setup by 0.073 ns on the read of STATUS[0], from the watchdog's hold_fb flop (fb_lock, falling edge) through locked and the register read multiplexer to reg_rdata[0] (doc/failures/flow-status-read-slow-corner.md). The trim unit's worst path there has 1.054 ns of slack. The fast corner holds with 0.170 ns of setup and 0.013 ns of hold slack. doc/plots/routed_logic.png shows the routing layers of that run's GDS. The planted fault tests/faults/layout_route_iterations.patch stops the detailed router after iteration 1, and its run in a scratch copy (21:29 to 21:59 UTC) left 394 violations, which flow_routing catches. No LVS is run on the routed logic, because no row reads one.
 
 ## 6. Real-number model
 

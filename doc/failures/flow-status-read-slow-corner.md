@@ -2,7 +2,7 @@
 
 ## 1. What failed
 
-With the multi-cycle trim unit (commit bc8f958, flow bench run of 22:19 to 22:46 UTC on 23 December 2026) the slow corner misses setup by 0.073 ns, so flow_slack_slow reads -0.073 ns. Hold holds there (0.058 ns), and the fast corner holds both (setup 0.170 ns, hold 0.013 ns). The router left no violation.
+With the multi-cycle trim unit (commit 667bf64, flow bench run of 22:19 to 22:46 UTC on 23 December 2026) the slow corner misses setup by 0.073 ns, so flow_slack_slow reads -0.073 ns. Hold holds there (0.058 ns), and the fast corner holds both (setup 0.170 ns, hold 0.013 ns). The router left no violation.
 
 ## 2. Cause
 

@@ -26,4 +26,4 @@ done now comes 9 ref cycles after the start is sampled, against 5 before, so the
 
 Yosys (read_slang, synth -flatten, no Liberty) gives 10,786 generic cells for the new unit (482 flops) against 13,370 for the previous one. The four multipliers take about 7,400 of them. The aim of 4,000 was not reached: the searches need 12 products of 29 by 11 bits and the right and left sides 8 more, so with done allowed at most 6 cycles later at least three such multipliers must work in parallel.
 
-The flow bench on commit bc8f958 (run of 22:19 to 22:46 UTC on 23 December 2026, 26.0 minutes of wall time, 46.9 CPU minutes on 2 cores) placed 16,859 cells and left no routing violation. At the slow corner the worst path ending in the trim unit (trim_unit.phase to the trim code register) has 1.054 ns of setup slack with the 5 % derate, from a separate STA run on the routed design. The slow corner still misses by 0.073 ns on a path outside the trim unit (flow-status-read-slow-corner.md).
+The flow bench on commit 667bf64 (run of 22:19 to 22:46 UTC on 23 December 2026, 26.0 minutes of wall time, 46.9 CPU minutes on 2 cores) placed 16,859 cells and left no routing violation. At the slow corner the worst path ending in the trim unit (trim_unit.phase to the trim code register) has 1.054 ns of setup slack with the 5 % derate, from a separate STA run on the routed design. The slow corner still misses by 0.073 ns on a path outside the trim unit (flow-status-read-slow-corner.md).
