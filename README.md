@@ -191,14 +191,14 @@ The control logic (rtl/, top guilloche_ctrl, synthesisable SystemVerilog, one mo
 
 The word is watched from the start of the band search until the loop closes, and again with the loop closed. A wrong word read during the search, in the first cycle of the recount or at any time before the span decision means that the search may have run in the wrong mode, so the search is abandoned, the rings are preset and the search is repeated. A wrong word in the gain step or the filter trim presets the rings at the tap from which the gain step started and repeats the gain step at the kept code. A wrong word with the loop closed restarts the cold sequence from the regulator step. Every one of these is a failed check. Fallback is set by three failed checks, or at once when a recheck fails again in the same step (after the repeated search, or in the gain step at the same kept code). The failure count is cleared only after lock has held for 1024 reference cycles (4.1 us), so a ring that keeps losing its mode in lock reaches fallback at its third loss. The fallback starts from the 12-phase kept code, where ring A alone runs within 8 % of the coupled ring, with the recount and span check only, and runs the band search only if the target lies outside that span or no kept code was read in the wanted mode. In fallback the word is masked.
 
-The paths into fallback were timed in the logic bench run of 20:47 UTC on 23 December 2026 (commit e520b74, fits in tests/cases/logic, model in Icarus), with a probe that makes the ring lose its mode at the first band change after every preset release, at the first tap change of the gain step after every preset release, or 200 ns after every lock. The table below gives the time to lock in fallback from the reset (from the last loss for losses in lock) at N = 12.
+The paths into fallback were timed in the logic bench run of 22:18 to 22:19 UTC on 23 December 2026 (commit 667bf64, fits in tests/cases/logic, model in Icarus), with a probe that makes the ring lose its mode at the first band change after every preset release, at the first tap change of the gain step after every preset release, or 200 ns after every lock. The table below gives the time to lock in fallback from the reset (from the last loss for losses in lock) at N = 12.
 
 | Path into fallback | MODE[7:6] | tt (ns) | ss (ns) | ff (ns) |
 |---|---|---|---|---|
-| Failed checks at the preset release | 0 | 1064 | 1192 | 1152 |
-| Recheck during or after the search | 1 | 1116 | 1244 | 1204 |
-| Gain step | 2 | 1328 | 1432 | 1412 |
-| Losses in lock, from the last loss | 3 | 956 | 1180 | 1172 |
+| Failed checks at the preset release | 0 | 1120 | 1036 | 1164 |
+| Recheck during or after the search | 1 | 1172 | 1088 | 1216 |
+| Gain step | 2 | 1376 | 1284 | 1440 |
+| Losses in lock, from the last loss | 3 | 996 | 1032 | 1188 |
 
 The registers below are 8 bits wide, at 4-bit addresses, in the ref domain. While calibrating, every write but one to STATUS is refused, with a sticky status bit, and changes nothing.
 
@@ -225,7 +225,7 @@ The control logic is taken through the stock OpenROAD flow on asap7 by flow/run.
 | fb | fb | 1265 | fvco/8 at 6.322 GHz, free running before lock |
 | fb_lock | fb | 4000 | fb in lock, in phase with ref, timed once the tree is built |
 
-ref and cnt_clk, and fb and the other clocks, are asynchronous groups, since they meet through two-flop synchronisers. fb_lock is timed against ref, because the watchdog samples ref_gray on the falling edge of fb through one flop. The run of 20:51 to 21:26 UTC on 23 December 2026 (commit c716c71, 2 cores) took 35.1 minutes of wall time and 65.2 CPU minutes and placed 23,241 cells (659 flops). The router left no violation. The slow corner misses setup by 3.507 ns on the trim unit's single-cycle arithmetic (doc/failures/flow-trim-slow-corner.md), and the fast corner holds with 0.157 ns of setup and 0.020 ns of hold slack. doc/plots/routed_logic.png shows the routing layers of that run's GDS. The planted fault tests/faults/layout_route_iterations.patch stops the detailed router after iteration 1, and its run in a scratch copy (21:29 to 21:59 UTC) left 394 violations, which flow_routing catches. No LVS is run on the routed logic, because no row reads one.
+ref and cnt_clk, and fb and the other clocks, are asynchronous groups, since they meet through two-flop synchronisers. fb_lock is timed against ref, because the watchdog samples ref_gray on the falling edge of fb through one flop. The run of 22:19 to 22:46 UTC on 23 December 2026 (commit 667bf64, 2 cores) took 26.0 minutes of wall time and 46.9 CPU minutes and placed 16,859 cells (1,010 flops). The router left no violation. The slow corner misses setup by 0.073 ns on the read of STATUS[0], from the watchdog's hold_fb flop (fb_lock, falling edge) through locked and the register read multiplexer to reg_rdata[0] (doc/failures/flow-status-read-slow-corner.md). The trim unit's worst path there has 1.054 ns of slack. The fast corner holds with 0.170 ns of setup and 0.013 ns of hold slack. doc/plots/routed_logic.png shows the routing layers of that run's GDS. The planted fault tests/faults/layout_route_iterations.patch stops the detailed router after iteration 1, and its run in a scratch copy (21:29 to 21:59 UTC) left 394 violations, which flow_routing catches. No LVS is run on the routed logic, because no row reads one.
 
 ## 6. Real-number model
 
