@@ -58,6 +58,15 @@ Every row of the specification is given below at the three sign-off corners (tt:
 
 Four rows are not met, and each is listed in signoff/pending with its best figure and reason, as is the check of one planted fault (section 3): the phase spacing under mismatch (10.1 degrees against 4, five recorded attempts), the model's agreement with the transistor loop (40 to 111 % against 20), eight DR-3 loop-gain checks of the logic bench (21.7 to 24.3 % against the bench's 20 % bar) and the slow-corner slack of the routed logic (-0.073 ns). The cold lock into fallback is the worst of four paths into it, and holds with 26 ns to spare at tt. The stretch rows print and gate nothing: the reference spur meets -35 dBc (-37.5 dBc at tt), and relock takes 328 to 400 ns against the 250 ns stretch.
 
+Four planted faults are patches under tests/faults/ that signoff applies to a copy of the project, as listed below with their outcome in the same CI run.
+
+| Fault | Slip | Row that must catch it | Outcome |
+|---|---|---|---|
+| pump_code_reversed | the pump's code bits reversed in its port list (codes 0 and 7 read the same) | bandwidth_high (model) | moved to 25.2 MHz at tt and 27.3 MHz at ff, but the run at ss stopped in the model bench's clamp deck, so no catch was counted (listed in signoff/pending) |
+| ring_switch_phase | one isolation switch of the coupled ring gated by the wrong phase of fallback | switch_fallback_step | caught |
+| logic_fail_count_cleared | the failure count cleared by a mode lost in lock again | logic_fallback_paths | caught |
+| layout_route_iterations | the detailed router stopped after its second pass | flow_routing | caught |
+
 The datasheet (doc/datasheet.md) measures both modes side by side with every figure and its run: range and phases with their spacing under mismatch, the switch into fallback on transistors, jitter by source, power by block, cold lock on every path and relock, bandwidth and peaking over N, the transistor loop, supply pushing, the routed logic, the margins at doubled wire loads and the corner crossings, with the tuning, lock, phase-noise, fallback-switch and routed-logic plots.
 
 ![Tuning curves](doc/plots/tuning.png)
