@@ -114,7 +114,7 @@ The CPU time of each bench at each corner, as the benches print it in that run, 
 | flow (once, no corner, 2 cores) | 2725 | | | 270 | 63 (wall, 26 minutes on 2 cores) |
 | planted faults (model at three corners, switch at three, logic, flow) | 1274 s of wall time | | | | |
 
-The host of that run was about 30 % slower than that of the earlier record (123.8 CPU minutes at 12:03 UTC, commit 653d5db): the same benches took 1385 against 1063 CPU-s (vco) and 2872 against 2215 (loop). On a 2-core machine 2.4 times slower the whole run would take far past the 120 minutes within which a run lands, an estimate from the CPU time that was not run.
+The host of that run was about 30 % slower than that of the earlier record (123.8 CPU minutes at 12:03 UTC, commit 653d5db): the same benches took 1385 against 1063 CPU-s (vco) and 2872 against 2215 (loop). On a 2-core machine 2.4 times slower the whole run would take about 330 minutes of wall time (273.5 CPU minutes times 2.4, over two cores), far past the 120 minutes within which a run lands, an estimate from the CPU time that was not run.
 
 ## 4. Corner crossings
 
