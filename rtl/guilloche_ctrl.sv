@@ -91,6 +91,7 @@ module guilloche_ctrl #(
 
   logic hold;
   logic hold_seen;
+  logic status_locked;
   logic wd_clear;
   logic lock_enable;
   logic lock_flag;
@@ -183,7 +184,7 @@ module guilloche_ctrl #(
     .reg_wdata      (reg_wdata),
     .reg_rdata      (reg_rdata),
     .calibrating    (calibrating),
-    .locked         (locked),
+    .locked         (status_locked),
     .cal_fail       (cal_fail),
     .fallback       (fallback),
     .margin_set     (margin_set),
@@ -343,6 +344,11 @@ module guilloche_ctrl #(
 
   assign cp_en  = seq_cp_en & cp_en_late & ~hold;
   assign locked = lock_flag & ~hold;
+
+  // STATUS reads the hold after its ref-domain synchroniser, since the raw
+  // fb-domain flop leaves only half a ref period to the read port. The bit
+  // lags the locked port by two ref cycles.
+  assign status_locked = lock_flag & ~hold_seen;
   assign band   = band_override  ? band_value  : seq_band;
   assign icp    = icp_override   ? icp_value   : seq_icp;
   assign ctrim  = ctrim_override ? ctrim_value : seq_ctrim;
