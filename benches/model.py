@@ -422,11 +422,22 @@ PUMP_SWEEP = (0.15, 0.005)
 PUMP_AT = 0.25
 
 
-def pump_deck(header, netlist, vdd, clamp=False):
+# The clamp's DC sweep can lose its operating point part way up (at ss it
+# stopped at 0.31 V on the up input node once the code ports were listed in
+# another order, which left code 7 itself unchanged). The same sweep is then
+# run as a slow transient ramp, with the filter on the source side of the
+# current probe so that its capacitors' charging current is not read.
+CLAMP_RAMP = 200e-9    # 0.15 V to vdd, some 3 mV/ns
+CLAMP_HOLD = 2e-9      # held at 0.15 V before the ramp
+CLAMP_STEP = 20e-12
+
+
+def pump_deck(header, netlist, vdd, clamp=False, ramp=False):
     """The held pump at 0.25 V, or UP at code 7 swept for the clamp.
 
     Each instance carries its own bias and the filter at trim 0, so the held
     current holds the leakage of the pump and of the off trim switches.
+    ramp=True sweeps the clamp by a transient ramp instead of DC.
     """
     cases = [(f"up{code}", code, 1, 0, 1) for code in range(8)]
     cases += [(f"dn{code}", code, 0, 1, 1) for code in range(8)]
@@ -434,7 +445,9 @@ def pump_deck(header, netlist, vdd, clamp=False):
     cases = [case for case in cases if case[0] == ("up7" if clamp else "held")]
     lines = ["* pump currents", f".include {header}", f".include {netlist}",
              ".param vtsigma=0", ".option rshunt=1e10", f"Vdd vdd 0 {vdd:.6g}",
-             f"Vs vs 0 {PUMP_AT}"]
+             f"Vs vs 0 {PUMP_AT}" if not ramp else
+             f"Vs vs 0 PWL(0 {PUMP_SWEEP[0]} {CLAMP_HOLD:g} {PUMP_SWEEP[0]} "
+             f"{CLAMP_HOLD + CLAMP_RAMP:g} {round(vdd, 3)})"]
     for name, code, up, dn, enable in cases:
         values = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "en": enable, "ben": 1}
         for bit in range(3):
@@ -449,21 +462,36 @@ def pump_deck(header, netlist, vdd, clamp=False):
                   f"Rbl_{name} ibl_{name} vdd 10k",
                   f"xpump_{name} {n['up']} {n['upb']} {n['dn']} {n['dnb']} {n['c0']} {n['c1']} "
                   f"{n['c2']} {n['en']} vc_{name} ib_{name} vdd 0 charge_pump",
-                  f"xfilter_{name} vc_{name} ci_{name} {n['t0']} {n['t1']} {n['t2']} vdd 0 "
-                  f"loop_filter"]
+                  f"xfilter_{name} {'vs' if ramp else f'vc_{name}'} ci_{name} {n['t0']} "
+                  f"{n['t1']} {n['t2']} vdd 0 loop_filter"]
     # The sweep comes up from 0.15 V even for the 0.25 V point, because the
     # operating point at 0.25 V alone did not converge.
     high = round(vdd, 3) if clamp else PUMP_AT
     step = PUMP_SWEEP[1] if clamp else 0.05
-    lines += [f".dc Vs {PUMP_SWEEP[0]} {high} {step}",
-              ".save " + " ".join(f"i(vm_{case[0]})" for case in cases), ".end", ""]
+    saves = " ".join(f"i(vm_{case[0]})" for case in cases)
+    if ramp:
+        lines += [".options method=trap",
+                  f".tran {CLAMP_STEP:g} {CLAMP_HOLD + CLAMP_RAMP:g} 0 {CLAMP_STEP:g}",
+                  f".save v(vs) {saves}", ".end", ""]
+    else:
+        lines += [f".dc Vs {PUMP_SWEEP[0]} {high} {step}", f".save {saves}", ".end", ""]
     return "\n".join(lines), [case[0] for case in cases]
 
 
 def pump_sweep(header, netlist, folder, vdd, clamp):
     text, names = pump_deck(header, netlist, vdd, clamp)
     tag = "model_pump_clamp" if clamp else "model_pump"
-    result = spice.run(text, Path(folder) / tag, tag)
+    try:
+        result = spice.run(text, Path(folder) / tag, tag)
+    except spice.SimulationError:
+        if not clamp:
+            raise
+        text, names = pump_deck(header, netlist, vdd, clamp, ramp=True)
+        tag = "model_pump_clamp_ramp"
+        result = spice.run(text, Path(folder) / tag, tag, stop=CLAMP_HOLD + CLAMP_RAMP)
+        after = np.asarray(result["time"]) >= CLAMP_HOLD
+        sweep = np.asarray(result["v(vs)"])[after]
+        return sweep, {name: -np.asarray(result[f"i(vm_{name})"])[after] for name in names}
     plot = result.plot("v(v-sweep)")
     sweep = np.asarray(plot["v(v-sweep)"])
     return sweep, {name: -np.asarray(plot[f"i(vm_{name})"]) for name in names}
