@@ -10,4 +10,4 @@ The worst path starts at watchdog.hold_fb, which is clocked on the falling edge 
 
 ## 3. Fix
 
-Not fixed here. The read path must not start at an fb-domain flop with half a ref period to go. Reading STATUS[0] from hold_seen (the ref-domain copy of hold after its synchroniser) instead of the raw hold would make the path a ref-to-output path with the whole period, at the cost of two ref cycles of delay on the read bit only. The locked port keeps the direct hold. That change alters what the logic bench reads in STATUS, so it needs its own logic bench run and flow run. No setting in the constraints is changed.
+STATUS[0] now reads the lock flag with the hold taken after its two-flop ref-domain synchroniser (hold_seen), so the read path starts at a ref flop and has the whole period. The bit lags the locked port by two ref cycles, and the locked port keeps the direct hold. The logic bench gave the same outcome as before the change (fallback_failures 0, and the same eight DR-3 gain checks outside the bench's bar), and the flow bench run of 00:56 to 01:17 UTC on 24 December 2026 (commit 9e945dd with utilisation 35 and density 0.50, three flow runs sharing the machine) gave 0 route violations, +0.063 ns at the slow corner (setup +0.079, hold +0.063) and +0.018 ns at the fast corner. No setting in the constraints was changed.
