@@ -43,7 +43,7 @@ export SKIP_INCREMENTAL_REPAIR = 1
 #  Floorplan and placement
 # ------------------------------------------------------------------------------
 # At utilisation 40 and density 0.60 the detailed router took five passes to
-# clear 3137 violations. Here it takes four, and the flow about a sixth less CPU.
+# clear 3137 violations. Here it takes four.
 export CORE_UTILIZATION   = 35
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
