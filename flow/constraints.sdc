@@ -36,8 +36,41 @@ set_clock_uncertainty 20 [all_clocks]
 #  Crossings
 # ------------------------------------------------------------------------------
 # ref and cnt_clk meet only through two-flop synchronisers (Gray counts and
-# hold_cnt into ref, clear and ref_gray into cnt_clk).
-set_clock_groups -asynchronous -group [concat ref $lock_clock] -group {cnt_clk}
+# hold_cnt into ref, clear and ref_gray into cnt_clk). A Gray bus may skew by
+# less than one period of its source clock, so that a sample on the other side
+# is off by one count at most. Each bus gets that bound, and every other path
+# between the two domains is cut. The cuts leave the buses out, because a
+# false path would override the bound.
+proc pins_except {pins skipped} {
+  set kept {}
+  set skipped_names {}
+  foreach pin $skipped {
+    lappend skipped_names [get_full_name $pin]
+  }
+  foreach pin $pins {
+    if {[lsearch -exact $skipped_names [get_full_name $pin]] < 0} {
+      lappend kept $pin
+    }
+  }
+  return $kept
+}
+
+set lock_group [concat ref $lock_clock]
+set count_bus  [get_pins -quiet {count.sample_meta*/D}]
+set ref_bus    [get_pins -quiet {watchdog.cnt_sync.meta*/D}]
+if {[llength $count_bus] == 0 || [llength $ref_bus] == 0} {
+  error "constraints.sdc: no Gray bus synchroniser found"
+}
+
+set_max_delay $count_period -ignore_clock_latency -from [get_clocks cnt_clk] -to $count_bus
+set_max_delay $ref_period -ignore_clock_latency -from [get_clocks $lock_group] -to $ref_bus
+set_false_path -hold -from [get_clocks cnt_clk] -to $count_bus
+set_false_path -hold -from [get_clocks $lock_group] -to $ref_bus
+set_false_path -from [get_clocks cnt_clk] \
+  -to [pins_except [all_registers -clock [get_clocks $lock_group] -data_pins] $count_bus]
+set_false_path -from [get_clocks cnt_clk] -to [all_outputs]
+set_false_path -from [get_clocks $lock_group] \
+  -to [pins_except [all_registers -clock [get_clocks cnt_clk] -data_pins] $ref_bus]
 
 # Free-running fb reaches ref only through a two-flop synchroniser, and its own
 # flops are held in reset until lock.
