@@ -240,6 +240,43 @@ def seed_sim(header, netlist, code, vreg, seed, include, tag, target, fallback=0
     return vco.simulate(klu(include(text)), f"mm_{tag}_seed{seed}", stop), stop, tap
 
 
+def phase_figures(r, nodes, step, vdd, stop, frequency):
+    """Spacing of the buffered outputs on both edges, and its split.
+
+    Each rising edge is split into the ring node's own crossing of its mean
+    over whole cycles and the buffer's delay after it, both against the
+    crossing of a0, in the same run. Runs with mismatch on one group alone
+    (--only) give the cause of each part, but cost a run each per seed, too
+    much for CI.
+    """
+    out = {}
+    for edge in ("rise", "fall"):
+        found = {node: edges_in(r, vco.PHASE[node], vdd / 2, edge, START, stop) for node in nodes}
+        phase = waves.phases_deg(found, "a0")
+        ordered = [phase[node] for node in nodes]
+        out[f"{edge}_error"] = waves.spacing_error_deg(ordered, step)
+        out[f"{edge}_rms"] = waves.phase_rms_deg(ordered, step)
+        if edge == "rise":
+            out["distinct"] = waves.distinct_phases(ordered)
+
+    whole = START + math.floor((stop - START) * 1e-9 * frequency) / frequency * 1e9
+    level = {node: vco.mean(r, f"v({node})", START, whole) for node in nodes}
+    found = {node: edges_in(r, node, level[node], "rise", START, stop) for node in nodes}
+    reference = found["a0"]
+    ring = waves.phases_deg(found, reference)
+    ring = [ring[node] for node in nodes]
+    buffered = {node: edges_in(r, vco.PHASE[node], vdd / 2, "rise", START, stop) for node in nodes}
+    through = waves.phases_deg(buffered, reference)
+    delay = [through[node] - ring[k] for k, node in enumerate(nodes)]
+    grid = [step * k + delay[k] for k in range(len(nodes))]
+    out["ring_error"] = waves.spacing_error_deg(ring, step)
+    out["ring_rms"] = waves.phase_rms_deg(ring, step)
+    out["ring_distinct"] = waves.distinct_phases(ring)
+    out["buffer_error"] = waves.spacing_error_deg(grid, step)
+    out["buffer_rms"] = waves.phase_rms_deg(grid, step)
+    return out
+
+
 def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
     """Every figure of one seed in the 12-phase mode, zero sigma for None."""
     r, stop, tap = seed_sim(header, netlist, code, vreg, seed, include, tag, target)
@@ -256,37 +293,7 @@ def seed_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
         out[f"runt{bit}"] = waves.runt_excursion(r["time"][inside], r[f"v(q{bit})"][inside],
                                                  clock, vdd)
 
-    # buffered outputs, both edges
-    for edge in ("rise", "fall"):
-        found = {node: edges_in(r, vco.PHASE[node], vdd / 2, edge, START, stop) for node in OUTPUTS}
-        phase = waves.phases_deg(found, "a0")
-        ordered = [phase[node] for node in OUTPUTS]
-        out[f"{edge}_error"] = waves.spacing_error_deg(ordered)
-        out[f"{edge}_rms"] = waves.phase_rms_deg(ordered)
-        if edge == "rise":
-            out["distinct"] = waves.distinct_phases(ordered)
-
-    # Each rising edge is split into the ring node's own crossing of its mean
-    # over whole cycles and the buffer's delay after it, both against the
-    # crossing of a0, in the same run. Runs with mismatch on one group alone
-    # (--only) give the cause of each part, but cost a run each per seed,
-    # too much for CI.
-    whole = START + math.floor((stop - START) * 1e-9 * out["f"]) / out["f"] * 1e9
-    level = {node: vco.mean(r, f"v({node})", START, whole) for node in OUTPUTS}
-    found = {node: edges_in(r, node, level[node], "rise", START, stop) for node in OUTPUTS}
-    reference = found["a0"]
-    ring = waves.phases_deg(found, reference)
-    ring = [ring[node] for node in OUTPUTS]
-    buffered = {node: edges_in(r, vco.PHASE[node], vdd / 2, "rise", START, stop)
-                for node in OUTPUTS}
-    through = waves.phases_deg(buffered, reference)
-    delay = [through[node] - ring[k] for k, node in enumerate(OUTPUTS)]
-    grid = [30.0 * k + delay[k] for k in range(len(OUTPUTS))]
-    out["ring_error"] = waves.spacing_error_deg(ring)
-    out["ring_rms"] = waves.phase_rms_deg(ring)
-    out["ring_distinct"] = waves.distinct_phases(ring)
-    out["buffer_error"] = waves.spacing_error_deg(grid)
-    out["buffer_rms"] = waves.phase_rms_deg(grid)
+    out.update(phase_figures(r, OUTPUTS, 30.0, vdd, stop, out["f"]))
 
     # fundamental of each ring node, the phase a slicer at the node's own
     # mean would see if the edges were symmetric
@@ -309,31 +316,7 @@ def fallback_run(header, netlist, code, vreg, seed, vdd, include, tag, target):
            "tap": tap, "vreg_early": vco.mean(r, "v(vreg)", START, (START + stop) / 2),
            "vreg_late": vco.mean(r, "v(vreg)", (START + stop) / 2, stop)}
 
-    # buffered outputs of ring A, both edges
-    for edge in ("rise", "fall"):
-        found = {node: edges_in(r, vco.PHASE[node], vdd / 2, edge, START, stop) for node in RING_A}
-        phase = waves.phases_deg(found, "a0")
-        ordered = [phase[node] for node in RING_A]
-        out[f"{edge}_error"] = waves.spacing_error_deg(ordered, 120.0)
-        out[f"{edge}_rms"] = waves.phase_rms_deg(ordered, 120.0)
-        if edge == "rise":
-            out["distinct"] = waves.distinct_phases(ordered)
-
-    # ring nodes at their own mean and buffer delay, as in seed_run
-    whole = START + math.floor((stop - START) * 1e-9 * out["f"]) / out["f"] * 1e9
-    level = {node: vco.mean(r, f"v({node})", START, whole) for node in RING_A}
-    found = {node: edges_in(r, node, level[node], "rise", START, stop) for node in RING_A}
-    reference = found["a0"]
-    ring = waves.phases_deg(found, reference)
-    ring = [ring[node] for node in RING_A]
-    buffered = {node: edges_in(r, vco.PHASE[node], vdd / 2, "rise", START, stop)
-                for node in RING_A}
-    through = waves.phases_deg(buffered, reference)
-    delay = [through[node] - ring[k] for k, node in enumerate(RING_A)]
-    grid = [120.0 * k + delay[k] for k in range(len(RING_A))]
-    out["ring_error"] = waves.spacing_error_deg(ring, 120.0)
-    out["ring_distinct"] = waves.distinct_phases(ring)
-    out["buffer_error"] = waves.spacing_error_deg(grid, 120.0)
+    out.update(phase_figures(r, RING_A, 120.0, vdd, stop, out["f"]))
 
     # nine held outputs, in the window and from the end of the supply ramp
     t = r["time"]
