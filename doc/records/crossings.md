@@ -29,8 +29,8 @@ Every specification and project row of these benches is given below against its 
 | band_overlap_fallback | specification | vco.overlap_3_pct | at least 20 % | 123.2 PASS | 40.98 PASS | 47.89 PASS | 109.2 PASS |
 | distinct_phases | specification | vco.distinct_phases | at least 12 and at most 12 | 12 PASS | 12 PASS | 12 PASS | 12 PASS |
 | mode_word | specification | vco.mode_ok | at least 1 | 1 PASS | 1 PASS | 1 PASS | 1 PASS |
-| cold_lock | specification | model.cold_lock_ns | at most 1500 ns | 1160 PASS | FAIL (bench exit 1) | 1128 PASS | 1160 PASS |
-| cold_lock_fallback | specification | model.cold_lock_fallback_ns | at most 1500 ns | 1026 PASS | FAIL (bench exit 1) | 1170 PASS | 1090 PASS |
+| cold_lock | specification | model.cold_lock_ns | at most 1500 ns | 1196 PASS | FAIL (bench exit 1) | 1144 PASS | 1204 PASS |
+| cold_lock_fallback | specification | model.cold_lock_fallback_ns | at most 1500 ns | 1486 PASS | FAIL (bench exit 1) | 1450 PASS | 1474 PASS |
 | relock_n_step | specification | model.relock_n_ns | at most 500 ns | 408 PASS | FAIL (bench exit 1) | 276 PASS | 388 PASS |
 | relock_dropout | specification | model.relock_dropout_ns | at most 500 ns | 196 PASS | FAIL (bench exit 1) | 192 PASS | 196 PASS |
 | relock_fast (stretch) | specification | model.relock_worst_ns | at most 250 ns | 408 FAIL | FAIL (bench exit 1) | 276 FAIL | 388 FAIL |
@@ -48,7 +48,7 @@ Every specification and project row of these benches is given below against its 
 | ldo_accuracy | project | ldo.ldo_error_pct | at most 2 % | 0.1963 PASS | FAIL (0.6926, bench exit 1) | 0.7088 PASS | 0.1292 PASS |
 | mode_dead_ring | project | vco.dead_word_ok | at least 1 | 1 PASS | 1 PASS | 1 PASS | 1 PASS |
 | temp_ramp_hold | project | model.temp_ramp_locked | at least 1 | 0 FAIL | FAIL (bench exit 1) | 1 PASS | 0 FAIL |
-| mode_flip_cold_lock | project | model.mode_flip_cold_lock_ns | at most 1500 ns | 1242 PASS | FAIL (bench exit 1) | 1298 PASS | 1342 PASS |
+| mode_flip_cold_lock | project | model.mode_flip_cold_lock_ns | at most 1500 ns | 1250 PASS | FAIL (bench exit 1) | 1218 PASS | 1286 PASS |
 
 The count of failed rows that gate (stretch rows left out) is given below.
 
@@ -68,4 +68,4 @@ The bench's exit code and the CPU time (user and system, signoff, the bench and 
 | vco | bench exit 0, 396 CPU-s | bench exit 0, 421 CPU-s | bench exit 0, 414 CPU-s | bench exit 0, 488 CPU-s |
 | ldo | bench exit 0, 187 CPU-s | bench exit 1, 123 CPU-s | bench exit 0, 144 CPU-s | bench exit 0, 170 CPU-s |
 | pump | bench exit 0, 84 CPU-s | bench exit 1, 34 CPU-s | bench exit 0, 56 CPU-s | bench exit 1, 34 CPU-s |
-| model | bench exit 0, 316 CPU-s | bench exit 1, 244 CPU-s | bench exit 0, 262 CPU-s | bench exit 0, 494 CPU-s |
+| model | bench exit 0, 258 CPU-s | bench exit 1, 245 CPU-s | bench exit 0, 239 CPU-s | bench exit 0, 393 CPU-s |
