@@ -309,7 +309,18 @@ The control logic is taken through the stock OpenROAD flow on asap7 by flow/run.
 | fb | fb | 1265 | fvco/8 at 6.322 GHz, free running before lock |
 | fb_lock | fb | 4000 | fb in lock, in phase with ref, timed once the tree is built |
 
-ref and cnt_clk, and fb and the other clocks, are asynchronous groups, since they meet through two-flop synchronisers. fb_lock is timed against ref, because the watchdog samples ref_gray on the falling edge of fb through one flop. The run of 22:19 to 22:46 UTC on 23 December 2026 (commit 667bf64, 2 cores) took 26.0 minutes of wall time and 46.9 CPU minutes and placed 16,859 cells (1,010 flops). The router left no violation. The slow corner misses setup by 0.073 ns on the read of STATUS[0], from the watchdog's hold_fb flop (fb_lock, falling edge) through locked and the register read multiplexer to reg_rdata[0] (doc/failures/flow-status-read-slow-corner.md). The trim unit's worst path there has 1.054 ns of slack. The fast corner holds with 0.170 ns of setup and 0.013 ns of hold slack. The plot below shows the routing layers of that run's GDS. The planted fault tests/faults/layout_route_iterations.patch stops the detailed router after iteration 1, and its run in a scratch copy (21:29 to 21:59 UTC) left 394 violations, which flow_routing catches. No LVS is run on the routed logic, because no row reads one.
+ref and cnt_clk meet only through two-flop synchronisers. The Gray-coded edge counts from cnt_clk into ref, and ref_gray into cnt_clk, are each bounded to one period of their source clock with clock latency left out, so that their bits skew by less than one count, and every other path between the two domains is cut. fb and the other clocks are asynchronous groups. fb_lock is timed against ref, because the watchdog samples ref_gray on the falling edge of fb through one flop. STATUS[0] reads the hold after its ref-domain synchroniser (doc/failures/flow-status-read-slow-corner.md).
+
+The flow bench run of 01:33 to 01:54 UTC on 24 December 2026 (commit a676243 in a scratch work tree, 2 cores, with two other flow runs on the machine) gives the figures below. It took 21.1 minutes of wall time and 37.8 CPU minutes, 24 of them in the detailed router, which cleared 2752 violations in four passes.
+
+| Figure | Value |
+|---|---|
+| Cells (flops) | 16,830 (1,010) |
+| Route violations | 0 |
+| Slow corner, setup / hold slack | +0.081 / +0.054 ns |
+| Fast corner, setup / hold slack | +0.224 / +0.012 ns |
+
+The plot below shows the routing layers of that run's GDS. The planted fault tests/faults/layout_route_iterations.patch stops the detailed router after its first pass, and its run in a scratch copy (01:19 to 01:32 UTC, 22.2 CPU minutes) left 2752 violations, which flow_routing catches. No LVS is run on the routed logic, because no row reads one.
 
 ![Routed control logic](plots/routed_logic.png)
 
