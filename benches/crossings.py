@@ -71,7 +71,9 @@ def write_record(path, head, printed, output):
               if any(word in line.lower() for word in ERROR_WORDS) and not FIGURE.match(line)]
     lines = head + ["", "## errors"] + (errors or ["none"])
     lines += ["", "## bench output"] + printed + ["", "## signoff output"] + output
-    path.write_text("\n".join(lines) + "\n")
+    # paths are kept relative to the project, wherever it was checked out
+    text = "\n".join(lines).replace(f"{ROOT}/", "")
+    path.write_text(text + "\n")
 
 
 def sections(path):
