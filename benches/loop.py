@@ -298,20 +298,24 @@ def regulator_state(header, netlist, vtap):
     """
     key = ("state", round(vtap * 1e4))
     if key not in LAG:
-        text = vco.LDO_START.format(header=header, netlist=netlist, vin=vtap,
-                                    load=f"{1 / (CLOAD * N * FREF):.6g}", temp="")
-        plot = spice.run(text, spice.run_folder(f"loop_ldo_op_{key[1]}")).plot("v(vreg)")
-        nodes = {}
-        for name, value in plot.items():
-            found = re.fullmatch(r"v\(((?:xbias|xldo)\.[^)]+|ibias_ldo)\)", name)
-            if found:
-                nodes[f"xcore.{found.group(1)}"] = float(np.real(value[0]))
-        if "xcore.xldo.oz" not in nodes:
-            raise BenchError("the regulator's operating point has no lag-lead node")
-        LAG[key] = (nodes, float(np.real(plot["v(vreg)"][0])))
-    nodes, vreg = LAG[key]
+        LAG[key] = regulator_point(header, netlist, vtap, CLOAD, f"loop_ldo_op_{key[1]}")
+    return LAG[key]
+
+
+def regulator_point(header, netlist, vin, cload, tag):
+    """.ic line of the bias and regulator nodes at the operating point, and vreg."""
+    text = vco.LDO_START.format(header=header, netlist=netlist, vin=vin,
+                                load=f"{1 / (cload * N * FREF):.6g}", temp="")
+    plot = spice.run(text, spice.run_folder(tag)).plot("v(vreg)")
+    nodes = {}
+    for name, value in plot.items():
+        found = re.fullmatch(r"v\(((?:xbias|xldo)\.[^)]+|ibias_ldo)\)", name)
+        if found:
+            nodes[f"xcore.{found.group(1)}"] = float(np.real(value[0]))
+    if "xcore.xldo.oz" not in nodes:
+        raise BenchError("the regulator's operating point has no lag-lead node")
     line = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodes.items()))
-    return line + "\n", vreg
+    return line + "\n", float(np.real(plot["v(vreg)"][0]))
 
 
 def full_deck(header, netlist, codes, fit, tref, stop):

@@ -192,19 +192,8 @@ def fallback_point(corner):
 
 def regulator_state(header, netlist, vin, cload):
     """.ic line of the bias and regulator at their operating point, and vreg."""
-    load = f"{1 / (cload * N * FREF):.6g}"
-    text = vco.LDO_START.format(header=header, netlist=netlist, vin=vin, load=load, temp="")
-    folder = spice.run_folder(f"power_ldo_op_{round(vin * 1e4)}_{round(cload * 1e15)}")
-    plot = spice.run(text, folder).plot("v(vreg)")
-    nodes = {}
-    for name, value in plot.items():
-        found = re.fullmatch(r"v\(((?:xbias|xldo)\.[^)]+|ibias_ldo)\)", name)
-        if found:
-            nodes[f"xcore.{found.group(1)}"] = float(np.real(value[0]))
-    if "xcore.xldo.oz" not in nodes:
-        raise BenchError("the regulator's operating point has no lag-lead node")
-    line = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodes.items()))
-    return line + "\n", float(np.real(plot["v(vreg)"][0]))
+    return loop.regulator_point(header, netlist, vin, cload,
+                                f"power_ldo_op_{round(vin * 1e4)}_{round(cload * 1e15)}")
 
 
 def deck(header, netlist, split_path, sources, point, tref, stop):
