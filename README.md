@@ -131,7 +131,7 @@ The taps and the clamp hang from an NMOS diode fed from vdd through a resistor, 
 
 ## 5. Margins at doubled wire loads
 
-`make margins` reruns every bench at every corner with the wire loads doubled (cwire 0.3 fF), which stands in for a drawn layout, and writes doc/margins.md; it is not part of CI. Its last run, from 21:41 to 22:49 UTC on 23 December 2026 on commit 329c5dc (the circuits of this release, before the reworked trim unit, which no analog bench reads), ran the doubled loads of every bench at every corner and took the single loads from the clean-clone CI run of section 2. Every run finished. Two project rows that hold at 0.15 fF fail at 0.3 fF: the vctrl clamp at ff reads 320.2 mV against 320 mV (doc/failures/pump-clamp-wire-load.md), and the switch bench's buffered fallback steps at ff read 3.418 degrees against 3 (doc/failures/switch-output-step-wire-load.md). The rows that fail at both loads are those in signoff/pending, and every other row of the specification holds at both loads.
+`make margins` reruns every bench at every corner with the wire loads doubled (cwire 0.3 fF), which stands in for a drawn layout, and writes doc/margins.md; it is not part of CI. Its last run, from 21:41 to 22:49 UTC on 23 December 2026 on commit 329c5dc (the circuits of this release, with the control logic before the reworked trim unit and the STATUS read fix, so that the model rows at 0.3 fF lack the trim unit's four extra reference cycles in the gain step), ran the doubled loads of every bench at every corner and took the single loads from the clean-clone CI run of section 2. Every run finished. Two project rows that hold at 0.15 fF fail at 0.3 fF: the vctrl clamp at ff reads 320.2 mV against 320 mV (doc/failures/pump-clamp-wire-load.md), and the switch bench's buffered fallback steps at ff read 3.418 degrees against 3 (doc/failures/switch-output-step-wire-load.md). The rows that fail at both loads are those in signoff/pending, and every other row of the specification holds at both loads.
 
 ## 6. Release state
 
