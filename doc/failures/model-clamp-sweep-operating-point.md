@@ -6,7 +6,7 @@ In the clean-clone CI run from 22:51 UTC on 23 December 2026 the planted pump fa
 
 ## 2. Cause
 
-Code 7 sets every code bit, so reversing the code ports leaves the circuit of this deck unchanged. Only the order of the nodes in the matrix differs, which shows that the DC sweep sits close to the edge of convergence near the clamp, where the UP source leaves saturation. The unpatched pump converges at every corner, and nothing in the circuit was wrong.
+Code 7 sets every code bit, so reversing the code ports leaves the circuit of this deck unchanged. Only the order of the nodes in the matrix differs, which shows that the DC sweep sits close to the edge of convergence near the clamp. The ramp run of the patched copy at ss shows why: the UP current at code 7 holds at 35 to 36 uA up to 0.307 V and then falls to zero within about a millivolt, as the clamp turns the source off, so the sweep's 5 mV step lands on a switching edge rather than a smooth curve. The unpatched pump converges at every corner, and nothing in the circuit was wrong.
 
 ## 3. Fix
 
