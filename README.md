@@ -135,7 +135,7 @@ The taps and the clamp hang from an NMOS diode fed from vdd through a resistor, 
 
 ## 6. Release state
 
-`signoff run signoff/guilloche.toml --release` has not been run. It runs the whole configuration again with the release bars, at about the cost of a CI run (section 3), and with four rows of the specification and one planted fault's check open it cannot end in SIGNOFF PASS. Every part, cell and planted fault of the specification is built. The clean-clone CI run of section 2 ended in SIGNOFF FAIL on the pump fault's check alone, which is now listed, and its spec check ended OPEN with every failing row in signoff/pending. The release run stays listed (signoff/pending release_run).
+`signoff run signoff/guilloche.toml --release` was run once, on a clean clone of commit e925777 from 01:56 to 02:44 UTC on 24 December 2026 (47.7 minutes of wall time, 220.6 CPU minutes on 8 cores). It ended SIGNOFF FAIL, since the release bars accept no open item, and it named the spec check alone: 56 of 59 items passed, and the three that failed are the rows open in signoff/pending, phase_spacing_mismatch (10.47 degrees at ff against 4), model_agreement (110.7 % at ss against 20) and logic_bench (8 DR-3 gain checks against 0). The lock check passed, and all four planted faults were caught (faults check, 841 s): logic_fail_count_cleared by logic_fallback_paths (5 against 0), ring_switch_phase by switch_fallback_step (24.34 degrees at ff against 3), pump_code_reversed by bandwidth_high (27.29 MHz at ff, and outside the limit at tt as well) and layout_route_iterations by flow_routing (2599 violations). The liberty, arcs, logic, reference, rebuilt and goals checks do not apply to this configuration. Every part, cell and planted fault of the specification is built.
 
 ## 7. Open items
 
