@@ -20,7 +20,7 @@ The oscillator is one capacitively coupled ring: four rings of three current-sta
 
 ## 2. Results
 
-Every row of the specification is given below at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), with the bench that made it and its source: a block schematic, the real-number model, the transistor loop, the RTL or the routed logic. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire). The figures come from the clean-clone run of .ci/run from 22:51 UTC on 23 December 2026 (commit eaa8242, 8 cores), whose log (build/signoff-guilloche.log) is the record. Random jitter is an estimate from simulated sensitivities and device noise.
+Every row of the specification is given below at the three sign-off corners (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, passives +20 %; ff: 0.735 V, -40 C, passives -20 %), with the bench that made it and its source: a block schematic, the real-number model, the transistor loop, the RTL or the routed logic. No analog block is drawn, so every circuit figure is from the schematic with estimated wire loads (cwire). The figures come from the clean-clone run of .ci/run from 02:47 UTC on 24 December 2026 (commit bf1583f, 8 cores), whose log (build/signoff-guilloche.log) is the record. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Figure | tt | ss | ff | Limit | Bench, source |
 |---|---|---|---|---|---|---|
@@ -53,19 +53,19 @@ Every row of the specification is given below at the three sign-off corners (tt:
 | logic_bench | Self-checking bench around the model, assertions included | 8 |  |  | at most 0 | logic, RTL |
 | logic_reset | Outputs that stay unknown after reset | 0 |  |  | at most 0 | logic, RTL |
 | flow_routing | Violations after detailed routing | 0 |  |  | at most 0 | flow, routed logic |
-| flow_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | -0.0733 |  |  | at least 0 ns | flow, routed logic |
-| flow_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | 0.0132 |  |  | at least 0 ns | flow, routed logic |
+| flow_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | 0.0538 |  |  | at least 0 ns | flow, routed logic |
+| flow_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | 0.0118 |  |  | at least 0 ns | flow, routed logic |
 
-Four rows are not met, and each is listed in signoff/pending with its best figure and reason, as is the check of one planted fault (section 3): the phase spacing under mismatch (10.1 degrees against 4, five recorded attempts), the model's agreement with the transistor loop (40 to 111 % against 20), eight DR-3 loop-gain checks of the logic bench (21.7 to 24.3 % against the bench's 20 % bar) and the slow-corner slack of the routed logic (-0.073 ns). The cold lock into fallback is the worst of four paths into it, and holds with 26 ns to spare at tt. The stretch rows print and gate nothing: the reference spur meets -35 dBc (-37.5 dBc at tt), and relock takes 328 to 400 ns against the 250 ns stretch.
+Three rows are not met, and each is listed in signoff/pending with its best figure and reason: the phase spacing under mismatch (10.1 degrees against 4, five recorded attempts), the model's agreement with the transistor loop (40 to 111 % against 20) and eight DR-3 loop-gain checks of the logic bench (21.7 to 24.3 % against the bench's 20 % bar). The cold lock into fallback is the worst of four paths into it, and holds with 26 ns to spare at tt. The stretch rows print and gate nothing: the reference spur meets -35 dBc (-37.5 dBc at tt), and relock takes 328 to 400 ns against the 250 ns stretch.
 
 Four planted faults are patches under tests/faults/ that signoff applies to a copy of the project, as listed below with their outcome in the same CI run.
 
 | Fault | Slip | Row that must catch it | Outcome |
 |---|---|---|---|
-| pump_code_reversed | the pump's code bits reversed in its port list (codes 0 and 7 read the same) | bandwidth_high (model) | moved to 25.2 MHz at tt and 27.3 MHz at ff, but the run at ss stopped in the model bench's clamp deck, so no catch was counted (listed in signoff/pending) |
-| ring_switch_phase | one isolation switch of the coupled ring gated by the wrong phase of fallback | switch_fallback_step | caught |
-| logic_fail_count_cleared | the failure count cleared by a mode lost in lock again | logic_fallback_paths | caught |
-| layout_route_iterations | the detailed router stopped after its second pass | flow_routing | caught |
+| pump_code_reversed | the pump's code bits reversed in its port list (codes 0 and 7 read the same) | bandwidth_high (model) | caught: 27.29 MHz at ff and outside the limit at tt (13.90 MHz at ss) |
+| ring_switch_phase | one isolation switch of the coupled ring gated by the wrong phase of fallback | switch_fallback_step | caught: 20.1 to 24.3 degrees against 3 |
+| logic_fail_count_cleared | the failure count cleared by a mode lost in lock again | logic_fallback_paths | caught: 5 failures against 0 |
+| layout_route_iterations | the detailed router stopped after its first pass | flow_routing | caught: 2599 violations against 0 |
 
 The datasheet (doc/datasheet.md) measures both modes side by side with every figure and its run: range and phases with their spacing under mismatch, the switch into fallback on transistors, jitter by source, power by block, cold lock on every path and relock, bandwidth and peaking over N, the transistor loop, supply pushing, the routed logic, the margins at doubled wire loads and the corner crossings, with the tuning, lock, phase-noise, fallback-switch and routed-logic plots.
 
@@ -94,27 +94,27 @@ The project needs ngspice 45 with OSDI, the ASAP7 models under $PDK_ROOT, Icarus
 | `make routed-plot` | the plot of the routed control logic from the last flow run |
 | `make signoff` | `signoff run signoff/guilloche.toml`, every row at every corner |
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. Its clean-clone run from 22:51 UTC on 23 December 2026 (commit eaa8242, 8 cores, empty HOME, /usr/bin/time around .ci/run) took 61.8 minutes of wall time and 273.5 CPU minutes (268.2 user, 5.3 system), over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). Its sign-off ended SIGNOFF FAIL on one item: the planted pump fault moved bandwidth_high to 25.2 and 27.3 MHz at tt and ff, but its run at ss stopped in the model bench's clamp deck, so no catch was counted there. That item was then added to signoff/pending (guilloche:faults:pump_code_reversed) with the divider bench's time limit raised from 20 to 30 minutes, and no CI run was made after those two changes. The other items ended as below: the spec check OPEN with 55 of 59 items met, every failing item in signoff/pending, and the other three planted faults caught.
+CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending and its own wall and CPU time. Its clean-clone run from 02:47 UTC on 24 December 2026 (commit bf1583f, 8 cores, empty HOME, /usr/bin/time around .ci/run) took 49.8 minutes of wall time and 231.1 CPU minutes (226.4 user, 4.7 system), over the 160 CPU minutes allowed (signoff/pending ci_cpu_time). It ended SIGNOFF OPEN with exit 0: the spec check passed 56 of 59 items, every failing item is in signoff/pending, the lock check passed, and all four planted faults were caught (940 s).
 
-The CPU time of each bench at each corner, as the benches print it in that run, is given below. The last column is each bench's slowest corner times 2.4 with one core to itself, an estimate that was not run, and every time limit is at least three times it. The divider bench prints no CPU time, and its figure is the ngspice analysis time of an earlier run.
+The CPU time of each bench at each corner, as the benches print it in that run, is given below. The last column is each bench's slowest corner times 2.4 with one core to itself, an estimate that was not run, and every time limit is at least three times it. The divider bench prints no CPU time, and its figure is the sum of its ngspice analysis times in the same run.
 
 | Bench | tt (s) | ss (s) | ff (s) | Time limit (min) | Slowest corner 2.4 times slower (min) |
 |---|---|---|---|---|---|
-| vco | 474 | 424 | 486 | 80 | 19 |
-| mismatch | 446 | 419 | 514 | 65 | 21 |
-| jitter | 179 | 174 | 164 | 45 | 7 |
-| ldo | 129 | 118 | 156 | 40 | 6 |
-| supply | 293 | 277 | 435 | 65 | 17 |
-| pump | 71 | 58 | 91 | 30 | 4 |
-| divider | about 160 | about 160 | about 160 | 30 | 6 |
-| switch | 71 | 67 | 81 | 15 | 3 |
-| model (characterisation) | 389 (351) | 305 (267) | 538 (500) | 75 | 22 |
-| loop (characterisation, transistor runs) | 1035 (150, 885) | 873 (146, 727) | 964 (219, 745) | 150 | 41 |
-| logic (once, no corner) | 129 | | | 35 | 5 |
-| flow (once, no corner, 2 cores) | 2725 | | | 270 | 63 (wall, 26 minutes on 2 cores) |
-| planted faults (model at three corners, switch at three, logic, flow) | 1274 s of wall time | | | | |
+| vco | 388 | 345 | 397 | 80 | 16 |
+| mismatch | 353 | 345 | 426 | 65 | 17 |
+| jitter | 140 | 151 | 171 | 45 | 7 |
+| ldo | 111 | 104 | 143 | 40 | 6 |
+| supply | 254 | 238 | 359 | 65 | 14 |
+| pump | 71 | 57 | 81 | 30 | 3 |
+| divider | about 136 | about 138 | about 142 | 30 | 6 |
+| switch | 61 | 58 | 71 | 15 | 3 |
+| model (characterisation) | 358 (316) | 276 (238) | 478 (448) | 75 | 19 |
+| loop (characterisation, transistor runs) | 892 (130, 762) | 747 (122, 626) | 834 (182, 652) | 150 | 36 |
+| logic (once, no corner) | 133 | | | 35 | 5 |
+| flow (once, no corner, 2 cores) | 2280 | | | 270 | 54 (wall, 22.5 minutes on 2 cores) |
+| planted faults: model at three corners, switch at three, logic, flow | 365, 315, 485 (model); 74, 74, 71 (switch); 157 (logic); 1552 (flow) | | | | 940 s of wall time |
 
-The host of that run was about 30 % slower than that of the earlier record (123.8 CPU minutes at 12:03 UTC, commit 653d5db): the same benches took 1385 against 1063 CPU-s (vco) and 2872 against 2215 (loop). On a 2-core machine 2.4 times slower the whole run would take about 330 minutes of wall time (273.5 CPU minutes times 2.4, over two cores), far past the 120 minutes within which a run lands, an estimate from the CPU time that was not run.
+The earlier clean-clone run from 22:51 UTC on 23 December 2026 (commit eaa8242) took 273.5 CPU minutes and 61.8 minutes of wall time. Since then the flow's STATUS read and settings cut its detailed router from five passes to four, the planted layout fault stops the router after its first pass (1552 against 2200 CPU-s), and the host of this run was faster (vco 1130 against 1385 CPU-s with the same bench). On a 2-core machine 2.4 times slower the whole run would take about 277 minutes of wall time (231 CPU minutes times 2.4, over two cores), past the 120 minutes within which a run lands, an estimate from the CPU time that was not run.
 
 ## 4. Corner crossings
 

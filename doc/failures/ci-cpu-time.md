@@ -48,3 +48,9 @@ The comparisons are same-time reruns of the unchanged and the changed bench (mod
 ## 6. Not taken
 
 In the vco bench's two fallback runs, which never read the mode word, the mode flops' input devices alone took 5 to 10 % off the bench with every figure within 0.1 % but freed_plate_mv at ff (1.55 to 1.61 uV). The change came after the CI run of 12:03 UTC and is not in the tree. In the model bench's fallback ring run the same stand-in moved the ff run from a 3 ps to a 2 ps step (a stop at 7.7 ns), so it cost CPU and was left out.
+
+## 7. The flow and the planted faults
+
+The flow bench and the four planted faults came after the record of section 1. In the clean-clone run from 22:51 UTC on 23 December 2026 (commit eaa8242) they brought the whole of .ci/run to 273.5 CPU minutes, with the flow at 2725 CPU-s and the planted layout fault's second flow at 2200. The detailed router took five passes from 3137 violations, and the first two cost about 10 CPU minutes each.
+
+Three changes followed. The STATUS read moved to the synchronised hold (doc/failures/flow-status-read-slow-corner.md), utilisation and placement density went from 40 % and 0.60 to 35 % and 0.50, and the layout fault now stops the router after its first pass. Beside the unchanged settings on the same logic (runs side by side, 01:19 to 01:46 UTC on 24 December 2026) the new settings took 2240 against 2358 CPU-s, so the settings gave about 5 %, and the router's first pass stays at about 10 CPU minutes whatever the density. The clean-clone run from 02:47 UTC (commit bf1583f) took 231.1 CPU minutes, with the flow at 2280 CPU-s and the layout fault at 1552. Part of the difference to the earlier run is the host: the unchanged vco bench took 1130 against 1385 CPU-s. The run stays over its allowance (signoff/pending ci_cpu_time).
